@@ -1,0 +1,1 @@
+"""Measurements that turn FESCA bench waveforms into figures."""

@@ -1,0 +1,149 @@
+"""Figures of each bench, printed as `name = number` for the sign-off tool.
+
+Run after a bench as `python3 -m fesca_meas.post BENCH`; the tables are read
+from $SIGNOFF_DIR (or the folder given with --dir).
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import integrator, loop, noise
+from .waves import WaveError, crossings, read_table
+
+VCM = 0.3
+WINDOW = 10e-3
+SENSE_FULL_SCALE = 100e-12
+CF_NOMINAL = 2.0e-12
+RESOLUTION = 0.05e-12
+
+
+def threshold(table):
+    return 0.5 * float(np.max(table["v(vdd)"]))
+
+
+def chain(folder):
+    table = read_table(folder / "chain.dat", ["time", "v(vout)", "v(ready)", "v(vdd)"])
+    steps = integrator.window_steps(table["time"], table["v(vout)"], table["v(ready)"], threshold(table), VCM)
+    currents = [0.0, 25e-12, 50e-12, 75e-12, 100e-12]
+    if len(steps) < len(currents):
+        raise WaveError(f"{len(steps)} windows ended, {len(currents)} expected")
+    steps = steps[: len(currents)]
+    for current, step in zip(currents, steps):
+        print(f"step_{current * 1e12:.0f}pa_v = {step:.6f}")
+    print(f"step_fs_v = {steps[-1]:.6f}")
+    print(f"inl_pct = {integrator.endpoint_inl(currents, steps):.4f}")
+
+
+def window_start(table):
+    """Opening edge of the main gate before the first ready pulse."""
+    level = threshold(table)
+    opened = crossings(table["time"], table["v(mrst)"], level, rising=False)
+    ready = crossings(table["time"], table["v(ready)"], level, rising=True)
+    if opened.size == 0 or ready.size == 0:
+        raise WaveError("no complete window in the record")
+    return opened, ready
+
+
+def residual(table, start):
+    current, capacitance = integrator.leakage(table["time"], table["v(vout)"], start, SENSE_FULL_SCALE)
+    return current, capacitance
+
+
+def leakage(folder):
+    table = read_table(folder / "leakage.dat", ["time", "v(vout)", "v(mrst)", "v(ready)", "v(vdd)"])
+    opened, ready = window_start(table)
+    current, capacitance = residual(table, opened[0])
+    print(f"cf_pf = {capacitance * 1e12:.5f}")
+    print(f"window_ms = {(ready[0] - opened[0]) * 1e3:.4f}")
+    print(f"residual_pa = {current * 1e12:.4f}")
+
+
+def cancel(folder):
+    table = read_table(folder / "cancel.dat", ["time", "v(vout)", "v(mrst)", "v(ready)", "v(vdd)"])
+    opened, ready = window_start(table)
+    if opened.size < 2:
+        raise WaveError("the open-loop window is missing")
+    closed_loop, capacitance = residual(table, opened[0])
+    open_loop, _ = residual(table, opened[1])
+    print(f"cf_pf = {capacitance * 1e12:.5f}")
+    print(f"closed_pa = {closed_loop * 1e12:.4f}")
+    print(f"open_pa = {open_loop * 1e12:.4f}")
+    print(f"ratio = {abs(open_loop) / max(abs(closed_loop), RESOLUTION):.3f}")
+
+
+def noise_bench(folder):
+    reset = read_table(folder / "noise_reset.dat", ["frequency", "onoise_spectrum"])
+    sampled = noise.total_variance(reset["frequency"], reset["onoise_spectrum"])
+    worst = 0.0
+    for name in ("noise_low.dat", "noise_high.dat"):
+        spectrum = read_table(folder / name, ["frequency", "onoise_spectrum"])
+        variance = noise.window_variance(spectrum["frequency"], spectrum["onoise_spectrum"], WINDOW)
+        rms = math.sqrt(variance + sampled)
+        current = noise.input_current_rms(rms, CF_NOMINAL, WINDOW)
+        print(f"vout_{name[6:-4]}_uv = {rms * 1e6:.2f}")
+        worst = max(worst, current)
+    print(f"reset_uv = {math.sqrt(sampled) * 1e6:.2f}")
+    print(f"inoise_pa = {worst * 1e12:.4f}")
+
+
+def tian(folder, names):
+    margins = []
+    for name in names:
+        table = read_table(folder / f"{name}.dat", ["frequency", "vx1", "ix1", "vx2", "ix2"])
+        gain = loop.tian_loop_gain(table["vx1"], table["ix1"], table["vx2"], table["ix2"])
+        margin, crossing = loop.phase_margin(np.real(table["frequency"]), gain)
+        print(f"pm_{name}_deg = {margin:.2f}")
+        print(f"fc_{name}_hz = {crossing:.4g}")
+        margins.append(margin)
+    print(f"phase_margin_deg = {loop.worst(margins):.2f}")
+
+
+def wake(folder):
+    table = read_table(folder / "wake.dat", ["time", "v(vout)", "v(mrst)", "v(ready)", "v(pd)", "v(vdd)"])
+    level = threshold(table)
+    release = crossings(table["time"], table["v(pd)"], level, rising=False)
+    opened, _ = window_start(table)
+    if release.size == 0:
+        raise WaveError("pd never falls")
+    steps = integrator.window_steps(table["time"], table["v(vout)"], table["v(ready)"], level, VCM)
+    if len(steps) < 2:
+        raise WaveError("the settled window is missing")
+    print(f"wake_us = {(opened[0] - release[0]) * 1e6:.3f}")
+    print(f"first_step_v = {steps[0]:.6f}")
+    print(f"second_step_v = {steps[1]:.6f}")
+    print(f"first_error_pct = {abs(steps[0] - steps[1]) / abs(steps[1]) * 100:.4f}")
+
+
+BENCHES = {
+    "chain": chain,
+    "leakage": leakage,
+    "cancel": cancel,
+    "noise": noise_bench,
+    "ota_loop": lambda folder: tian(folder, ["reset", "integrate_low", "integrate_high"]),
+    "cancel_loop": lambda folder: tian(folder, ["cancel"]),
+    "wake": wake,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("no folder: set SIGNOFF_DIR or give --dir")
+    try:
+        BENCHES[args.bench](Path(args.dir))
+    except WaveError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
