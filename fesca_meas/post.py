@@ -42,7 +42,7 @@ def chain(folder):
 def window_start(table):
     """Opening edge of the main gate before the first ready pulse."""
     level = threshold(table)
-    opened = crossings(table["time"], table["v(mrst)"], level, rising=False)
+    opened = crossings(table["time"], table["v(xdut.mrst)"], level, rising=False)
     ready = crossings(table["time"], table["v(ready)"], level, rising=True)
     if opened.size == 0 or ready.size == 0:
         raise WaveError("no complete window in the record")
@@ -55,7 +55,7 @@ def residual(table, start):
 
 
 def leakage(folder):
-    table = read_table(folder / "leakage.dat", ["time", "v(vout)", "v(mrst)", "v(ready)", "v(vdd)"])
+    table = read_table(folder / "leakage.dat", ["time", "v(vout)", "v(xdut.mrst)", "v(ready)", "v(vdd)"])
     opened, ready = window_start(table)
     current, capacitance = residual(table, opened[0])
     print(f"cf_pf = {capacitance * 1e12:.5f}")
@@ -64,7 +64,7 @@ def leakage(folder):
 
 
 def cancel(folder):
-    table = read_table(folder / "cancel.dat", ["time", "v(vout)", "v(mrst)", "v(ready)", "v(vdd)"])
+    table = read_table(folder / "cancel.dat", ["time", "v(vout)", "v(xdut.mrst)", "v(ready)", "v(vdd)"])
     opened, ready = window_start(table)
     if opened.size < 2:
         raise WaveError("the open-loop window is missing")
@@ -104,7 +104,7 @@ def tian(folder, names):
 
 
 def wake(folder):
-    table = read_table(folder / "wake.dat", ["time", "v(vout)", "v(mrst)", "v(ready)", "v(pd)", "v(vdd)"])
+    table = read_table(folder / "wake.dat", ["time", "v(vout)", "v(xdut.mrst)", "v(ready)", "v(pd)", "v(vdd)"])
     level = threshold(table)
     release = crossings(table["time"], table["v(pd)"], level, rising=False)
     opened, _ = window_start(table)

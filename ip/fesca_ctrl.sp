@@ -1,0 +1,109 @@
+* fesca control: pad buffers, clock gate, reset synchroniser, sequencer rail, isolation and drivers
+*
+* Every device is thick-oxide sg13_hv. The lv devices tunnel about 0.5 nA per um2 of gate at
+* typical, which would take most of the power-down budget, while nothing here needs speed.
+
+.subckt fesca_ctrl_inv a y vdd vss wn=0.3u wp=0.6u
+xn y a vss vss sg13_hv_nmos w={wn} l=0.45u
+xp y a vdd vdd sg13_hv_pmos w={wp} l=0.45u
+.ends fesca_ctrl_inv
+
+.subckt fesca_ctrl_nand2 a b y vdd vss
+xna y a mid vss sg13_hv_nmos w=0.6u l=0.45u
+xnb mid b vss vss sg13_hv_nmos w=0.6u l=0.45u
+xpa y a vdd vdd sg13_hv_pmos w=0.6u l=0.45u
+xpb y b vdd vdd sg13_hv_pmos w=0.6u l=0.45u
+.ends fesca_ctrl_nand2
+
+.subckt fesca_ctrl_nor2 a b y vdd vss
+xna y a vss vss sg13_hv_nmos w=0.3u l=0.45u
+xnb y b vss vss sg13_hv_nmos w=0.3u l=0.45u
+xpa mid a vdd vdd sg13_hv_pmos w=1.2u l=0.45u
+xpb y b mid vdd sg13_hv_pmos w=1.2u l=0.45u
+.ends fesca_ctrl_nor2
+
+.subckt fesca_ctrl_nand3 a b c y vdd vss
+xna y a mid1 vss sg13_hv_nmos w=0.9u l=0.45u
+xnb mid1 b mid2 vss sg13_hv_nmos w=0.9u l=0.45u
+xnc mid2 c vss vss sg13_hv_nmos w=0.9u l=0.45u
+xpa y a vdd vdd sg13_hv_pmos w=0.6u l=0.45u
+xpb y b vdd vdd sg13_hv_pmos w=0.6u l=0.45u
+xpc y c vdd vdd sg13_hv_pmos w=0.6u l=0.45u
+.ends fesca_ctrl_nand3
+
+* conducts while n=1 and p=0
+.subckt fesca_ctrl_tgate a b n p vdd vss
+xn a n b vss sg13_hv_nmos w=0.3u l=0.45u
+xp a p b vdd sg13_hv_pmos w=0.6u l=0.45u
+.ends fesca_ctrl_tgate
+
+* rising-edge flop with asynchronous clear, clock and its complement supplied
+.subckt fesca_ctrl_dffr d q ck ckb clr vdd vss
+xin d m1 ckb ck vdd vss fesca_ctrl_tgate
+xmnor m1 clr m2 vdd vss fesca_ctrl_nor2
+xminv m2 m3 vdd vss fesca_ctrl_inv
+xmfb m3 m1 ck ckb vdd vss fesca_ctrl_tgate
+xsin m2 s1 ck ckb vdd vss fesca_ctrl_tgate
+xsnor s1 clr q vdd vss fesca_ctrl_nor2
+xsinv q s3 vdd vss fesca_ctrl_inv
+xsfb s3 s1 ckb ck vdd vss fesca_ctrl_tgate
+.ends fesca_ctrl_dffr
+
+.subckt fesca_ctrl clk pd cancel_en clk_seq rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready
++ mrst mrstb rrst rrstb inj injb pdo pdob vout ready vdd vss
+
+* power-down buffers
+xpd1 pd pdn vdd vss fesca_ctrl_inv
+xpd2 pdn pdo vdd vss fesca_ctrl_inv wn=1u wp=2u
+xpd3 pdo pdob vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
+
+* clock buffer
+xck1 clk clkn vdd vss fesca_ctrl_inv
+xck2 clkn clki vdd vss fesca_ctrl_inv
+
+* clock gate
+* The enable is latched while clk is low, so a release of pd with clk high cannot make a
+* rising edge. pd also enters the gate directly to stop the clock at once.
+xgl pdn gl1 clkn clki vdd vss fesca_ctrl_tgate
+xgli gl1 gl2 vdd vss fesca_ctrl_inv
+xglo gl2 gate_en vdd vss fesca_ctrl_inv
+xglf gate_en gl1 clki clkn vdd vss fesca_ctrl_tgate
+xgand clki gate_en pdn clk_seqn vdd vss fesca_ctrl_nand3
+xgout clk_seqn clk_seq vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
+
+* reset synchroniser on vdd
+xsck1 clk_seq sync_ckb vdd vss fesca_ctrl_inv
+xsck2 sync_ckb sync_ck vdd vss fesca_ctrl_inv
+xsync1 vdd sync1 sync_ck sync_ckb pdo vdd vss fesca_ctrl_dffr
+xsync2 sync1 sync2 sync_ck sync_ckb pdo vdd vss fesca_ctrl_dffr
+xrst1 sync2 rstnb vdd vss fesca_ctrl_inv
+xrst2 rstnb rstn_seq vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
+
+* sequencer rail header
+* 0.3 nA off at fast, 1.32 V and 70 C, and a few kilohms on, enough for the sequencer's
+* edges with its own rail capacitance.
+xhead vdd_seq pdo vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4
+
+* isolation, forced while rstn_seq=0
+* The seq_* inputs float while vdd_seq is off, so each one sits in series with an off device
+* of the forcing input to avoid a crowbar path.
+xisom seq_mrst rstnb mrst_n vdd vss fesca_ctrl_nor2
+xisor seq_rrst rstnb rrst_n vdd vss fesca_ctrl_nor2
+xisoi seq_inj rstn_seq inj_n vdd vss fesca_ctrl_nand2
+xisoy seq_ready rstn_seq ready_n vdd vss fesca_ctrl_nand2
+
+* switch drivers
+xdm1 mrst_n mrst vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
+xdm2 mrst mrstb vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
+xdr1 rrst_n rrst vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
+xdr2 rrst rrstb vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
+xdi1 inj_n inj vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
+xdi2 inj injb vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
+
+* ready driver, about 20 fF of sampling gate plus the pin
+xdy1 ready_n ready vdd vss fesca_ctrl_inv wn=1u wp=2u
+
+* vout pull-down
+xpull vout pdo vss vss sg13_hv_nmos w=0.6u l=0.45u
+
+.ends fesca_ctrl

@@ -1,0 +1,76 @@
+`timescale 1ns/1ps
+
+module fesca_seq (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic cancel_en,
+    output logic main_rst,
+    output logic rep_rst,
+    output logic inj_en,
+    output logic ready
+);
+
+    // remaining cycles of each state, minus one
+    localparam logic [9:0] WAKE_LAST      = 10'd12;
+    localparam logic [9:0] ACQUIRE_LAST   = 10'd1;
+    localparam logic [9:0] INTEGRATE_LAST = 10'd999;
+    localparam logic [9:0] RESET_LAST     = 10'd3;
+
+    logic [9:0] count;
+    logic       cancel_meta;
+    logic       cancel_sync;
+
+    // (main_rst, rep_rst, ready) is the state: 110 closed, 100 acquire, 000 integrate, 001 sample
+    logic closed, acquire, integrate, sample, last;
+
+    assign closed    = main_rst & rep_rst;
+    assign acquire   = main_rst & ~rep_rst;
+    assign integrate = ~main_rst & ~ready;
+    assign sample    = ready;
+    assign last      = (count == 10'd0);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cancel_meta <= 1'b0;
+            cancel_sync <= 1'b0;
+        end else begin
+            cancel_meta <= cancel_en;
+            cancel_sync <= cancel_meta;
+        end
+    end
+
+    // wake and reset share the closed state, and only the count loaded on entry differs
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            main_rst <= 1'b1;
+            rep_rst  <= 1'b1;
+            ready    <= 1'b0;
+            count    <= WAKE_LAST;
+        end else if (sample) begin
+            main_rst <= 1'b1;
+            rep_rst  <= 1'b1;
+            ready    <= 1'b0;
+            count    <= RESET_LAST;
+        end else if (!last) begin
+            count <= count - 10'd1;
+        end else if (closed) begin
+            rep_rst <= 1'b0;
+            count   <= ACQUIRE_LAST;
+        end else if (acquire) begin
+            main_rst <= 1'b0;
+            count    <= INTEGRATE_LAST;
+        end else if (integrate) begin
+            ready <= 1'b1;
+        end
+    end
+
+    // the injector enable may change only on an edge that both starts and ends with the
+    // gates closed, because a change with the replica gate open moves Crep's charge into iin
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            inj_en <= 1'b0;
+        else if (closed && !last)
+            inj_en <= cancel_sync;
+    end
+
+endmodule

@@ -1,0 +1,37 @@
+fesca supply: active current inside the first window, then power-down current
+.include ip/fesca.sp
+.include tb/board.sp
+
+* pd rises 1.5 ms into the first window; each average runs over whole clock cycles
+.param t0=192u ton=1.5m
+
+vsup vdd 0 {vdd}
+vboard vdda 0 {vdd}
+xdut vdd 0 iin vcm ibias clk pd cancel_en vout ready fesca
+
+xsense iin snode 0 board_sense
+isense snode 0 dc 50p
+
+ibsrc 0 ibias dc 100n
+vvcm vcm_s 0 0.3
+xrvcm vcm_s vcm 0 rhigh w=0.5u l=3.5u
+vclk clk_s 0 pulse(0 {vdd} 2u 5n 5n 4.995u 10u)
+xpclk clk_s clk 0 board_pad
+vpd pd_s 0 pwl(0 {vdd} 28u {vdd} 28.005u 0 {t0+ton} 0 {t0+ton+5n} {vdd})
+xppd pd_s pd 0 board_pad
+vcen cen_s 0 {vdd}
+xpcen cen_s cancel_en 0 board_pad
+
+xadc vout ready hold vdda 0 board_adc
+
+.save v(vout) i(vsup)
+.control
+tran 1u {t0+ton+1.5m}
+meas tran iact avg i(vsup) from={t0+0.5m} to={t0+1.5m}
+meas tran ipd avg i(vsup) from={t0+ton+1m} to={t0+ton+1.5m}
+let active = -iact*1e6
+let down = -ipd*1e9
+echo "iactive_ua = $&active"
+echo "ipd_na = $&down"
+.endc
+.end
