@@ -1,0 +1,99 @@
+Design review
+=============
+
+The architecture was reviewed before design work by readers who had no part in the plan and got only the
+requirements and the plan. They worked concrete cases by hand with the kit's model cards and Liberty and ran no
+simulation. The plan was fixed as below, and each finding is covered by the bench, test or run named in the last
+column. Rows and benches are those of ``signoff/fesca.toml``; recorded runs are under ``doc/runs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The switched sequencer rail wakes with no reset and no isolation. Its flops start unknown, a false integrate
+       state can lift ``iin`` and the 2 pF source by 0.3 V (60 % of full scale on ``vout``), and ``ready`` can pulse
+       at any count.
+     - high
+     - Two synchroniser flops stay on ``vdd``, cleared by ``pd`` with their clock gated. Their output holds every
+       sequencer flop in reset and every isolated output at its power-down value until two clock edges after ``pd``
+       falls. ``pd`` must be high while ``vdd`` ramps.
+     - ``wake`` bench from power-down (rows ``wake_time``, ``wake_first_window``); the sequencer's Icarus reset test
+       with random and unknown start states is pending with the sequencer bench.
+   * - 2
+     - One PMOS-input five-transistor output cannot drive the PMOS injector off. The source side always passes its
+       limiter current, the net injection spans only 0 to +1.6 times the leakage, the loop rails and the
+       cancellation ratio is about 1.
+     - high
+     - Separate NMOS and PMOS injector drives, each reaching within 0.1 V of its own rail, offset so that one side
+       is off at balance (class B).
+     - ``make injector``: net injected current against error-amplifier input at three corners, spanning plus and
+       minus twice the summed leakage, with each half's standing current.
+   * - 3
+     - Zero-Vgs limiters sized at fast fall 20 to 40 times at typical and about 10^4 times at slow, far under the
+       OTA input's gate current, so the loop rails and the typical full-scale step falls under 0.49 V.
+     - high
+     - Injector range from a corner-stable pA current derived from the bias, sized against the summed leakage at
+       every corner. OTA input area near 1 um2.
+     - ``make inventory`` (each device's current into ``iin`` at three corners) and ``make injector``.
+   * - 4
+     - A dummy gate-driven from ``vrep`` follows the error amplifier's offset, and misses about 30 % of the OTA
+       input's gate current (near 10 pA at 3 sigma).
+     - high
+     - The dummy is biased by its own copy of the input device's current with a free source.
+     - Row ``residual`` over 30 mismatch samples at fast; ``make inventory`` records the dummy's current.
+   * - 5
+     - A 0 pA leakage window leaves the switch with no drain-source voltage, so channel leakage is not judged, and
+       a slope converted with the typical 2.00 pF reads 11 pA of false residual at fast.
+     - medium
+     - Integrate 100 pA for 6 ms (``vout`` up by about 0.3 V), step the sense current to 0 with a real edge, fit the
+       slope over the last 4 ms, and take Cf from the same run.
+     - ``leakage`` and ``cancel`` benches; ``tests/test_integrator.py`` (known slopes, both polarities, a factor
+       of 2, a swapped drive).
+   * - 6
+     - With both gates open no DC operating point exists with the OTA linear, so ``.noise`` and the loop gains
+       describe a saturated amplifier.
+     - medium
+     - A bench-only 1 TH inductor and DC source across Cf hold ``vout`` at 0.3 V and 0.86 V and are open above
+       1 uHz.
+     - ``noise`` and ``ota_loop`` benches print ``vout`` at their operating points.
+   * - 7
+     - A ``cancel_en`` change mid-window moves up to 75 fC through the matched half into ``iin`` (37 mV on
+       ``vout``).
+     - medium
+     - The sequencer synchronises ``cancel_en`` and applies it only while both gates are closed.
+     - ``cancel`` bench drops ``cancel_en`` 8 ms into its first window, whose residual must show no change; the
+       sequencer bench check is pending with that bench.
+   * - 8
+     - The active supply table does not close (765 nA against 800 nA with decap fill and the dummy), and
+       ``d_cosim`` draws no current.
+     - medium
+     - Fill cells without decaps, sequencer budget 70 nA, dummy 75 nA with a 150 nA OTA tail (610 nA), and the
+       routed gate netlist in the supply bench.
+     - ``supply`` bench; the gate netlist in it is pending with the flow.
+   * - 9
+     - Default ``chgtol`` (10 fC) and ``abstol`` (1 pA) are the size of the figures.
+     - medium
+     - ``abstol=1e-15 chgtol=1e-18 reltol=1e-4`` (with ``gmin=1e-16``) for every bench; the cancellation ratio
+       uses magnitudes with 0.05 pA as its floor.
+     - ``make tolerance``: the leakage run at ten times tighter tolerances.
+   * - 10
+     - The injector's transconductance grows with its current, so the cancellation loop's crossover rises toward
+       the error amplifier's output pole at fast.
+     - medium
+     - Dominant pole at ``vrep``, the amplifier's output pole kept well above crossover at fast.
+     - Row ``cancel_stability`` at every corner (``cancel_loop`` bench).
+   * - 11
+     - CI time was underestimated (84 CPU minutes before faults, 160 to 345 with them).
+     - medium
+     - Mismatch samples run one 10 ms window, the open-loop window runs only in the nominal ``cancel`` bench, and
+       the cancellation fault aims at ``cancel_ratio``.
+     - CPU time of each bench recorded in the README.
+
+The plan's first claim that the loop acquires with both gates closed was wrong, since both amplifier inputs then
+sit on ``vout``. The acquire state (main gate closed, replica gate open for two cycles) replaces it.

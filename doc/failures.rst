@@ -1,0 +1,4 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix.
