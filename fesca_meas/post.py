@@ -125,7 +125,7 @@ BENCHES = {
     "cancel": cancel,
     "noise": noise_bench,
     "ota_loop": lambda folder: tian(folder, ["reset", "integrate_low", "integrate_high"]),
-    "cancel_loop": lambda folder: tian(folder, ["cancel"]),
+    "cancel_loop": lambda folder: tian(folder, ["cancel_low", "cancel_high"]),
     "wake": wake,
 }
 

@@ -4,7 +4,7 @@
 
 xbias ibias ib_ota ib_core pdo pdob vdd vss fesca_bias
 xota vcm iin vout ib_ota vdd vss fesca_ota
-xcore iin vout ib_core mrst mrstb rrst rrstb inj injb vdd vss fesca_core
+xcore iin vout ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd vss fesca_core
 xctrl clk pd cancel_en clk_seq rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready
 + mrst mrstb rrst rrstb inj injb pdo pdob vout ready vdd vss fesca_ctrl
 
@@ -19,6 +19,8 @@ aseq_out [seq_mrst_d seq_rrst_d seq_inj_d seq_ready_d] [seq_mrst seq_rrst seq_in
 .model fesca_seq_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * wire loads
+xw_clk clk vss cparasitic c=10f
+xw_pd pd vss cparasitic c=10f
 xw_vout vout vss cparasitic c=20f
 xw_mrst mrst vss cparasitic c=5f
 xw_mrstb mrstb vss cparasitic c=5f

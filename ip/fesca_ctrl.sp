@@ -22,14 +22,14 @@ xpa mid a vdd vdd sg13_hv_pmos w=1.2u l=0.45u
 xpb y b mid vdd sg13_hv_pmos w=1.2u l=0.45u
 .ends fesca_ctrl_nor2
 
-.subckt fesca_ctrl_nand3 a b c y vdd vss
-xna y a mid1 vss sg13_hv_nmos w=0.9u l=0.45u
-xnb mid1 b mid2 vss sg13_hv_nmos w=0.9u l=0.45u
-xnc mid2 c vss vss sg13_hv_nmos w=0.9u l=0.45u
-xpa y a vdd vdd sg13_hv_pmos w=0.6u l=0.45u
-xpb y b vdd vdd sg13_hv_pmos w=0.6u l=0.45u
-xpc y c vdd vdd sg13_hv_pmos w=0.6u l=0.45u
-.ends fesca_ctrl_nand3
+.subckt fesca_ctrl_nor3 a b c y vdd vss
+xna y a vss vss sg13_hv_nmos w=0.3u l=0.45u
+xnb y b vss vss sg13_hv_nmos w=0.3u l=0.45u
+xnc y c vss vss sg13_hv_nmos w=0.3u l=0.45u
+xpa mid1 a vdd vdd sg13_hv_pmos w=1.2u l=0.45u
+xpb mid2 b mid1 vdd sg13_hv_pmos w=1.2u l=0.45u
+xpc y c mid2 vdd sg13_hv_pmos w=1.2u l=0.45u
+.ends fesca_ctrl_nor3
 
 * conducts while n=1 and p=0
 .subckt fesca_ctrl_tgate a b n p vdd vss
@@ -62,17 +62,18 @@ xck1 clk clkn vdd vss fesca_ctrl_inv
 xck2 clkn clki vdd vss fesca_ctrl_inv
 
 * clock gate
-* The enable is latched while clk is low, so a release of pd with clk high cannot make a
+* The latch samples pd while clk is low, so a release of pd with clk high cannot make a
 * rising edge. pd also enters the gate directly to stop the clock at once.
-xgl pdn gl1 clkn clki vdd vss fesca_ctrl_tgate
+xgl pdo gl1 clkn clki vdd vss fesca_ctrl_tgate
 xgli gl1 gl2 vdd vss fesca_ctrl_inv
-xglo gl2 gate_en vdd vss fesca_ctrl_inv
-xglf gate_en gl1 clki clkn vdd vss fesca_ctrl_tgate
-xgand clki gate_en pdn clk_seqn vdd vss fesca_ctrl_nand3
-xgout clk_seqn clk_seq vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
+xglo gl2 gate_off vdd vss fesca_ctrl_inv
+xglf gate_off gl1 clki clkn vdd vss fesca_ctrl_tgate
+xgate clkn gate_off pdo clk_seq vdd vss fesca_ctrl_nor3
 
 * reset synchroniser on vdd
-xsck1 clk_seq sync_ckb vdd vss fesca_ctrl_inv
+* Its clock stops once rstn_seq is high, which saves power and a few hundred
+* simulator steps on every clock edge. pd clears the flops and restarts it.
+xsck1 clk_seq rstnb sync_ckb vdd vss fesca_ctrl_nand2
 xsck2 sync_ckb sync_ck vdd vss fesca_ctrl_inv
 xsync1 vdd sync1 sync_ck sync_ckb pdo vdd vss fesca_ctrl_dffr
 xsync2 sync1 sync2 sync_ck sync_ckb pdo vdd vss fesca_ctrl_dffr

@@ -1,0 +1,30 @@
+.subckt fesca_bias ibias ib_ota ib_core pd pdb vdd vss
+
+* Driven by the external 100 nA reference, so no start-up circuit is needed.
+
+* reference diode, 4 units of 25 nA
+xndiode sdiode ibias vss vss sg13_lv_nmos w=4u l=4u ng=4
+xncdiode ibias ibias sdiode vss sg13_lv_nmos w=16u l=1u ng=4
+
+* gate line switch
+xnpass ibias pdb gate vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+xnclamp gate pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* ota sink, 2 units
+* self-cascode outputs because a plain lv nmos mirror moves by 30 % from 0.2 V to 0.6 V of drain voltage
+xnota sota gate vss vss sg13_lv_nmos w=2u l=4u ng=2
+xncota dota gate sota vss sg13_lv_nmos w=8u l=1u ng=2
+xnsota ib_ota pdb dota vss sg13_lv_nmos w=0.15u l=4u ng=1
+
+* core sink, 1 unit
+xncore score gate vss vss sg13_lv_nmos w=1u l=4u ng=1
+xnccore dcore gate score vss sg13_lv_nmos w=4u l=1u ng=1
+xnscore ib_core pdb dcore vss sg13_lv_nmos w=0.15u l=4u ng=1
+
+* power-down pull-ups
+* The lv nmos still leaks about 0.2 nA at zero gate voltage. The series switches cut that,
+* and the pull-ups take the load diodes to zero gate voltage so their mirrors copy nothing.
+xpota ib_ota pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xpcore ib_core pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+.ends fesca_bias
