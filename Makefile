@@ -31,15 +31,18 @@ check: test signoff
 # design-review runs, recorded under doc/runs
 review: inventory injector tolerance
 
-inventory: rtl
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) inventory --corner $$corner; done | tee doc/runs/inventory.txt
-
-injector: rtl
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) injector --corner $$corner; done | tee doc/runs/injector.txt
+# each record starts with the commands that made it
+inventory injector: rtl
+	{ for corner in $(CORNERS); do \
+	    echo "$$ signoff sim $(CONFIG) $@ --corner $$corner"; \
+	    $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; \
+	  done; } | tee doc/runs/$@.txt
 
 tolerance: rtl
-	$(SIGNOFF) sim $(CONFIG) leakage --corner fast | tee doc/runs/tolerance.txt
-	$(SIGNOFF) sim $(CONFIG) leakage_tight --corner fast | tee -a doc/runs/tolerance.txt
+	{ for bench in leakage leakage_tight; do \
+	    echo "$$ signoff sim $(CONFIG) $$bench --corner fast"; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner fast || exit 1; \
+	  done; } | tee doc/runs/$@.txt
 
 clean:
 	rm -rf build

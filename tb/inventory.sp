@@ -1,0 +1,111 @@
+fesca inventory: each block's current into iin with the cancellation loop closed
+* the leaves run as in the top with the gates open and vout held at 0.3 V and 0.86 V; the
+* core's own parts are then run apart at the same node voltages to split its share
+
+.include tb/board.sp
+vsup vdd 0 {vdd}
+xbias ibias ib_ota ib_core pdo pdob vdd 0 fesca_bias
+xota vcm ota_inn vout ib_ota vdd 0 fesca_ota
+xcore core_iin vout ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd 0 fesca_core
+vota iin ota_inn dc 0
+vcore iin core_iin dc 0
+
+* bench-only holds of the integrate-phase operating point (see the noise bench)
+lhold iin hold_l 1e18
+vhold vout hold_l dc 0
+lpin vrep vrep_pin 1e18
+vpin vrep_pin 0 dc 0.3
+
+xsense iin snode 0 board_sense
+isense snode 0 dc 0
+ibsrc 0 ibias dc 100n
+vvcm vcm_s 0 0.3
+xrvcm vcm_s vcm 0 rhigh w=0.5u l=3.5u
+vpdo pdo 0 0
+vpdob pdob 0 {vdd}
+vmrst mrst 0 0
+vmrstb mrstb 0 {vdd}
+vrrst rrst 0 0
+vrrstb rrstb 0 {vdd}
+vinj inj 0 {vdd}
+vinjb injb 0 0
+
+* the core's parts apart, each iin pin on its own source
+xpmain p_iin p_vout 0 vdd vdd 0 fesca_tgate
+xperr p_err p_vrep p_drive p_bias vdd 0 fesca_erramp
+xpinj p_drive2 p_vgn p_vgp p_vrep p_inj p_bias vdd 0 vdd 0 fesca_injector
+vpiin p_iin 0 0.3
+vperr p_err 0 0.3
+vpinj p_inj 0 0.3
+vpvout p_vout 0 0.3
+vpvrep p_vrep 0 0.3
+vpbias p_bias 0 0.6
+vpdrive p_drive2 0 0.3
+
+.control
+* vout at 0.3 V
+dc vpin 0.2 0.4 0.5m
+meas dc vbalance when i(vpin)=0
+alter vpin dc=$&vbalance
+op
+let node_iin = v(iin)
+let node_vout = v(vout)
+let node_vrep = v(vrep)
+let node_bias = v(ib_core)
+let node_drive = v(xcore.drive)
+alter vpiin dc=$&node_iin
+alter vperr dc=$&node_iin
+alter vpinj dc=$&node_iin
+alter vpvout dc=$&node_vout
+alter vpvrep dc=$&node_vrep
+alter vpbias dc=$&node_bias
+alter vpdrive dc=$&node_drive
+op
+let ota_pa = -i(vota)*1e12
+let core_pa = -i(vcore)*1e12
+let main_pa = i(vpiin)*1e12
+let erramp_pa = i(vperr)*1e12
+let injector_pa = i(vpinj)*1e12
+let total_pa = ota_pa + core_pa
+echo "vout_low_v = $&v(vout)"
+echo "ota_input_low_pa = $&ota_pa"
+echo "main_gate_low_pa = $&main_pa"
+echo "erramp_input_low_pa = $&erramp_pa"
+echo "injector_low_pa = $&injector_pa"
+echo "core_low_pa = $&core_pa"
+echo "total_low_pa = $&total_pa"
+
+* vout at 0.86 V
+alter vhold dc=0.56
+dc vpin 0.2 0.4 0.5m
+meas dc vbalance when i(vpin)=0
+alter vpin dc=$&vbalance
+op
+let node_iin = v(iin)
+let node_vout = v(vout)
+let node_vrep = v(vrep)
+let node_bias = v(ib_core)
+let node_drive = v(xcore.drive)
+alter vpiin dc=$&node_iin
+alter vperr dc=$&node_iin
+alter vpinj dc=$&node_iin
+alter vpvout dc=$&node_vout
+alter vpvrep dc=$&node_vrep
+alter vpbias dc=$&node_bias
+alter vpdrive dc=$&node_drive
+op
+let ota_pa = -i(vota)*1e12
+let core_pa = -i(vcore)*1e12
+let main_pa = i(vpiin)*1e12
+let erramp_pa = i(vperr)*1e12
+let injector_pa = i(vpinj)*1e12
+let total_pa = ota_pa + core_pa
+echo "vout_high_v = $&v(vout)"
+echo "ota_input_high_pa = $&ota_pa"
+echo "main_gate_high_pa = $&main_pa"
+echo "erramp_input_high_pa = $&erramp_pa"
+echo "injector_high_pa = $&injector_pa"
+echo "core_high_pa = $&core_pa"
+echo "total_high_pa = $&total_pa"
+.endc
+.end
