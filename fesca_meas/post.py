@@ -23,7 +23,9 @@ RESOLUTION = 0.05e-12
 
 
 def threshold(table):
-    return 0.5 * float(np.max(table["v(vdd)"]))
+    """Half the supply, taken from the highest logic level in the record."""
+    levels = [np.max(table[name]) for name in ("v(vdd)", "v(mrst)", "v(xdut.mrst)") if name in table]
+    return 0.5 * float(max(levels))
 
 
 def chain(folder):
@@ -39,14 +41,12 @@ def chain(folder):
     print(f"inl_pct = {integrator.endpoint_inl(currents, steps):.4f}")
 
 
-def window_start(table):
-    """Opening edge of the main gate before the first ready pulse."""
-    level = threshold(table)
-    opened = crossings(table["time"], table["v(xdut.mrst)"], level, rising=False)
-    ready = crossings(table["time"], table["v(ready)"], level, rising=True)
-    if opened.size == 0 or ready.size == 0:
-        raise WaveError("no complete window in the record")
-    return opened, ready
+def window_start(table, gate="v(xdut.mrst)"):
+    """Opening edges of the main gate."""
+    opened = crossings(table["time"], table[gate], threshold(table), rising=False)
+    if opened.size == 0:
+        raise WaveError("the main gate never opens")
+    return opened
 
 
 def residual(table, start):
@@ -55,17 +55,16 @@ def residual(table, start):
 
 
 def leakage(folder):
-    table = read_table(folder / "leakage.dat", ["time", "v(vout)", "v(xdut.mrst)", "v(ready)", "v(vdd)"])
-    opened, ready = window_start(table)
+    table = read_table(folder / "leakage.dat", ["time", "v(vout)", "v(mrst)"])
+    opened = window_start(table, "v(mrst)")
     current, capacitance = residual(table, opened[0])
     print(f"cf_pf = {capacitance * 1e12:.5f}")
-    print(f"window_ms = {(ready[0] - opened[0]) * 1e3:.4f}")
     print(f"residual_pa = {current * 1e12:.4f}")
 
 
 def cancel(folder):
     table = read_table(folder / "cancel.dat", ["time", "v(vout)", "v(xdut.mrst)", "v(ready)", "v(vdd)"])
-    opened, ready = window_start(table)
+    opened = window_start(table)
     if opened.size < 2:
         raise WaveError("the open-loop window is missing")
     closed_loop, capacitance = residual(table, opened[0])
@@ -107,7 +106,7 @@ def wake(folder):
     table = read_table(folder / "wake.dat", ["time", "v(vout)", "v(xdut.mrst)", "v(ready)", "v(pd)", "v(vdd)"])
     level = threshold(table)
     release = crossings(table["time"], table["v(pd)"], level, rising=False)
-    opened, _ = window_start(table)
+    opened = window_start(table)
     if release.size == 0:
         raise WaveError("pd never falls")
     steps = integrator.window_steps(table["time"], table["v(vout)"], table["v(ready)"], level, VCM)

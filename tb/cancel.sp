@@ -26,10 +26,11 @@ xpcen cen_s cancel_en 0 board_pad
 xadc vout ready hold vdda 0 board_adc
 
 .save v(vout) v(ready) v(vdd) v(xdut.mrst)
+.csparam tstop={t0+frame+10.03m}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u {t0+frame+10.03m}
+tran 1u $&tstop
 linearize v(vout) v(ready) v(vdd) v(xdut.mrst)
 wrdata cancel.dat v(vout) v(xdut.mrst) v(ready) v(vdd)
 .endc

@@ -32,10 +32,11 @@ xpcen cen_s cancel_en 0 board_pad
 xadc vout ready hold vdda 0 board_adc
 
 .save v(vout) v(ready) v(vdd)
+.csparam tstop={t0+4*frame+10.05m}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u {t0+4*frame+10.05m}
+tran 1u $&tstop
 linearize v(vout) v(ready) v(vdd)
 wrdata chain.dat v(vout) v(ready) v(vdd)
 .endc

@@ -1,33 +1,50 @@
-.include ip/fesca.sp
+* the analog blocks as wired in the top, their switch drives from the bench with real edges,
+* so that each mismatch sample is one 10 ms window with no sequencer clock
+
 .include tb/board.sp
 
-* first window start after pd release; the sense current falls 0.1 ms before the quiet fit starts
-.param t0=192u tfall=5.9m
+* gates close at rest; the replica gate opens at t1, the main gate at t0 (window start)
+.param t1=150u t0=170u tfall=5.9m
 
 vsup vdd 0 {vdd}
 vboard vdda 0 {vdd}
-xdut vdd 0 iin vcm ibias clk pd cancel_en vout ready fesca
+xbias ibias ib_ota ib_core pdo pdob vdd 0 fesca_bias
+xota vcm iin vout ib_ota vdd 0 fesca_ota
+xcore iin vout ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd 0 fesca_core
+xwire_mrst mrst 0 cparasitic c=5f
+xwire_mrstb mrstb 0 cparasitic c=5f
+xwire_rrst rrst 0 cparasitic c=5f
+xwire_rrstb rrstb 0 cparasitic c=5f
 
 xsense iin snode 0 board_sense
-isense snode 0 pwl(0 0 100u 0 101u 100p {t0+tfall} 100p {t0+tfall+10u} 0)
+isense snode 0 pwl(0 100p {t0+tfall} 100p {t0+tfall+10u} 0)
+xadc vout ready hold vdda 0 board_adc
+vready ready 0 0
 
 ibsrc 0 ibias dc 100n
 vvcm vcm_s 0 0.3
 xrvcm vcm_s vcm 0 rhigh w=0.5u l=3.5u
-vclk clk_s 0 pulse(0 {vdd} 2u 5n 5n 4.995u 10u)
-xpclk clk_s clk 0 board_pad
-vpd pd_s 0 pwl(0 {vdd} 28u {vdd} 28.005u 0)
-xppd pd_s pd 0 board_pad
-vcen cen_s 0 {vdd}
-xpcen cen_s cancel_en 0 board_pad
+vpdo pdo 0 0
+vpdob pdob 0 {vdd}
+vinj inj 0 {vdd}
+vinjb injb 0 0
 
-xadc vout ready hold vdda 0 board_adc
+* switch drives: 1 ns edges through 5 kOhm, about a driver inverter's output resistance
+vmrst mrst_s 0 pwl(0 {vdd} {t0} {vdd} {t0+1n} 0)
+vmrstb mrstb_s 0 pwl(0 0 {t0} 0 {t0+1n} {vdd})
+vrrst rrst_s 0 pwl(0 {vdd} {t1} {vdd} {t1+1n} 0)
+vrrstb rrstb_s 0 pwl(0 0 {t1} 0 {t1+1n} {vdd})
+xrmrst mrst_s mrst 0 rhigh w=0.5u l=1.7u
+xrmrstb mrstb_s mrstb 0 rhigh w=0.5u l=1.7u
+xrrrst rrst_s rrst 0 rhigh w=0.5u l=1.7u
+xrrrstb rrstb_s rrstb 0 rhigh w=0.5u l=1.7u
 
-.save v(vout) v(ready) v(vdd) v(xdut.mrst)
+.save v(vout) v(mrst)
+.csparam tstop={t0+10m}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u {t0+10.03m}
-linearize v(vout) v(ready) v(vdd) v(xdut.mrst)
-wrdata leakage.dat v(vout) v(xdut.mrst) v(ready) v(vdd)
+tran 1u $&tstop
+linearize v(vout) v(mrst)
+wrdata leakage.dat v(vout) v(mrst)
 .endc

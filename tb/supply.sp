@@ -25,10 +25,12 @@ xpcen cen_s cancel_en 0 board_pad
 xadc vout ready hold vdda 0 board_adc
 
 .save v(vout) i(vsup)
+.csparam tact0={t0+0.5m} tact1={t0+1.5m} tpd0={t0+ton+1m} tpd1={t0+ton+1.5m}
+.csparam tstop={t0+ton+1.5m}
 .control
-tran 1u {t0+ton+1.5m}
-meas tran iact avg i(vsup) from={t0+0.5m} to={t0+1.5m}
-meas tran ipd avg i(vsup) from={t0+ton+1m} to={t0+ton+1.5m}
+tran 1u $&tstop
+meas tran iact avg i(vsup) from=$&tact0 to=$&tact1
+meas tran ipd avg i(vsup) from=$&tpd0 to=$&tpd1
 let active = -iact*1e6
 let down = -ipd*1e9
 echo "iactive_ua = $&active"
