@@ -1,26 +1,25 @@
-* fesca macro
-
 .subckt fesca vdd vss iin vcm ibias clk pd cancel_en vout ready
 
 xbias ibias ib_ota ib_core pdo pdob vdd vss fesca_bias
 xota vcm iin vout ib_ota vdd vss fesca_ota
 xcore iin vout ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd vss fesca_core
-xctrl clk pd cancel_en clk_seq rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready
+xctrl clk pd rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready
 + mrst mrstb rrst rrstb inj injb pdo pdob vout ready vdd vss fesca_ctrl
 
 * sequencer
+* The bridges work against ground, so vss must be the deck's node 0.
 * d_cosim maps the vectors onto the module's ports in declaration order, inputs first
 * (clk rst_n cancel_en) and then outputs (main_rst rep_rst inj_en ready).
-aseq_in [clk_seq rstn_seq cancel_en] [clk_seq_d rstn_seq_d cancel_en_d] fesca_seq_in
-aseq [clk_seq_d rstn_seq_d cancel_en_d] [seq_mrst_d seq_rrst_d seq_inj_d seq_ready_d] fesca_seq_logic
+aseq_in [clk rstn_seq cancel_en] [clk_d rstn_seq_d cancel_en_d] fesca_seq_in
+aseq [clk_d rstn_seq_d cancel_en_d] [seq_mrst_d seq_rrst_d seq_inj_d seq_ready_d] fesca_seq_logic
 aseq_out [seq_mrst_d seq_rrst_d seq_inj_d seq_ready_d] [seq_mrst seq_rrst seq_inj seq_ready] fesca_seq_out
 .model fesca_seq_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model fesca_seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fesca_seq.vvp"]
 .model fesca_seq_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * wire loads
-xw_clk clk vss cparasitic c=10f
-xw_pd pd vss cparasitic c=10f
+xw_clk clk vss cparasitic c=100f
+xw_pd pd vss cparasitic c=100f
 xw_vout vout vss cparasitic c=20f
 xw_mrst mrst vss cparasitic c=5f
 xw_mrstb mrstb vss cparasitic c=5f
@@ -32,8 +31,7 @@ xw_pdo pdo vss cparasitic c=5f
 xw_pdob pdob vss cparasitic c=5f
 xw_ready ready vss cparasitic c=10f
 
-* sequencer clock pins and rail, which d_cosim does not model
-xw_clk_seq clk_seq vss cparasitic c=30f
+* sequencer inputs and rail, which d_cosim does not load
 xw_vdd_seq vdd_seq vss cparasitic c=200f
 xw_seq_mrst seq_mrst vss cparasitic c=3f
 xw_seq_rrst seq_rrst vss cparasitic c=3f

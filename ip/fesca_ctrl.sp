@@ -1,7 +1,6 @@
-* fesca control: pad buffers, clock gate, reset synchroniser, sequencer rail, isolation and drivers
-*
-* Every device is thick-oxide sg13_hv. The lv devices tunnel about 0.5 nA per um2 of gate at
-* typical, which would take most of the power-down budget, while nothing here needs speed.
+* Every device is thick-oxide sg13_hv at its minimum length of 0.45 um. The lv devices tunnel
+* about 0.5 nA per um2 of gate at typical, which would take most of the power-down budget, and
+* nothing here needs speed. PMOS are twice the NMOS width, which balances the edges well enough.
 
 .subckt fesca_ctrl_inv a y vdd vss wn=0.3u wp=0.6u
 xn y a vss vss sg13_hv_nmos w={wn} l=0.45u
@@ -22,15 +21,6 @@ xpa mid a vdd vdd sg13_hv_pmos w=1.2u l=0.45u
 xpb y b mid vdd sg13_hv_pmos w=1.2u l=0.45u
 .ends fesca_ctrl_nor2
 
-.subckt fesca_ctrl_nor3 a b c y vdd vss
-xna y a vss vss sg13_hv_nmos w=0.3u l=0.45u
-xnb y b vss vss sg13_hv_nmos w=0.3u l=0.45u
-xnc y c vss vss sg13_hv_nmos w=0.3u l=0.45u
-xpa mid1 a vdd vdd sg13_hv_pmos w=1.2u l=0.45u
-xpb mid2 b mid1 vdd sg13_hv_pmos w=1.2u l=0.45u
-xpc y c mid2 vdd sg13_hv_pmos w=1.2u l=0.45u
-.ends fesca_ctrl_nor3
-
 * conducts while n=1 and p=0
 .subckt fesca_ctrl_tgate a b n p vdd vss
 xn a n b vss sg13_hv_nmos w=0.3u l=0.45u
@@ -49,40 +39,37 @@ xsinv q s3 vdd vss fesca_ctrl_inv
 xsfb s3 s1 ckb ck vdd vss fesca_ctrl_tgate
 .ends fesca_ctrl_dffr
 
-.subckt fesca_ctrl clk pd cancel_en clk_seq rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready
+.subckt fesca_ctrl clk pd rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready
 + mrst mrstb rrst rrstb inj injb pdo pdob vout ready vdd vss
 
 * power-down buffers
+* pdo drives the header gate, the pull-down, four clear inputs and fesca_bias
 xpd1 pd pdn vdd vss fesca_ctrl_inv
 xpd2 pdn pdo vdd vss fesca_ctrl_inv wn=1u wp=2u
 xpd3 pdo pdob vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 
-* clock buffer
-xck1 clk clkn vdd vss fesca_ctrl_inv
-xck2 clkn clki vdd vss fesca_ctrl_inv
-
-* clock gate
-* The latch samples pd while clk is low, so a release of pd with clk high cannot make a
-* rising edge. pd also enters the gate directly to stop the clock at once.
-xgl pdo gl1 clkn clki vdd vss fesca_ctrl_tgate
-xgli gl1 gl2 vdd vss fesca_ctrl_inv
-xglo gl2 gate_off vdd vss fesca_ctrl_inv
-xglf gate_off gl1 clki clkn vdd vss fesca_ctrl_tgate
-xgate clkn gate_off pdo clk_seq vdd vss fesca_ctrl_nor3
+* synchroniser clock
+* A pass gate admits clk only from the release of pd until rstn_seq rises, and a pull-down
+* holds the inner clock low otherwise. No gate input hangs on clk, so the running clock
+* toggles nothing here, and the sequencer takes clk on its own rail.
+xckpass clk ckin cken ckenb vdd vss fesca_ctrl_tgate
+xckhold ckin ckenb vss vss sg13_hv_nmos w=0.3u l=0.45u
+xcken pdo sync2 cken vdd vss fesca_ctrl_nor2
+xckenb cken ckenb vdd vss fesca_ctrl_inv
+xsck1 ckin sync_ckb vdd vss fesca_ctrl_inv
+xsck2 sync_ckb sync_ck vdd vss fesca_ctrl_inv
 
 * reset synchroniser on vdd
-* Its clock stops once rstn_seq is high, which saves power and a few hundred
-* simulator steps on every clock edge. pd clears the flops and restarts it.
-xsck1 clk_seq rstnb sync_ckb vdd vss fesca_ctrl_nand2
-xsck2 sync_ckb sync_ck vdd vss fesca_ctrl_inv
+* If pd falls while clk is high, the first edge reaches the flops one gate delay after their
+* clear lifts. The first flop's data has been high all along, so it takes that edge cleanly.
 xsync1 vdd sync1 sync_ck sync_ckb pdo vdd vss fesca_ctrl_dffr
 xsync2 sync1 sync2 sync_ck sync_ckb pdo vdd vss fesca_ctrl_dffr
 xrst1 sync2 rstnb vdd vss fesca_ctrl_inv
 xrst2 rstnb rstn_seq vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 
 * sequencer rail header
-* 0.3 nA off at fast, 1.32 V and 70 C, and a few kilohms on, enough for the sequencer's
-* edges with its own rail capacitance.
+* 1.4 kohm on at slow, so 70 nA of sequencer current drops 0.1 mV. Off, the whole block
+* leaks 2 pA at typical and 0.23 nA at fast.
 xhead vdd_seq pdo vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4
 
 * isolation, forced while rstn_seq=0
@@ -94,6 +81,7 @@ xisoi seq_inj rstn_seq inj_n vdd vss fesca_ctrl_nand2
 xisoy seq_ready rstn_seq ready_n vdd vss fesca_ctrl_nand2
 
 * switch drivers
+* each load is a transmission-gate input of a few fF plus wire
 xdm1 mrst_n mrst vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 xdm2 mrst mrstb vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 xdr1 rrst_n rrst vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
@@ -105,6 +93,7 @@ xdi2 inj injb vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 xdy1 ready_n ready vdd vss fesca_ctrl_inv wn=1u wp=2u
 
 * vout pull-down
+* sinks 3 uA at 25 mV when on, and 22 fA from 0.86 V when off
 xpull vout pdo vss vss sg13_hv_nmos w=0.6u l=0.45u
 
 .ends fesca_ctrl
