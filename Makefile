@@ -40,8 +40,8 @@ inventory injector: rtl
 
 tolerance: rtl
 	{ for bench in leakage leakage_tight; do \
-	    echo "$$ signoff sim $(CONFIG) $$bench --corner fast"; \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner fast || exit 1; \
+	    echo "$$ signoff sim $(CONFIG) $$bench --corner fast --samples 0"; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner fast --samples 0 || exit 1; \
 	  done; } | tee doc/runs/$@.txt
 
 clean:

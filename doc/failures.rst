@@ -1,4 +1,50 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix.
+Each entry gives what failed, its cause and the fix. Figures are from schematic runs at the corner named.
+
+OTA gain with plain NMOS loads
+------------------------------
+
+The first OTA, with single ``sg13_lv_nmos`` 1u/2u mirror loads, reached only 58 to 63 dB of open-loop gain.
+The lv NMOS gives a gm/gds near 30 in weak inversion, even at long length. Each load and the second-stage device
+became a self-cascode (a wide 8u/1u or 16u/1u device stacked on the original), which gives about 93 dB at
+typical and 80 to 83 dB at fast. At fast the stacked device of the second stage needed a 1.7 times higher current
+density than the load to stay out of triode.
+
+Zero-Vgs leakage of lv NMOS switches and limiters
+-------------------------------------------------
+
+An lv NMOS at zero gate voltage passes about 2 nA per 0.5 um of width at fast, 1.32 V and 70 C, and a 0.15u/4u
+device still about 30 pA. Three parts changed because of it. The bias block's power-down uses series switches
+and PMOS pull-ups on the load diodes instead of a gate clamp alone. The injector's NMOS sink halves keep their
+gates on ``vss`` and are throttled from their sources (net ``vgn``), because a gate driven to within 0.1 V of
+``vss`` cannot turn them off at fast. The sink side's range is therefore set by zero-Vgs conduction and moves
+about 230 times between corners, unlike the bias-derived range that the design review asked for; it still spans
+more than twice the summed leakage at every corner (``doc/runs/injector.txt``).
+
+Closed cancellation loop has no DC solution at slow
+---------------------------------------------------
+
+At slow every ``.op`` of the closed loop failed gmin and source stepping, and ngspice fell back to a transient
+operating point without an error. In ``ota_loop`` that left ``vout`` at 0.965 V instead of 0.86 V and reported a
+phase margin for a saturated stage. The AC benches now pin ``vrep`` through a bench-only 1e18 H inductor to a
+source that a DC sweep sets to the level where the pin carries no current, so the operating point is the closed
+loop's own.
+
+Hold inductor resonance in the loop benches
+-------------------------------------------
+
+With the planned 1 TH hold inductor across Cf, the inductor and Cf resonate at 0.11 Hz. At fast the
+cancellation loop's Tian probe then showed a false unity crossing there (phase margin 123 deg at 0.11 Hz). The
+hold inductors are 1e18 H, which moves the resonance to about 0.1 mHz.
+
+Simulation time of the whole chain
+----------------------------------
+
+With the first control block the clock drove about 100 transistors through the input buffer, a latch clock gate
+and the synchroniser, and XSPICE lowered ``trtol`` to 1. A clock cycle took about 385 time steps at
+``chgtol=1e-18``, so the 50 ms ``chain`` bench would have run for hours. Some runs also stopped with "timestep
+too small" at a clock edge. ``xtrtol=7`` restores the usual ``trtol``, the sequencer takes ``clk`` from the pin
+through its bridge, and a pass gate admits ``clk`` to the synchroniser only from the release of ``pd`` until
+``rstn_seq`` rises. A cycle now takes about 130 steps.
