@@ -20,3 +20,16 @@ xch hold vss cap_cmim w=25.77u l=25.77u
 xr src pin vss rhigh w=0.5u l=0.35u
 xc pin vss cparasitic c=50f
 .ends board_pad
+
+* references: 100 nA into ibias, 0.3 V behind 10 kOhm on vcm
+.subckt board_refs vcm ibias vss
+ibsrc vss ibias dc 100n
+vvcm vcm_s vss 0.3
+xrvcm vcm_s vcm vss rhigh w=0.5u l=3.5u
+.ends board_refs
+
+* 100 kHz clock with 5 ns edges, first rising edge at 2 us
+.subckt board_clock clk vss
+vclk clk_s vss pulse(0 {vdd} 2u 5n 5n 4.995u 10u)
+xpad clk_s clk vss board_pad
+.ends board_clock

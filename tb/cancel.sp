@@ -13,11 +13,8 @@ xsense iin snode 0 board_sense
 isense snode 0 pwl(0 0 100u 0 101u 100p {t0+tfall} 100p {t0+tfall+10u} 0
 + {t0+frame-45u} 0 {t0+frame-44u} 100p {t0+frame+tfall} 100p {t0+frame+tfall+10u} 0)
 
-ibsrc 0 ibias dc 100n
-vvcm vcm_s 0 0.3
-xrvcm vcm_s vcm 0 rhigh w=0.5u l=3.5u
-vclk clk_s 0 pulse(0 {vdd} 2u 5n 5n 4.995u 10u)
-xpclk clk_s clk 0 board_pad
+xrefs vcm ibias 0 board_refs
+xclk clk 0 board_clock
 vpd pd_s 0 pwl(0 {vdd} 28u {vdd} 28.005u 0)
 xppd pd_s pd 0 board_pad
 vcen cen_s 0 pwl(0 {vdd} {t0+toff} {vdd} {t0+toff+5n} 0)

@@ -18,9 +18,7 @@ vpin vrep_pin 0 dc 0.3
 
 xsense iin snode 0 board_sense
 isense snode 0 dc 0
-ibsrc 0 ibias dc 100n
-vvcm vcm_s 0 0.3
-xrvcm vcm_s vcm 0 rhigh w=0.5u l=3.5u
+xrefs vcm ibias 0 board_refs
 vpdo pdo 0 0
 vpdob pdob 0 {vdd}
 vmrst mrst 0 0

@@ -21,9 +21,7 @@ isense snode 0 pwl(0 100p {t0+tfall} 100p {t0+tfall+10u} 0)
 xadc vout ready hold vdda 0 board_adc
 vready ready 0 0
 
-ibsrc 0 ibias dc 100n
-vvcm vcm_s 0 0.3
-xrvcm vcm_s vcm 0 rhigh w=0.5u l=3.5u
+xrefs vcm ibias 0 board_refs
 vpdo pdo 0 0
 vpdob pdob 0 {vdd}
 vinj inj 0 {vdd}

@@ -11,11 +11,8 @@ xdut vdd 0 iin vcm ibias clk pd cancel_en vout ready fesca
 xsense iin snode 0 board_sense
 isense snode 0 dc 100p
 
-ibsrc 0 ibias dc 100n
-vvcm vcm_s 0 0.3
-xrvcm vcm_s vcm 0 rhigh w=0.5u l=3.5u
-vclk clk_s 0 pulse(0 {vdd} 2u 5n 5n 4.995u 10u)
-xpclk clk_s clk 0 board_pad
+xrefs vcm ibias 0 board_refs
+xclk clk 0 board_clock
 vpd pd_s 0 pwl(0 {vdd} 28u {vdd} 28.005u 0)
 xppd pd_s pd 0 board_pad
 vcen cen_s 0 {vdd}
