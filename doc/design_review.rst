@@ -30,16 +30,19 @@ column. Rows and benches are those of ``signoff/fesca.toml``; recorded runs are 
        limiter current, the net injection spans only 0 to +1.6 times the leakage, the loop rails and the
        cancellation ratio is about 1.
      - high
-     - Separate NMOS and PMOS injector drives, each reaching within 0.1 V of its own rail, offset so that one side
-       is off at balance (class B).
+     - Separate NMOS and PMOS injector drives, offset so that one side is off at balance (class B). The PMOS
+       drive rests near ``vdd`` and the NMOS drive works on the sink halves' sources, which shut when it reaches
+       ``vrep``.
      - ``make injector``: net injected current against error-amplifier input at three corners, spanning plus and
        minus twice the summed leakage, with each half's standing current.
    * - 3
      - Zero-Vgs limiters sized at fast fall 20 to 40 times at typical and about 10^4 times at slow, far under the
        OTA input's gate current, so the loop rails and the typical full-scale step falls under 0.49 V.
      - high
-     - Injector range from a corner-stable pA current derived from the bias, sized against the summed leakage at
-       every corner. OTA input area near 1 um2.
+     - Injector range sized against the summed leakage at every corner, and OTA input area near 1 um2. The source
+       side's range comes from the bias. The sink side's does not: an lv NMOS cannot be turned off from its gate at
+       fast, so the sink halves are throttled from their sources and their range follows zero-Vgs conduction
+       (``doc/failures.rst``). It spans 2.2 pA at slow against 0.37 pA needed.
      - ``make inventory`` (each device's current into ``iin`` at three corners) and ``make injector``.
    * - 4
      - A dummy gate-driven from ``vrep`` follows the error amplifier's offset, and misses about 30 % of the OTA

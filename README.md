@@ -61,7 +61,65 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/fesca.toml` when
+`.ci/run` ran on a fresh clone of the committed circuits and benches, and copied from the `spec/table.md` that the run leaves.
+Rows the specification states at one corner run there alone; the residual row is the mean plus three sigma of 30
+fixed-seed mismatch samples. The model, sequencer-bench and flow rows have no bench yet and stand in
+`signoff/pending`; the stretch row on residual leakage is printed and gates nothing.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.50001 | V | typical | 0.50001 | 0.50001 | met on the schematic |
+| Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.55634 | V | fast | 0.45434 | 0.55634 | met on the schematic |
+| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0013 | %FS | typical | 0.0013 | 0.0013 | met on the schematic |
+| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0017 | %FS | fast | 0.0011 | 0.0017 | met on the schematic |
+| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | 1.1498 | pA | fast, 3sigma of 30 samples | -0.78717 | 1.1498 | met on the schematic |
+| Residual input-referred leakage, stretch goal | at least -1, at most 1 | 1.1498 | pA | fast, 3sigma of 30 samples | -0.78717 | 1.1498 | missed on the schematic (stretch) |
+| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 30.381 |  | fast | 30.381 | 30.381 | met on the schematic |
+| Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1156 | pA | fast | 0.1107 | 0.1156 | met on the schematic |
+| Supply current, active | at most 0.8 | 0.61169 | uA | typical | 0.61169 | 0.61169 | met on the schematic |
+| Supply current, power-down | at most 5 | 1.1675 | nA | typical | 1.1675 | 1.1675 | met on the schematic |
+| Power-down release to first window start | at most 200 | 164 | us | slow | 164 | 164 | met on the schematic |
+| First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0001 | %FS | slow | 0.0001 | 0.0001 | met on the schematic |
+| Integrator loop phase margin, worse of reset and integrate phases | at least 45 | 69.26 | deg | fast | 69.26 | 95.9 | met on the schematic |
+| Cancellation loop phase margin | at least 45 | 90.32 | deg | typical | 90.32 | 91.48 | met on the schematic |
+| Model against transistors, end-of-window output at 50 pA | at most 2 |  | mV |  |  |  | not measured |
+| Sequencer bench mismatches against its reference model | at most 0 |  |  |  |  |  | not measured |
+| Clock cycles whose outputs the sequencer bench compared | at least 1000 |  |  |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing, antenna and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+The design-review runs (`make review`, schematic, recorded in `doc/runs`) give the following.
+
+| Run | Typical | Slow | Fast |
+|---|---|---|---|
+| current into `iin` from the OTA input, main gate and error amplifier, loop closed, `vout` 0.3 V | 0.49 pA | 0.19 pA | 1.84 pA |
+| injector range into `iin`, source side (amplifier input -60 mV) | +16.1 pA | +6.7 pA | +45.8 pA |
+| injector range into `iin`, sink side (amplifier input +60 mV) | -48.1 pA | -2.2 pA | -588 pA |
+
+At fast the nominal leakage window reads 0.1181 pA at the bench tolerances and 0.1177 pA at ten times tighter ones
+(`abstol`, `chgtol`, `gmin` and `reltol` each divided by ten).
+
+## Simulation time
+
+Seconds of one ngspice run (one thread each) in that CI run; the 30 mismatch samples of `leakage`
+are summed. The whole `signoff run` took 22.5 minutes on 8 cores and 90 CPU minutes, of which pytest took 2 s.
+
+| Bench | Typical | Slow | Fast |
+|---|---|---|---|
+| `chain` | 1344 | 1326 | 1263 |
+| `wake` | | 545 | |
+| `cancel` | | | 571 |
+| `leakage` (30 samples) | | | 306 |
+| `supply` | 97 | | |
+| `noise` | 1 | 2 | 2 |
+| `ota_loop` | 2 | 3 | 2 |
+| `cancel_loop` | 2 | 1 | 1 |
+
+A clock cycle of the top level costs about 130 time steps at `chgtol=1e-18`, so the benches that run the sequencer
+(`chain`, `wake`, `cancel`, `supply`) take nearly all of the time.
 
 ## Use
 
