@@ -3,10 +3,12 @@
 * sink halves
 * the lv nmos passes about 1 nA at zero vgs at ff 70 C, so the gates stay on vss and vgn drives the sources.
 * the side shuts when vgn reaches vrep, where vds and vgs both vanish.
+* the two halves are equal and long, so that their currents match
 xsinkrep vrep vss vgn vss sg13_lv_nmos w=0.5u l=4u ng=1
 xsinkiin iin vss vgn vss sg13_lv_nmos w=0.5u l=4u ng=1
 
 * source rail
+* one 2.5 nA reference unit, mirrored into the rail diode, which sits about 0.2 V below vdd
 xrailbias nbias pbias vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 xnbias nbias nbias vss vss sg13_lv_nmos w=1u l=2u ng=1
 xrailsink rail nbias vss vss sg13_lv_nmos w=1u l=2u ng=1
