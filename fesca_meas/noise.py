@@ -29,6 +29,17 @@ def window_variance(frequency, density, window):
     return float(np.trapezoid(power * weight, frequency))
 
 
+def integrator_capacitance(frequency, output_density, input_density, band=(10.0, 1e3)):
+    """Feedback capacitance seen by the noise: |vout / iin| = 1 / (2 pi f C) inside band."""
+    frequency, output_power = _power(frequency, output_density)
+    _, input_power = _power(frequency, input_density)
+    inside = (frequency >= band[0]) & (frequency <= band[1]) & (output_power > 0)
+    if np.count_nonzero(inside) < 3:
+        raise WaveError("the spectrum does not cover the integrator's band")
+    capacitance = np.sqrt(input_power[inside] / output_power[inside]) / (2 * np.pi * frequency[inside])
+    return float(np.median(capacitance))
+
+
 def total_variance(frequency, density):
     """Variance of the output, the whole spectrum integrated."""
     frequency, power = _power(frequency, density)

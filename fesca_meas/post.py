@@ -18,7 +18,6 @@ from .waves import WaveError, crossings, read_table
 VCM = 0.3
 WINDOW = 10e-3
 SENSE_FULL_SCALE = 100e-12
-CF_NOMINAL = 2.0e-12
 RESOLUTION = 0.05e-12
 
 
@@ -79,12 +78,17 @@ def noise_bench(folder):
     reset = read_table(folder / "noise_reset.dat", ["frequency", "onoise_spectrum"])
     sampled = noise.total_variance(reset["frequency"], reset["onoise_spectrum"])
     worst = 0.0
-    for name in ("noise_low.dat", "noise_high.dat"):
-        spectrum = read_table(folder / name, ["frequency", "onoise_spectrum"])
-        variance = noise.window_variance(spectrum["frequency"], spectrum["onoise_spectrum"], WINDOW)
+    for case in ("low", "high"):
+        spectrum = read_table(folder / f"noise_{case}.dat", ["frequency", "onoise_spectrum", "inoise_spectrum"])
+        frequency = spectrum["frequency"]
+        # Cf of the corner, from the band where the output follows the integrator
+        capacitance = noise.integrator_capacitance(frequency, spectrum["onoise_spectrum"], spectrum["inoise_spectrum"])
+        variance = noise.window_variance(frequency, spectrum["onoise_spectrum"], WINDOW)
         rms = math.sqrt(variance + sampled)
-        current = noise.input_current_rms(rms, CF_NOMINAL, WINDOW)
-        print(f"vout_{name[6:-4]}_uv = {rms * 1e6:.2f}")
+        current = noise.input_current_rms(rms, capacitance, WINDOW)
+        print(f"cf_{case}_pf = {capacitance * 1e12:.4f}")
+        print(f"vout_{case}_uv = {rms * 1e6:.2f}")
+        print(f"inoise_{case}_pa = {current * 1e12:.4f}")
         worst = max(worst, current)
     print(f"reset_uv = {math.sqrt(sampled) * 1e6:.2f}")
     print(f"inoise_pa = {worst * 1e12:.4f}")

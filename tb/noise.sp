@@ -44,7 +44,7 @@ op
 print v(vout) v(iin) v(vrep)
 noise v(vout) isense dec 20 0.1 1g
 setplot noise1
-wrdata noise_low.dat onoise_spectrum
+wrdata noise_low.dat onoise_spectrum inoise_spectrum
 alter vhold dc=0.56
 dc vpin 0.2 0.4 0.5m
 meas dc vbalance when i(vpin)=0
@@ -53,7 +53,7 @@ op
 print v(vout) v(iin) v(vrep)
 noise v(vout) isense dec 20 0.1 1g
 setplot noise3
-wrdata noise_high.dat onoise_spectrum
+wrdata noise_high.dat onoise_spectrum inoise_spectrum
 alter vhold dc=0
 alter vmrst dc=$&vddc
 alter vmrstb dc=0

@@ -1,7 +1,12 @@
 import numpy as np
 import pytest
 
-from fesca_meas.noise import input_current_rms, total_variance, window_variance
+from fesca_meas.noise import (
+    input_current_rms,
+    integrator_capacitance,
+    total_variance,
+    window_variance,
+)
 from fesca_meas.waves import WaveError
 
 
@@ -45,3 +50,18 @@ def test_input_current_scale():
 def test_garbled_spectra_fail(f, d):
     with pytest.raises(WaveError):
         window_variance(f, d, 1e-2)
+
+
+def test_integrator_capacitance_from_the_two_spectra():
+    f = np.logspace(-1, 6, 701)
+    input_density = np.full_like(f, 1e-15)
+    output_density = input_density / (2 * np.pi * f * 1.8e-12)
+    assert integrator_capacitance(f, output_density, input_density) == pytest.approx(1.8e-12, rel=1e-6)
+    # half the output for the same input is twice the capacitance
+    assert integrator_capacitance(f, output_density / 2, input_density) == pytest.approx(3.6e-12, rel=1e-6)
+
+
+def test_integrator_capacitance_needs_its_band():
+    f = np.logspace(4, 6, 21)
+    with pytest.raises(WaveError):
+        integrator_capacitance(f, f, f)
