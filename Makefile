@@ -3,7 +3,7 @@ CONFIG := signoff/fesca.toml
 PYTHON ?= python3
 CORNERS := typical slow fast
 
-.PHONY: all rtl chain check test signoff review inventory injector tolerance clean
+.PHONY: all rtl chain check pytest test signoff review inventory injector tolerance clean
 
 all: chain
 
@@ -18,7 +18,11 @@ chain: rtl
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical | tee build/chain.typical.log
 	@grep -E 'step_fs_v|inl_pct' build/chain.typical.log >/dev/null
 
-test:
+# pytest is the only package the tests add to the Python that the benches use
+pytest:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --root-user-action=ignore numpy pytest
+
+test: pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
