@@ -76,7 +76,7 @@ fixed-seed mismatch samples. The model, sequencer-bench and flow rows have no be
 | Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | 1.1498 | pA | fast, 3sigma of 30 samples | -0.78717 | 1.1498 | met on the schematic |
 | Residual input-referred leakage, stretch goal | at least -1, at most 1 | 1.1498 | pA | fast, 3sigma of 30 samples | -0.78717 | 1.1498 | missed on the schematic (stretch) |
 | Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 30.381 |  | fast | 30.381 | 30.381 | met on the schematic |
-| Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1156 | pA | fast | 0.1107 | 0.1156 | met on the schematic |
+| Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1217 | pA | slow | 0.1041 | 0.1217 | met on the schematic |
 | Supply current, active | at most 0.8 | 0.61169 | uA | typical | 0.61169 | 0.61169 | met on the schematic |
 | Supply current, power-down | at most 5 | 1.1675 | nA | typical | 1.1675 | 1.1675 | met on the schematic |
 | Power-down release to first window start | at most 200 | 164 | us | slow | 164 | 164 | met on the schematic |
@@ -105,17 +105,17 @@ At fast the nominal leakage window reads 0.1181 pA at the bench tolerances and 0
 ## Simulation time
 
 Seconds of one ngspice run (one thread each) in that CI run; the 30 mismatch samples of `leakage`
-are summed. The whole `signoff run` took 22.5 minutes on 8 cores and 90 CPU minutes, of which pytest took 2 s.
+are summed. The whole `.ci/run` took 22.0 minutes on 8 cores and 86 CPU minutes, of which pytest took 2 s.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| `chain` | 1344 | 1326 | 1263 |
-| `wake` | | 545 | |
-| `cancel` | | | 571 |
-| `leakage` (30 samples) | | | 306 |
-| `supply` | 97 | | |
-| `noise` | 1 | 2 | 2 |
-| `ota_loop` | 2 | 3 | 2 |
+| `chain` | 1318 | 1290 | 1252 |
+| `wake` | | 514 | |
+| `cancel` | | | 535 |
+| `leakage` (30 samples) | | | 260 |
+| `supply` | 85 | | |
+| `noise` | 2 | 2 | 1 |
+| `ota_loop` | 2 | 2 | 2 |
 | `cancel_loop` | 2 | 1 | 1 |
 
 A clock cycle of the top level costs about 130 time steps at `chgtol=1e-18`, so the benches that run the sequencer
