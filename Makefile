@@ -3,7 +3,7 @@ CONFIG := signoff/fesca.toml
 PYTHON ?= python3
 CORNERS := typical slow fast
 
-.PHONY: all rtl chain check pytest test signoff review inventory injector tolerance clean
+.PHONY: all rtl chain check pytest test signoff review inventory injector tolerance zero_vgs clean
 
 all: chain
 
@@ -33,10 +33,10 @@ check: test signoff
 	@cat signoff/pending
 
 # design-review runs, recorded under doc/runs
-review: inventory injector tolerance
+review: inventory injector tolerance zero_vgs
 
 # each record starts with the commands that made it
-inventory injector: rtl
+inventory injector zero_vgs: rtl
 	{ for corner in $(CORNERS); do \
 	    echo "$$ signoff sim $(CONFIG) $@ --corner $$corner"; \
 	    $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; \

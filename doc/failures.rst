@@ -15,8 +15,10 @@ density than the load to stay out of triode.
 Zero-Vgs leakage of lv NMOS switches and limiters
 -------------------------------------------------
 
-An lv NMOS at zero gate voltage passes about 2 nA per 0.5 um of width at fast, 1.32 V and 70 C, and a 0.15u/4u
-device still about 30 pA. Three parts changed because of it. The bias block's power-down uses series switches
+With 0.3 V across it and its gate on its source, an lv NMOS passes 1.4 nA as 0.5u/4u, 2.3 nA as 0.5u/0.5u and
+still 1.8 nA as 0.15u/4u at fast, 1.32 V and 70 C, against 62 pA and 35 pA for the 4 um devices at typical
+(``make zero_vgs``, schematic, ``doc/runs/zero_vgs.txt``). A narrower device leaks no less at fast. Three parts
+changed because of it. The bias block's power-down uses series switches
 and PMOS pull-ups on the load diodes instead of a gate clamp alone. The injector's NMOS sink halves keep their
 gates on ``vss`` and are throttled from their sources (net ``vgn``), because a gate driven to within 0.1 V of
 ``vss`` cannot turn them off at fast. The sink side's range is therefore set by zero-Vgs conduction and moves

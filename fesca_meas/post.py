@@ -49,8 +49,8 @@ def window_start(table, gate="v(xdut.mrst)"):
 
 
 def residual(table, start):
-    current, capacitance = integrator.leakage(table["time"], table["v(vout)"], start, SENSE_FULL_SCALE)
-    return current, capacitance
+    """Residual current and Cf of the window that opens at start."""
+    return integrator.leakage(table["time"], table["v(vout)"], start, SENSE_FULL_SCALE)
 
 
 def leakage(folder):

@@ -1,7 +1,7 @@
 .subckt fesca_injector drive vgn vgp vrep iin pbias inj injb vdd vss
 
 * sink halves
-* the lv nmos passes about 1 nA at zero vgs at ff 70 C, so the gates stay on vss and vgn drives the sources.
+* the lv nmos passes about 1.4 nA at zero vgs at ff 70 C, so the gates stay on vss and vgn drives the sources.
 * the side shuts when vgn reaches vrep, where vds and vgs both vanish.
 * the two halves are equal and long, so that their currents match
 xsinkrep vrep vss vgn vss sg13_lv_nmos w=0.5u l=4u ng=1
