@@ -2,7 +2,7 @@
 
 xbias ibias ib_ota ib_core pdo pdob vdd vss fesca_bias
 xota vcm iin vout ib_ota vdd vss fesca_ota
-xcore iin vout ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd vss fesca_core
+xcore iin vout vcm ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd vss fesca_core
 xctrl clk pd rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready
 + mrst mrstb rrst rrstb inj injb pdo pdob vout ready vdd vss fesca_ctrl
 

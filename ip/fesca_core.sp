@@ -4,7 +4,7 @@
 
 * vrep_sense is the error amplifier's replica input; the level above ties it to vrep, and the
 * loop benches break the cancellation loop there
-.subckt fesca_core iin vout ib mrst mrstb rrst rrstb inj injb vrep vrep_sense vdd vss
+.subckt fesca_core iin vout vcm ib mrst mrstb rrst rrstb inj injb vrep vrep_sense vdd vss
 
 * reference
 * fesca_bias pulls 25 nA, so each 0.5u/2u finger is a 2.5 nA unit that the other blocks count in
@@ -30,7 +30,7 @@ xdummyload dummyd dummyd vss vss sg13_lv_nmos w=1u l=2u ng=1
 
 * cancellation loop
 xerr iin vrep_sense drive ib vdd vss fesca_erramp
-xinj drive vgn vgp vrep iin ib inj injb vdd vss fesca_injector
+xinj drive vgn vgp vrep iin vcm ib inj injb vdd vss fesca_injector
 
 * wire loads
 xwiin iin vss cparasitic c=10f

@@ -1,4 +1,4 @@
-.subckt fesca_injector drive vgn vgp vrep iin pbias inj injb vdd vss
+.subckt fesca_injector drive vgn vgp vrep iin vcm pbias inj injb vdd vss
 
 * sink halves
 * the lv nmos passes about 1.4 nA at zero vgs at ff 70 C, so the gates stay on vss and vgn drives the sources.
@@ -29,8 +29,10 @@ xsrcrep vrep vgp rail vdd sg13_lv_pmos w=0.3u l=4u ng=1
 xsrciin iin vgp rail vdd sg13_lv_pmos w=0.3u l=4u ng=1
 
 * enable and park
-* vgn is parked at vdd behind its own switch because the amplifier's load leaks nA at zero vgs at ff 70 C
+* vgn is parked at vcm, the level of iin, so the iin sink half has no drain-source voltage when parked.
+* a park at vdd made both sink halves conduct from vgn into iin and vrep, 1.6 pA at ff 70 C.
+* the park switch also sees almost no voltage while the loop runs, because vgn then stays near vrep.
 xconnect drive inj vgn vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xparkn vgn inj vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xparkn vgn injb vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xparkp vgp inj vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends fesca_injector

@@ -6,7 +6,7 @@ fesca inventory: each block's current into iin with the cancellation loop closed
 vsup vdd 0 {vdd}
 xbias ibias ib_ota ib_core pdo pdob vdd 0 fesca_bias
 xota vcm ota_inn vout ib_ota vdd 0 fesca_ota
-xcore core_iin vout ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd 0 fesca_core
+xcore core_iin vout vcm ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd 0 fesca_core
 vota iin ota_inn dc 0
 vcore iin core_iin dc 0
 
@@ -31,10 +31,13 @@ vinjb injb 0 0
 * the core's parts apart, each iin pin on its own source
 xpmain p_iin p_vout 0 vdd vdd 0 fesca_tgate
 xperr p_err p_vrep p_drive p_bias vdd 0 fesca_erramp
-xpinj p_drive2 p_vgn p_vgp p_vrep p_inj p_bias vdd 0 vdd 0 fesca_injector
+xpinj p_drive2 p_vgn p_vgp p_vrep p_inj p_vcm p_bias vdd 0 vdd 0 fesca_injector
+xppark p_drive2 p_vgn_park p_vgp_park p_vrep p_park p_vcm p_bias 0 vdd vdd 0 fesca_injector
 vpiin p_iin 0 0.3
 vperr p_err 0 0.3
 vpinj p_inj 0 0.3
+vppark p_park 0 0.3
+vpvcm p_vcm 0 0.3
 vpvout p_vout 0 0.3
 vpvrep p_vrep 0 0.3
 vpbias p_bias 0 0.6
@@ -47,6 +50,7 @@ meas dc vbalance when i(vpin)=0
 alter vpin dc=$&vbalance
 op
 let node_iin = v(iin)
+let node_vcm = v(vcm)
 let node_vout = v(vout)
 let node_vrep = v(vrep)
 let node_bias = v(ib_core)
@@ -54,6 +58,8 @@ let node_drive = v(xcore.drive)
 alter vpiin dc=$&node_iin
 alter vperr dc=$&node_iin
 alter vpinj dc=$&node_iin
+alter vppark dc=$&node_iin
+alter vpvcm dc=$&node_vcm
 alter vpvout dc=$&node_vout
 alter vpvrep dc=$&node_vrep
 alter vpbias dc=$&node_bias
@@ -64,12 +70,14 @@ let core_pa = -i(vcore)*1e12
 let main_pa = i(vpiin)*1e12
 let erramp_pa = i(vperr)*1e12
 let injector_pa = i(vpinj)*1e12
+let parked_pa = i(vppark)*1e12
 let total_pa = ota_pa + core_pa
 echo "vout_low_v = $&v(vout)"
 echo "ota_input_low_pa = $&ota_pa"
 echo "main_gate_low_pa = $&main_pa"
 echo "erramp_input_low_pa = $&erramp_pa"
 echo "injector_low_pa = $&injector_pa"
+echo "parked_low_pa = $&parked_pa"
 echo "core_low_pa = $&core_pa"
 echo "total_low_pa = $&total_pa"
 
@@ -80,6 +88,7 @@ meas dc vbalance when i(vpin)=0
 alter vpin dc=$&vbalance
 op
 let node_iin = v(iin)
+let node_vcm = v(vcm)
 let node_vout = v(vout)
 let node_vrep = v(vrep)
 let node_bias = v(ib_core)
@@ -87,6 +96,8 @@ let node_drive = v(xcore.drive)
 alter vpiin dc=$&node_iin
 alter vperr dc=$&node_iin
 alter vpinj dc=$&node_iin
+alter vppark dc=$&node_iin
+alter vpvcm dc=$&node_vcm
 alter vpvout dc=$&node_vout
 alter vpvrep dc=$&node_vrep
 alter vpbias dc=$&node_bias
@@ -97,12 +108,14 @@ let core_pa = -i(vcore)*1e12
 let main_pa = i(vpiin)*1e12
 let erramp_pa = i(vperr)*1e12
 let injector_pa = i(vpinj)*1e12
+let parked_pa = i(vppark)*1e12
 let total_pa = ota_pa + core_pa
 echo "vout_high_v = $&v(vout)"
 echo "ota_input_high_pa = $&ota_pa"
 echo "main_gate_high_pa = $&main_pa"
 echo "erramp_input_high_pa = $&erramp_pa"
 echo "injector_high_pa = $&injector_pa"
+echo "parked_high_pa = $&parked_pa"
 echo "core_high_pa = $&core_pa"
 echo "total_high_pa = $&total_pa"
 .endc

@@ -2,6 +2,8 @@
 * so that each mismatch sample is one 10 ms window with no sequencer clock
 
 .include tb/board.sp
+.include ip/fesca_bias.sp
+.include ip/fesca_ota.sp
 
 * gates close at rest; the replica gate opens at t1, the main gate at t0 (window start)
 .param t1=150u t0=170u tfall=5.9m
@@ -10,7 +12,7 @@ vsup vdd 0 {vdd}
 vboard vdda 0 {vdd}
 xbias ibias ib_ota ib_core pdo pdob vdd 0 fesca_bias
 xota vcm iin vout ib_ota vdd 0 fesca_ota
-xcore iin vout ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd 0 fesca_core
+xcore iin vout vcm ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd 0 fesca_core
 xwire_mrst mrst 0 cparasitic c=5f
 xwire_mrstb mrstb 0 cparasitic c=5f
 xwire_rrst rrst 0 cparasitic c=5f

@@ -5,7 +5,7 @@ vsup vdd 0 {vdd}
 vboard vdda 0 {vdd}
 xbias ibias ib_ota ib_core pdo pdob vdd 0 fesca_bias
 xota vcm iin oa ib_ota vdd 0 fesca_ota
-xcore iin vout ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd 0 fesca_core
+xcore iin vout vcm ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd 0 fesca_core
 
 * probe between the OTA output and the vout net
 vprobe oa vout dc 0 ac 1
