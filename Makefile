@@ -3,7 +3,7 @@ CONFIG := signoff/fesca.toml
 PYTHON ?= python3
 CORNERS := typical slow fast
 
-.PHONY: all rtl chain check pytest test signoff review inventory injector tolerance zero_vgs clean
+.PHONY: all rtl chain check pytest test signoff review inventory injector tolerance zero_vgs settling clean
 
 all: chain
 
@@ -33,7 +33,7 @@ check: test signoff
 	@cat signoff/pending
 
 # design-review runs, recorded under doc/runs
-review: inventory injector tolerance zero_vgs
+review: inventory injector tolerance zero_vgs settling
 
 # each record starts with the commands that made it
 inventory injector zero_vgs: rtl
@@ -47,6 +47,10 @@ tolerance: rtl
 	    echo "$$ signoff sim $(CONFIG) $$bench --corner fast --samples 0"; \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner fast --samples 0 || exit 1; \
 	  done; } | tee doc/runs/$@.txt
+
+settling: rtl
+	{ echo "$$ signoff sim $(CONFIG) $@ --corner slow"; \
+	  $(SIGNOFF) sim $(CONFIG) $@ --corner slow || exit 1; } | tee doc/runs/$@.txt
 
 clean:
 	rm -rf build

@@ -1,3 +1,4 @@
 fesca leakage: one window, 100 pA for 6 ms, then none
 .include tb/leakage_window.sp
+.include tb/leakage_run.sp
 .end

@@ -19,7 +19,6 @@ xwire_rrst rrst 0 cparasitic c=5f
 xwire_rrstb rrstb 0 cparasitic c=5f
 
 xsense iin snode 0 board_sense
-isense snode 0 pwl(0 100p {t0+tfall} 100p {t0+tfall+10u} 0)
 xadc vout ready hold vdda 0 board_adc
 vready ready 0 0
 
@@ -38,13 +37,3 @@ xrmrst mrst_s mrst 0 rhigh w=0.5u l=1.7u
 xrmrstb mrstb_s mrstb 0 rhigh w=0.5u l=1.7u
 xrrrst rrst_s rrst 0 rhigh w=0.5u l=1.7u
 xrrrstb rrstb_s rrstb 0 rhigh w=0.5u l=1.7u
-
-.save v(vout) v(mrst)
-.csparam tstop={t0+10m}
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1u $&tstop
-linearize v(vout) v(mrst)
-wrdata leakage.dat v(vout) v(mrst)
-.endc
