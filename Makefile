@@ -4,7 +4,7 @@ CONFIG := signoff/fesca.toml
 PYTHON ?= python3
 CORNERS := typical slow fast
 CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
-CROSSING_BENCHES := ota_loop leakage cancel_loop bias ctrl
+BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
 .PHONY: all rtl chain check pytest test signoff review inventory injector tolerance zero_vgs blocks crossings clean
 
@@ -51,22 +51,23 @@ tolerance: rtl
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner fast --samples 0 || exit 1; \
 	  done; } | tee doc/runs/$@.txt
 
-# short block benches at the crossings of the supply, temperature and passive ranges, outside CI.
-# A run that fails is recorded with its exit status and the rest still run.
+# short block benches at the normal corners and at the crossings of the supply, temperature and
+# passive ranges, outside CI. A run that fails is recorded with its exit status and the rest still run.
 TIMEFORMAT := cpu %U s user, %S s system
 export TIMEFORMAT
 
 blocks: rtl
-	{ for bench in bias ctrl; do \
-	    for corner in $(CORNERS); do \
-	      echo "$$ signoff sim $(CONFIG) $$bench --corner $$corner"; \
-	      time $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || echo "exit status $$?"; \
+	{ for corner in $(CORNERS); do \
+	    for bench in $(BLOCK_BENCHES); do \
+	      samples=; [ $$bench = leakage ] && samples=" --samples 0"; \
+	      echo "$$ signoff sim $(CONFIG) $$bench --corner $$corner$$samples"; \
+	      time $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner$$samples || echo "exit status $$?"; \
 	    done; \
 	  done; } 2>&1 | tee doc/runs/blocks.txt
 
 crossings: blocks
 	{ for corner in $(CROSSINGS); do \
-	    for bench in $(CROSSING_BENCHES); do \
+	    for bench in $(BLOCK_BENCHES); do \
 	      samples=; [ $$bench = leakage ] && samples=" --samples 0"; \
 	      echo "$$ signoff sim tb/crossings.toml $$bench --corner $$corner$$samples"; \
 	      time $(SIGNOFF) sim tb/crossings.toml $$bench --corner $$corner$$samples || echo "exit status $$?"; \

@@ -45,7 +45,7 @@ xbias ibias ib_ota ib_core pdo pdob vdd 0 fesca_bias
 xrefs vcm ibias 0 board_refs
 vota vdd ib_ota 0
 vcore vdd ib_core 0
-xadc vout ready hold vdda 0 board_adc
+xadc adc_in ready hold vdda 0 board_adc
 xw_mrst mrst 0 cparasitic c=5f
 xw_mrstb mrstb 0 cparasitic c=5f
 xw_rrst rrst 0 cparasitic c=5f
@@ -56,14 +56,16 @@ xw_pdo pdo 0 cparasitic c=5f
 xw_pdob pdob 0 cparasitic c=5f
 xw_ready ready 0 cparasitic c=10f
 
-* vout held at its highest level, so the pull-down shows its on current and its leakage
+* vout held at its highest level, so the pull-down shows its on current and its leakage.
+* The ADC switch has its own source, so that only the pull-down is counted.
 vvout vout 0 0.86
+vadc adc_in 0 0.86
 
 .save v(pd) v(rstn_seq) v(mrst) v(mrstb) v(rrst) v(rrstb) v(inj) v(injb) v(ready) v(pdo) v(pdob)
 + i(vvout) i(vblock)
 .csparam tdown0={trel-10u} tdown1={trel-1u} tup0={tseq-10u} tup1={tseq-1u}
 .csparam tback0={tpd-10u} tback1={tpd-1u} tstop={tpd+20u} vddc={vdd}
-.csparam tcycle0={trel-20.5u} tcycle1={trel-0.5u}
+.csparam tstill0={trel-10.5u} tstill1={trel-6.5u}
 .control
 tran 0.1u $&tstop
 
@@ -72,58 +74,60 @@ let half = vddc/2
 meas tran release trig v(pd) val=$&half fall=1 targ v(rstn_seq) val=$&half rise=1
 
 * worst low level and worst distance of a high level from vdd, over every driver and state.
-* The distance is measured as its own vector because meas keeps only 7 digits of a level.
+* Both are taken from the vectors, because meas keeps only 7 digits of a level near vdd.
+let down = (time ge tdown0)*(time le tdown1)
+let up = (time ge tup0)*(time le tup1)
+let back = (time ge tback0)*(time le tback1)
 let low = 0
 let drop = 0
 
 * power-down, isolation forced against the seq_* inputs
 foreach node mrstb rrstb inj ready pdob
-  meas tran down_low_$node max v($node) from=$&tdown0 to=$&tdown1
-  if down_low_$node > low
-    let low = down_low_$node
+  let level = vecmax(v($node)*down)
+  if level > low
+    let low = level
   end
 end
 foreach node mrst rrst injb pdo
-  let gap_$node = vddc - v($node)
-  meas tran down_drop_$node max gap_$node from=$&tdown0 to=$&tdown1
-  if down_drop_$node > drop
-    let drop = down_drop_$node
+  let level = vecmax((vddc - v($node))*down)
+  if level > drop
+    let drop = level
   end
 end
 
 * running, every driver at its other level
 foreach node mrst rrst injb pdo
-  meas tran up_low_$node max v($node) from=$&tup0 to=$&tup1
-  if up_low_$node > low
-    let low = up_low_$node
+  let level = vecmax(v($node)*up)
+  if level > low
+    let low = level
   end
 end
 foreach node mrstb rrstb inj ready pdob
-  let gap_$node = vddc - v($node)
-  meas tran up_drop_$node max gap_$node from=$&tup0 to=$&tup1
-  if up_drop_$node > drop
-    let drop = up_drop_$node
+  let level = vecmax((vddc - v($node))*up)
+  if level > drop
+    let drop = level
   end
 end
 
 * running, seq_* back at their reset values
 foreach node inj ready
-  meas tran back_low_$node max v($node) from=$&tback0 to=$&tback1
-  if back_low_$node > low
-    let low = back_low_$node
+  let level = vecmax(v($node)*back)
+  if level > low
+    let low = level
   end
 end
 foreach node mrst rrst
-  meas tran back_drop_$node max gap_$node from=$&tback0 to=$&tback1
-  if back_drop_$node > drop
-    let drop = back_drop_$node
+  let level = vecmax((vddc - v($node))*back)
+  if level > drop
+    let drop = level
   end
 end
 
-* pull-down, on in power-down and off while running; supply current over two clock cycles
+* pull-down, on in power-down and off while running
+* supply current with clk low, away from its edges, whose charge the average does not resolve
 meas tran pull_on avg i(vvout) from=$&tdown0 to=$&tdown1
 meas tran pull_off avg i(vvout) from=$&tup0 to=$&tup1
-meas tran block_pd avg i(vblock) from=$&tcycle0 to=$&tcycle1
+meas tran block_pd avg i(vblock) from=$&tstill0 to=$&tstill1
 
 let release_us = release*1e6
 let low_worst_uv = low*1e6

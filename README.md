@@ -102,6 +102,49 @@ The design-review runs (`make review`, schematic, recorded in `doc/runs`) give t
 At fast the nominal leakage window reads 0.1181 pA at the bench tolerances and 0.1177 pA at ten times tighter ones
 (`abstol`, `chgtol`, `gmin` and `reltol` each divided by ten).
 
+## Crossings
+
+The short block benches also run outside CI at the crossings that the specification's ranges allow, with
+`make crossings`. The crossings are corners of `tb/crossings.toml`, which includes the locked limits and is kept out
+of `signoff/` so that CI does not run it. Where only the supply crosses, the passives stay with their transistor
+corner.
+
+| Corner | Process | Supply | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| `slow_hv` | ss | 1.32 V | 0 C | wcs |
+| `fast_lv` | ff | 1.08 V | 70 C | bcs |
+| `slow_bcs` | ss | 1.08 V | 0 C | bcs |
+| `fast_wcs` | ff | 1.32 V | 70 C | wcs |
+
+Every figure below is from the schematic. The crossings come from `doc/runs/crossings.txt` and the three normal
+corners from `doc/runs/blocks.txt`, both made by `make crossings`. The leakage window is the nominal sample alone.
+Every block works at every crossing, and no row is missed there.
+
+| Bench | Figure | Typical | Slow | Fast | `slow_hv` | `fast_lv` | `slow_bcs` | `fast_wcs` |
+|---|---|---|---|---|---|---|---|---|
+| `ota_loop` | phase margin (deg) | 83.8 | 95.9 | 69.3 | 96.9 | 68.6 | 77.7 | 85.8 |
+| `cancel_loop` | phase margin (deg) | 90.3 | 91.5 | 90.0 | 91.5 | 89.9 | 91.5 | 90.1 |
+| `leakage` | residual (pA) | -0.010 | -0.059 | 0.329 | -0.075 | 0.409 | -0.043 | 0.324 |
+| `leakage` | Cf (pF) | 2.000 | 2.202 | 1.801 | 2.203 | 1.801 | 1.803 | 2.200 |
+| `bias` | `ib_ota` into the OTA's diode (nA) | 53.3 | 52.5 | 55.8 | 53.3 | 55.0 | 52.5 | 55.8 |
+| `bias` | `ib_core` into the core's diode (nA) | 26.7 | 26.3 | 27.8 | 26.7 | 27.4 | 26.3 | 27.8 |
+| `bias` | `ibias` level (V) | 0.182 | 0.248 | 0.103 | 0.248 | 0.103 | 0.248 | 0.103 |
+| `bias` | supply current, active (nA) | 0.013 | 0.0001 | 0.87 | 0.0001 | 0.87 | 0.0001 | 0.87 |
+| `bias` | `ib_ota` in power-down (pA) | 2e-5 | 2e-7 | 0.016 | 2e-8 | 0.020 | 2e-7 | 0.016 |
+| `bias` | `ib_core` in power-down (pA) | 4e-5 | 3e-8 | 0.041 | 4e-8 | 0.051 | 3e-8 | 0.041 |
+| `bias` | supply current, power-down (nA) | 0.067 | 0.001 | 2.22 | 0.003 | 2.18 | 0.001 | 2.22 |
+| `ctrl` | `pd` release to `rstn_seq` (us) | 14.01 | 14.01 | 14.00 | 14.01 | 14.01 | 14.01 | 14.00 |
+| `ctrl` | worst driver low level (uV) | 0.48 | 0.61 | 0.55 | 0.34 | 0.73 | 0.82 | 0.40 |
+| `ctrl` | worst driver high level under `vdd` (uV) | 1.4 | 1.8 | 5.5 | 1.1 | 2.2 | 2.2 | 5.5 |
+| `ctrl` | `vout` pull-down on, 0.86 V (uA) | 29.7 | 14.7 | 45.3 | 34.3 | 24.4 | 14.7 | 45.3 |
+| `ctrl` | `vout` pull-down off, 0.86 V (fA) | 22 | 1.2 | 2738 | 1.2 | 2738 | 1.2 | 2738 |
+| `ctrl` | supply current, power-down (nA) | 0.047 | 0.004 | 0.60 | 0.019 | 0.25 | 0.004 | 0.60 |
+
+The drivers' levels are taken with the `seq_*` inputs at the opposite of their isolated values during power-down,
+so the power-down column also shows that the isolation holds. The bias block's power-down current reaches 2.2 nA at
+fast, the zero-Vgs conduction of its lv NMOS output stacks with `vdd` across them. The power-down row holds at
+typical alone, where the block draws 0.067 nA.
+
 ## Simulation time
 
 Seconds of one ngspice run (one thread each) in that CI run; the 30 mismatch samples of `leakage`
@@ -118,6 +161,16 @@ are summed. The whole `.ci/run` took 22.0 minutes on 8 cores and 86 CPU minutes,
 | `ota_loop` | 2 | 2 | 2 |
 | `cancel_loop` | 2 | 1 | 1 |
 
+The crossings runs take CPU seconds of one `signoff sim` each, ngspice and measurement together, from the records.
+
+| Bench | Typical | Slow | Fast | `slow_hv` | `fast_lv` | `slow_bcs` | `fast_wcs` |
+|---|---|---|---|---|---|---|---|
+| `ota_loop` | 2.4 | 3.0 | 2.7 | 2.6 | 2.7 | 2.8 | 2.7 |
+| `leakage` (nominal sample) | 8.6 | 7.7 | 9.3 | 8.0 | 8.2 | 7.5 | 11.1 |
+| `cancel_loop` | 2.1 | 2.2 | 2.2 | 2.1 | 2.1 | 2.3 | 2.1 |
+| `bias` | 1.1 | 1.1 | 1.1 | 1.1 | 1.0 | 1.2 | 1.1 |
+| `ctrl` | 8.2 | 7.7 | 7.2 | 7.6 | 6.9 | 7.9 | 8.3 |
+
 A clock cycle of the top level costs about 130 time steps at `chgtol=1e-18`, so the benches that run the sequencer
 (`chain`, `wake`, `cancel`, `supply`) take nearly all of the time.
 
@@ -130,6 +183,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make` | builds the sequencer for `d_cosim` and runs the `chain` bench at typical, printing the full-scale step and INL |
 | `make check` | the measurement tests (pytest), then `signoff run signoff/fesca.toml`, then the open items |
 | `make review` | the design-review runs, recorded in `doc/runs` |
+| `make crossings` | the short block benches at the normal corners and the crossings, recorded in `doc/runs` |
 
 The project needs ngspice 45 with `d_cosim` and Icarus Verilog (`ivlng`), the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3 with NumPy and pytest, and `signoff`, the sign-off tool. `signoff run` runs every bench at the corners
@@ -142,7 +196,7 @@ and mismatch samples that the locked limits name and holds each figure to its ro
 |---|---|
 | `ip/` | circuits, one block a file |
 | `rtl/` | sequencer |
-| `tb/` | ngspice benches, named as the figures they print |
+| `tb/` | ngspice benches, named as the figures they print, and the crossings configuration |
 | `fesca_meas/` | measurement code that turns bench tables into figures |
 | `tests/` | pytest tests of the measurement code; inputs written here are in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits copy and the open items |
