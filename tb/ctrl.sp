@@ -4,7 +4,7 @@ fesca ctrl: power-down release to rstn_seq, driver levels on both sides of the i
 
 * pd falls at trel. The seq_* inputs sit at the opposite of their isolated values from the
 * start, so the power-down levels show that the isolation holds, and they return at tseq.
-.param trel=28u tseq=60u tpd=80u
+.param trel=28u tseq=60u tend=80u
 
 vsup vdd 0 {vdd}
 vblock vdd vdd_ctrl dc 0
@@ -15,7 +15,7 @@ xdut clk pd rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready
 * clock and pads
 xclk clk 0 board_clock
 xw_clk clk 0 cparasitic c=100f
-vpd pd_s 0 pwl(0 {vdd} {trel} {vdd} {trel+5n} 0 {tpd} 0 {tpd+5n} {vdd})
+vpd pd_s 0 pwl(0 {vdd} {trel} {vdd} {trel+5n} 0)
 xppd pd_s pd 0 board_pad
 xw_pd pd 0 cparasitic c=100f
 
@@ -64,7 +64,7 @@ vadc adc_in 0 0.86
 .save v(pd) v(rstn_seq) v(mrst) v(mrstb) v(rrst) v(rrstb) v(inj) v(injb) v(ready) v(pdo) v(pdob)
 + i(vvout) i(vblock)
 .csparam tdown0={trel-10u} tdown1={trel-1u} tup0={tseq-10u} tup1={tseq-1u}
-.csparam tback0={tpd-10u} tback1={tpd-1u} tstop={tpd+20u} vddc={vdd}
+.csparam tback0={tend-10u} tback1={tend-1u} tstop={tend} vddc={vdd}
 .csparam tstill0={trel-10.5u} tstill1={trel-6.5u}
 .control
 tran 0.1u $&tstop

@@ -141,9 +141,12 @@ Every block works at every crossing, and no row is missed there.
 | `ctrl` | supply current, power-down (nA) | 0.047 | 0.004 | 0.60 | 0.019 | 0.25 | 0.004 | 0.60 |
 
 The drivers' levels are taken with the `seq_*` inputs at the opposite of their isolated values during power-down,
-so the power-down column also shows that the isolation holds. The bias block's power-down current reaches 2.2 nA at
-fast, the zero-Vgs conduction of its lv NMOS output stacks with `vdd` across them. The power-down row holds at
+so the power-down column also shows that the isolation holds. At fast the bias block draws 2.2 nA in power-down,
+which is the zero-Vgs conduction of its lv NMOS output stacks with `vdd` across them. The power-down row holds at
 typical alone, where the block draws 0.067 nA.
+
+At fast the nominal leakage window now reads 0.329 pA. The 0.1181 pA quoted above was recorded before the
+injectors' sink drive was parked at `vcm`, and the circuit before that change still reads 0.1181 pA.
 
 ## Simulation time
 
@@ -161,18 +164,19 @@ are summed. The whole `.ci/run` took 22.0 minutes on 8 cores and 86 CPU minutes,
 | `ota_loop` | 2 | 2 | 2 |
 | `cancel_loop` | 2 | 1 | 1 |
 
-The crossings runs take CPU seconds of one `signoff sim` each, ngspice and measurement together, from the records.
+A clock cycle of the top level costs about 130 time steps at `chgtol=1e-18`, so the benches that run the sequencer
+(`chain`, `wake`, `cancel`, `supply`) take nearly all of the time.
+
+CPU seconds of one `signoff sim` each in `make crossings`, ngspice and measurement together, as the records give them.
+The machine was shared, so equal runs differ by up to a factor of 1.8.
 
 | Bench | Typical | Slow | Fast | `slow_hv` | `fast_lv` | `slow_bcs` | `fast_wcs` |
 |---|---|---|---|---|---|---|---|
-| `ota_loop` | 2.4 | 3.0 | 2.7 | 2.6 | 2.7 | 2.8 | 2.7 |
-| `leakage` (nominal sample) | 8.6 | 7.7 | 9.3 | 8.0 | 8.2 | 7.5 | 11.1 |
-| `cancel_loop` | 2.1 | 2.2 | 2.2 | 2.1 | 2.1 | 2.3 | 2.1 |
-| `bias` | 1.1 | 1.1 | 1.1 | 1.1 | 1.0 | 1.2 | 1.1 |
-| `ctrl` | 8.2 | 7.7 | 7.2 | 7.6 | 6.9 | 7.9 | 8.3 |
-
-A clock cycle of the top level costs about 130 time steps at `chgtol=1e-18`, so the benches that run the sequencer
-(`chain`, `wake`, `cancel`, `supply`) take nearly all of the time.
+| `ota_loop` | 2.5 | 3.9 | 2.4 | 2.8 | 4.0 | 4.3 | 2.6 |
+| `leakage` (nominal sample) | 7.8 | 7.3 | 8.9 | 8.5 | 10.7 | 8.0 | 9.9 |
+| `cancel_loop` | 2.0 | 2.2 | 2.0 | 2.4 | 2.5 | 2.3 | 2.3 |
+| `bias` | 1.1 | 1.2 | 1.1 | 1.7 | 1.7 | 1.1 | 1.2 |
+| `ctrl` | 6.1 | 6.4 | 6.0 | 11.1 | 6.3 | 7.3 | 6.8 |
 
 ## Use
 
