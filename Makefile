@@ -1,9 +1,12 @@
+SHELL := bash
 SIGNOFF ?= signoff
 CONFIG := signoff/fesca.toml
 PYTHON ?= python3
 CORNERS := typical slow fast
+CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
+BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
-.PHONY: all rtl chain check pytest test signoff review inventory injector tolerance zero_vgs settling clean
+.PHONY: all rtl chain check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
 
 all: chain
 
@@ -51,6 +54,29 @@ tolerance: rtl
 settling: rtl
 	{ echo "$$ signoff sim $(CONFIG) $@ --corner slow"; \
 	  $(SIGNOFF) sim $(CONFIG) $@ --corner slow || exit 1; } | tee doc/runs/$@.txt
+
+# short block benches at the normal corners and at the crossings of the supply, temperature and
+# passive ranges, outside CI. A run that fails is recorded with its exit status and the rest still run.
+TIMEFORMAT := cpu %U s user, %S s system
+export TIMEFORMAT
+
+blocks: rtl
+	{ for corner in $(CORNERS); do \
+	    for bench in $(BLOCK_BENCHES); do \
+	      samples=; [ $$bench = leakage ] && samples=" --samples 0"; \
+	      echo "$$ signoff sim $(CONFIG) $$bench --corner $$corner$$samples"; \
+	      time $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner$$samples || echo "exit status $$?"; \
+	    done; \
+	  done; } 2>&1 | tee doc/runs/blocks.txt
+
+crossings: blocks
+	{ for corner in $(CROSSINGS); do \
+	    for bench in $(BLOCK_BENCHES); do \
+	      samples=; [ $$bench = leakage ] && samples=" --samples 0"; \
+	      echo "$$ signoff sim tb/crossings.toml $$bench --corner $$corner$$samples"; \
+	      time $(SIGNOFF) sim tb/crossings.toml $$bench --corner $$corner$$samples || echo "exit status $$?"; \
+	    done; \
+	  done; } 2>&1 | tee doc/runs/crossings.txt
 
 clean:
 	rm -rf build
