@@ -31,11 +31,4 @@ xdummyload dummyd dummyd vss vss sg13_lv_nmos w=1u l=2u ng=1
 * cancellation loop
 xerr iin vrep_sense drive ib vdd vss fesca_erramp
 xinj drive vgn vgp vrep iin vcm ib inj injb vdd vss fesca_injector
-
-* wire loads
-xwiin iin vss cparasitic c=10f
-xwvrep vrep vss cparasitic c=5f
-xwvgn vgn vss cparasitic c=5f
-xwvgp vgp vss cparasitic c=5f
-xwvout vout vss cparasitic c=20f
 .ends fesca_core
