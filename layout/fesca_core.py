@@ -31,7 +31,7 @@ LABEL = {"m1": (8, 25), "m3": (30, 25), "m4": (50, 25)}
 
 # distances in nm
 VIA = 190          # Via1 to Via4
-TRACK = 450        # pitch of Metal3 tracks and Metal4 spines
+TRACK = 800        # pitch of Metal3 tracks and Metal4 spines; 0.6 um gaps keep side coupling low
 WIRE = 200         # Metal2 to Metal4 wire width: a via and 5 nm on each side
 END = 145          # from a via's centre to the end of the wire over it
 HEAD = (-615, -315)  # gate contact head under a device's diffusion
@@ -239,12 +239,15 @@ GAP, WIDE = 0.6, 1.0
 
 
 def tgate_group(row, on_a, on_b):
-    """Main (A, iin) and replica (B, vrep) gate halves: dummy A B B A dummy, vout on the left strip."""
+    """Main (A, iin) and replica (B, vrep) gate halves: dummy A B B A dummy. The second half of the
+    group is the mirror image of the first, so that the two vrep strips face each other and no vrep
+    strip faces a vout strip."""
     rail = row.rail
     row.device(0.15, 0.5, 1, rail, rail, rail)
-    for node, gate in (("iin", on_a), ("vrep", on_b), ("vrep", on_b), ("iin", on_a)):
+    for left, gate, right in (("vout", on_a, "iin"), ("vout", on_b, "vrep"),
+                              ("vrep", on_b, "vout"), ("iin", on_a, "vout")):
         row.gap(GAP)
-        row.device(0.15, 0.5, 1, "vout", gate, node)
+        row.device(0.15, 0.5, 1, left, gate, right)
     row.gap(GAP)
     row.device(0.15, 0.5, 1, rail, rail, rail)
 
@@ -337,8 +340,8 @@ def p1(row):
 # vout, iin and vrep lie between vss shields, so that vout couples to neither of the others.
 
 SENSITIVE = ["vout", "iin", "vrep"]
-TRACK_ORDER = ["vout", "vss#1", "iin", "vss#2", "vrep", "vss#3", "vss", "vcm", "vgn", "vgp", "rail", "drive",
-               "mirror", "tail", "ib", "nbias", "sense", "sensesw", "dummyd", "dummys", "vrep_sense", "inj",
+TRACK_ORDER = ["vout", "vss#1", "iin", "vss#2", "vrep", "vss#3", "vss", "vgn", "vcm", "vgp", "ib", "rail",
+               "nbias", "drive", "tail", "mirror", "sense", "sensesw", "dummyd", "dummys", "vrep_sense", "inj",
                "injb", "mrst", "rrst", "mrstb", "rrstb"]
 
 
@@ -382,10 +385,10 @@ for k, r in enumerate(rows):
     reach.setdefault(r.rail, set()).add(f"rail{k}")
 spined = [n for n in dict.fromkeys(map(net, TRACK_ORDER)) if n in reach and len(reach[n]) > 1 and n not in LAST]
 spine_x = {n: right + k * TRACK for k, n in enumerate(spined)}
-x = right + len(spined) * TRACK + 600
+x = right + len(spined) * TRACK + 400
 for n in LAST:
     spine_x[n] = x
-    x += 1000
+    x += 1200
 spine_y = {n: [] for n in spine_x}
 
 for k, r in enumerate(rows):
@@ -419,8 +422,11 @@ cf_y = crep_y + 9950 + 6000
 pcell("cmim", {"w": "9.95u", "l": "9.95u"}, cap_x, crep_y)     # xcrep vrep vss
 pcell("cmim", {"w": "36.46u", "l": "36.46u"}, cap_x, cf_y)     # xcf iin vout
 # net: (height of its Metal5 jog, plate, x of the plate's lower left corner, MIM width)
+# Each Metal5 jog to Cf lies over the spines that it crosses, so that vout crosses no vrep.
+over = max(y for n in ("vrep", "vss") for y in spine_y[n]) + 1500
 pins = {"vrep": (crep_y + 3000, "top", cap_x, 9950), "vss": (crep_y + 7500, "bottom", cap_x, 9950),
-        "vout": (cf_y + 8000, "bottom", cap_x, 36460), "iin": (cf_y + 20000, "top", cap_x, 36460)}
+        "vout": (max(cf_y + 3000, over), "bottom", cap_x, 36460)}
+pins["iin"] = (max(cf_y + 20000, pins["vout"][0] + 8000, max(spine_y["iin"]) + 1500), "top", cap_x, 36460)
 for n, (jy, plate, px, size) in pins.items():
     sx = spine_x[n]
     spine_y[n].append(jy)
