@@ -4,10 +4,12 @@ Run from the project's root by `make layout`, which calls `klayout -zz -r layout
 KLAYOUT_PATH set to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout. The script writes build/gds/fesca_core.gds and
 doc/img/fesca_core_layout.png; that PNG is generated here and is not edited by hand.
 
-Floor plan, from the bottom: four device rows, each with its routing channel under it and its supply rail
-over it, then Cf and Crep. In a row every terminal that is not on the row's rail drops on Metal2 to a
-Metal3 track of its net in the channel. Nets that reach more than one row or a capacitor also run on
-Metal4 spines right of the rows. Rails are Metal1 over the well or substrate ties.
+Floor plan: four device rows stacked from the bottom, each with its routing channel under it and its
+supply rail over it; Metal4 spines right of the rows; Crep and Cf right of the spines. In a row every
+terminal that is not on the row's rail drops on Metal2 to a Metal3 track of its net in the channel.
+Nets that reach more than one row, a rail or a capacitor also run on a spine. Rails are Metal1 over
+the well or substrate ties. vout, iin and vrep run between vss shields and reach the capacitors on
+Metal5, so that vout couples to vrep by well under 1 fF.
 
 Matched groups, each finger on its own diffusion:
 - main and replica gates, 0.15u fingers, dummy-A-B-B-A-dummy in the NMOS row and again in the PMOS row;
@@ -27,7 +29,7 @@ LAYERS = {
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
     "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
 }
-LABEL = {"m1": (8, 25), "m3": (30, 25), "m4": (50, 25)}
+LABEL = {"m3": (30, 25), "m4": (50, 25)}
 
 # distances in nm
 VIA = 190          # Via1 to Via4
@@ -101,9 +103,7 @@ class Row:
         self.cell = ly.create_cell(name)
         self.x = 0
         self.drops = []       # (net, x, y_from): Metal2 drops into the channel
-        self.wells = []       # NWell boxes of the rail's well
         self.psd = []         # pSD boxes of PMOS devices
-        self.top_active = 0
 
     def gap(self, um):
         self.x += round(um * NM)
@@ -118,10 +118,9 @@ class Row:
         x0, y0 = self.x, self.y
         cell = pcell(model, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x0, y0)
         act = shapes_of(cell, "activ", x0, y0)[0]
-        strips = [b for b in shapes_of(cell, "m1", x0, y0)]
+        strips = shapes_of(cell, "m1", x0, y0)
         gates = shapes_of(cell, "poly", x0, y0)
         top_y = act.top
-        self.top_active = max(self.top_active, top_y)
         middle = (act.left + act.right) // 2
         # source and drain
         for net, picked in ((left, strips[0::2]), (right, strips[1::2])):
@@ -163,8 +162,7 @@ class Row:
             for g in gates:
                 box("poly", g.left, g.top - 50, g.right, hy[1])
         else:
-            hy = HEAD
-            hy = (y0 + hy[0], y0 + hy[1])
+            hy = (y0 + HEAD[0], y0 + HEAD[1])
             for g in gates:
                 box("poly", g.left, hy[0], g.right, g.bottom + 50)
         gc = min(((g.left + g.right) // 2 for g in gates), key=lambda c: abs(c - middle))
@@ -206,10 +204,9 @@ class Row:
             pcell("ntap1" if self.kind == "p" else "ptap1", {"w": "1u", "l": "1u"}, x, self.y + TIE[self.kind][0])
 
 
-def pmos_well(row, x1, x2, with_ties=True):
+def pmos_well(row, x1, x2):
     """The rail's NWell over devices from x1 to x2 (diffusion edges), with its ties."""
-    if with_ties:
-        row.rail_ties(x1, x2)
+    row.rail_ties(x1, x2)
     box("nwell", x1 - 310, row.y - 310, x2 + 310, row.y + ROW_TOP["p"])
 
 
@@ -375,8 +372,8 @@ for name, kind, rail, build in (("row_n1", "n", "vss", n1), ("row_p3", "p", "vdd
 
 right = max(r.x for r in rows) + 1500
 # ---------------------------------------------------------------------------------------------
-# spines: nets that reach several rows, a rail or a capacitor; the last five 1 um apart
-CAP_NETS = ["iin", "vout", "vrep", "vss"]
+# spines: nets that reach several rows, a rail or a capacitor; the last five 1.2 um apart, vout
+# and iin each between supply spines
 LAST = ["vout", "vdd", "iin", "vss", "vrep"]
 reach = {}
 for k, r in enumerate(rows):
@@ -421,13 +418,14 @@ crep_y = min(tracks[0].values())
 cf_y = crep_y + 9950 + 6000
 pcell("cmim", {"w": "9.95u", "l": "9.95u"}, cap_x, crep_y)     # xcrep vrep vss
 pcell("cmim", {"w": "36.46u", "l": "36.46u"}, cap_x, cf_y)     # xcf iin vout
-# net: (height of its Metal5 jog, plate, x of the plate's lower left corner, MIM width)
-# Each Metal5 jog to Cf lies over the spines that it crosses, so that vout crosses no vrep.
+# net: (height of its Metal5 jog, plate). Each jog to Cf runs over the ends of the spines that it
+# crosses, so that vout crosses no vrep.
 over = max(y for n in ("vrep", "vss") for y in spine_y[n]) + 1500
-pins = {"vrep": (crep_y + 3000, "top", cap_x, 9950), "vss": (crep_y + 7500, "bottom", cap_x, 9950),
-        "vout": (max(cf_y + 3000, over), "bottom", cap_x, 36460)}
-pins["iin"] = (max(cf_y + 20000, pins["vout"][0] + 8000, max(spine_y["iin"]) + 1500), "top", cap_x, 36460)
-for n, (jy, plate, px, size) in pins.items():
+pins = {"vrep": (crep_y + 3000, "top"), "vss": (crep_y + 7500, "bottom"), "vout": (max(cf_y + 3000, over), "bottom")}
+pins["iin"] = (max(cf_y + 20000, pins["vout"][0] + 8000, max(spine_y["iin"]) + 1500), "top")
+assert pins["iin"][0] < cf_y + 36460 - 2000, "the jogs do not fit beside Cf"
+px = cap_x
+for n, (jy, plate) in pins.items():
     sx = spine_x[n]
     spine_y[n].append(jy)
     stack(sx, jy, 4, 5)
