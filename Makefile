@@ -3,10 +3,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/fesca.toml
 PYTHON ?= python3
 CORNERS := typical slow fast
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
 BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
-.PHONY: all rtl chain check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
+.PHONY: all rtl layout chain check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
 
 all: chain
 
@@ -16,8 +17,13 @@ build/rtl/fesca_seq.vvp: rtl/fesca_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# the cancellation core's GDS and its picture in doc/img, drawn by the KLayout script
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fesca_core.py
+
 # main job: the whole chain at typical, step and INL
-chain: rtl
+chain: rtl layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical | tee build/chain.typical.log
 	@grep -E 'step_fs_v|inl_pct' build/chain.typical.log >/dev/null
 
@@ -28,8 +34,9 @@ pytest:
 test: pytest
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+# every configuration runs, and any that fails fails the target
+signoff: rtl layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 check: test signoff
 	@echo "open items (signoff/pending):"
@@ -39,19 +46,19 @@ check: test signoff
 review: inventory injector tolerance zero_vgs settling
 
 # each record starts with the commands that made it
-inventory injector zero_vgs: rtl
+inventory injector zero_vgs: rtl layout
 	{ for corner in $(CORNERS); do \
 	    echo "$$ signoff sim $(CONFIG) $@ --corner $$corner"; \
 	    $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; \
 	  done; } | tee doc/runs/$@.txt
 
-tolerance: rtl
+tolerance: rtl layout
 	{ for bench in leakage leakage_tight; do \
 	    echo "$$ signoff sim $(CONFIG) $$bench --corner fast --samples 0"; \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner fast --samples 0 || exit 1; \
 	  done; } | tee doc/runs/$@.txt
 
-settling: rtl
+settling: rtl layout
 	{ echo "$$ signoff sim $(CONFIG) $@ --corner slow"; \
 	  $(SIGNOFF) sim $(CONFIG) $@ --corner slow || exit 1; } | tee doc/runs/$@.txt
 
@@ -60,7 +67,7 @@ settling: rtl
 TIMEFORMAT := cpu %U s user, %S s system
 export TIMEFORMAT
 
-blocks: rtl
+blocks: rtl layout
 	{ for corner in $(CORNERS); do \
 	    for bench in $(BLOCK_BENCHES); do \
 	      samples=; [ $$bench = leakage ] && samples=" --samples 0"; \

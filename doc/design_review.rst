@@ -100,3 +100,78 @@ column. Rows and benches are those of ``signoff/fesca.toml``; recorded runs are 
 
 The plan's first claim that the loop acquires with both gates closed was wrong, since both amplifier inputs then
 sit on ``vout``. The acquire state (main gate closed, replica gate open for two cycles) replaces it.
+
+Review of the first landed circuit
+----------------------------------
+
+The landed circuit was read and run in a clean clone, and the plan of the next stages was read against the
+specification. The table keeps the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - With ``cancel_en`` low the park takes ``vgn`` to ``vdd``. The open-loop window at fast read -3.56 pA against
+       -1.94 pA with ``vgn`` held at the replica node's level, so the park seemed to add 1.6 pA and to overstate the
+       cancellation ratio.
+     - high
+     - ``vgn`` is parked at ``vcm`` through an lv NMOS switch, so the ``iin`` sink half has no drain-source voltage
+       in park. The open-loop window then reads -3.44 pA. The -1.94 pA case sank current from ``iin`` through the
+       sink half, because ``vrep`` follows ``vout`` up in park. The parked injector's 1.23 pA into ``iin`` at fast is
+       the source half's gate-to-drain tunnelling at rest, the same as with the loop running. Removing the old park
+       exposed the error amplifier's systematic offset at fast, which ``xbalance`` now removes
+       (``doc/failures.rst``).
+     - ``cancel`` at fast (row ``cancel_ratio``) on the schematic and on the extracted core; ``make inventory``
+       records ``parked_low_pa`` and ``parked_high_pa`` at three corners.
+   * - 13
+     - At slow the cancellation loop (crossover 59 Hz) still settles through the window. ``vrep - iin`` drifts by
+       about 5 mV, about 0.9 fC through the matched half each window.
+     - medium
+     - Kept, and shown to be independent of the sense current. At 0, 50 and 100 pA the drift is 4.990, 4.983 and
+       4.976 mV, and the 50 pA step lies 5 uV (0.001 % of full scale) from the line through the other two. It is an
+       offset of every reading, and the model takes it as a term of its own from a block transient.
+     - ``make settling`` (``doc/runs/settling.txt``, schematic, slow); the model's term comes with the model.
+   * - 14
+     - The closed loop has no DC solution at slow, and ngspice falls back to a transient operating point without an
+       error, so leakage taken from a plain ``.op`` is that of a railed loop.
+     - high
+     - Operating points are taken as ``inventory`` takes them, with ``vrep`` pinned at its zero-current level, and a
+       log that shows a transient operating point counts as a failed run.
+     - Row ``model_agreement`` at slow, pending with the model.
+   * - 15
+     - After finding 12 the cancellation ratio needs the closed-loop residual at fast under about a tenth of the
+       open-loop figure. Shared diffusion in an ABBA row would give ``iin`` and ``vrep`` unequal junctions, which
+       the replica cannot cancel.
+     - high
+     - Each finger of the main and replica gates and of the injector halves is drawn on its own diffusion, and the
+       end dummies are tied to the rails, never to ``iin`` or ``vrep``. The amplifier centring of finding 12 brings
+       the nominal residual at fast to -0.015 pA.
+     - ``cancel`` at fast after the repair and with the extracted core; row ``residual_core`` on the extracted core
+       (``signoff/fesca_core.toml``).
+   * - 16
+     - ``fesca_ctrl`` is reached only by the benches that run the sequencer, so a planted fault there reruns the
+       whole chain at every corner.
+     - medium
+     - The circuit fault is planted in ``fesca_ota`` (Miller capacitor typed at a tenth of its length) and is caught
+       by ``ota_stability``, whose bench takes seconds.
+     - ``[[fault]] ota_miller_cap`` in ``signoff/fesca.toml``.
+   * - 17
+     - A crossing kept as a new ``[[corner]]`` of ``signoff/fesca.toml`` would rerun every row without a corner
+       list, the chain included.
+     - medium
+     - The crossings are corners of ``tb/crossings.toml``, outside ``signoff/``. A row missed at a crossing would go
+       into ``signoff/fesca.toml`` with ``at`` on an existing corner, or into a small configuration of its own.
+     - ``make crossings`` (``doc/runs/crossings.txt``); no row was missed there.
+   * - 18
+     - The last CI took 83 to 88 CPU minutes, and the drawn core, a second mismatch set, the model, the flow and
+       the gate-level supply bench add to it on a machine that may have two cores.
+     - medium
+     - Every added bench is timed, the flow runs in ``make`` and its bench only reads reports, and CI is held under
+       140 CPU minutes.
+     - CPU time of each bench and the total in the README.

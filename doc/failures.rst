@@ -50,3 +50,25 @@ and the synchroniser, and XSPICE lowered ``trtol`` to 1. A clock cycle took abou
 too small" at a clock edge. ``xtrtol=7`` restores the usual ``trtol``, the sequencer takes ``clk`` from the pin
 through its bridge, and a pass gate admits ``clk`` to the synchroniser only from the release of ``pd`` until
 ``rstn_seq`` rises. A cycle now takes about 130 steps.
+
+Injector park and the error amplifier's offset at fast
+------------------------------------------------------
+
+The first park took ``vgn`` to ``vdd`` with an lv PMOS whenever ``cancel_en`` was low. Moving the park to ``vcm``
+(an lv NMOS switch, so the ``iin`` sink half has no drain-source voltage in park) changed the open-loop window of
+``cancel`` at fast only from -3.56 to -3.44 pA. The sink half itself passes 0.05 pA with ``vgn`` at ``vdd``. Of
+the open-loop figure, 1.23 pA is the source half's own gate-to-drain tunnelling with ``vgp`` at rest near ``vdd``
+(``make inventory``, ``parked_low_pa``), which is the same with the loop running. An earlier trial that held
+``vgn`` at the replica node's level read -1.94 pA only because ``vrep`` follows ``vout`` up in that mode, so the
+``iin`` sink half then sank current from ``iin``.
+
+The old park PMOS also leaked about 2 nA into ``vgn`` at fast while the loop ran, and that current had been
+centring the error amplifier. Without it ``vrep`` sat 6.9 mV under ``iin`` at fast, and the closed-loop residual
+of the nominal leakage window rose from 0.12 to 0.33 pA, which left a cancellation ratio of 10.5. A forced current
+into ``vgn`` showed about 23 fA of residual per mV of ``vrep - iin``, which is the voltage dependence of the
+tunnelling and junction currents on both nodes. At fast ``vgn`` must sit 130 mV above the amplifier's load diode,
+and the five-transistor stage has only about 25 dB of gain there. The fix is ``xbalance``, an lv PMOS 1u/0.13u
+held off with its drain on ``vgn``. Its leakage is about 4 nA at fast and negligible at slow, so it moves the
+amplifier's operating point only where the offset arises. The nominal leakage window then reads -0.011, -0.059
+and -0.015 pA at typical, slow and fast, and the 30-sample set at fast gives 0.99 pA as mean plus 3 sigma
+(``signoff sim signoff/fesca.toml leakage``, schematic).
