@@ -178,6 +178,9 @@ class Row:
         box("m1", gc - 150, hy[0], gc + 150, hy[1] + 10 if not up else hy[1])
         if up:
             box("m1", gc - 150, hy[0], gc + 150, y0 + TIE[self.kind][0] + 10)
+            if length < 450 and left == self.rail:
+                # a short gate's strap would leave a Metal1 slit beside the rail strip: join them
+                box("m1", strips[0].left, hy[0], gc + 150, y0 + TIE[self.kind][0] + 10)
         else:
             square("via1", gc, cy, VIA // 2)
             self.drops.append((gate, gc, cy))
@@ -319,6 +322,10 @@ def p2(row):
     row.device(0.5, 2, 1, "vdd", "ib", "nbias")      # xrailbias
     row.gap(WIDE)
     row.device(0.5, 0.13, 1, "vdd", "inj", "vgp")    # xparkp
+    row.gap(GAP)
+    for _ in range(2):                               # xbalance, two 0.5u fingers as in the rest of the row
+        row.device(0.5, 0.13, 1, "vdd", "vdd", "vgn")
+        row.gap(GAP)
     pmos_well(row, x1, row.x)
     psd_cover(row, x1, row.x)
 
