@@ -45,11 +45,12 @@ check: test signoff
 # design-review runs, recorded under doc/runs
 review: inventory injector tolerance zero_vgs settling
 
-# each record starts with the commands that made it
-inventory injector zero_vgs: rtl layout
+# each record starts with the commands that made it. These runs split the core into its blocks or
+# probe its devices by name, so they take the core's schematic.
+inventory injector zero_vgs: rtl
 	{ for corner in $(CORNERS); do \
-	    echo "$$ signoff sim $(CONFIG) $@ --corner $$corner"; \
-	    $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; \
+	    echo "$$ signoff sim $(CONFIG) $@ --corner $$corner --schematic"; \
+	    $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner --schematic || exit 1; \
 	  done; } | tee doc/runs/$@.txt
 
 tolerance: rtl layout
