@@ -127,16 +127,20 @@ specification. The table keeps the same columns.
        the source half's gate-to-drain tunnelling at rest, the same as with the loop running. Removing the old park
        exposed the error amplifier's systematic offset at fast, which ``xbalance`` now removes
        (``doc/failures.rst``).
-     - ``cancel`` at fast (row ``cancel_ratio``) on the schematic and on the extracted core; ``make inventory``
-       records ``parked_low_pa`` and ``parked_high_pa`` at three corners.
+     - ``cancel`` at fast (row ``cancel_ratio``): 68.9 on the schematic (closed -0.016 pA, open -3.44 pA) and 25.1
+       on the extracted core (closed -0.106 pA, open -2.65 pA), each from ``signoff sim signoff/fesca.toml cancel
+       --corner fast``. ``make inventory`` records ``parked_low_pa`` and ``parked_high_pa`` at three corners
+       (schematic).
    * - 13
      - At slow the cancellation loop (crossover 59 Hz) still settles through the window. ``vrep - iin`` drifts by
        about 5 mV, about 0.9 fC through the matched half each window.
      - medium
-     - Kept, and shown to be independent of the sense current. At 0, 50 and 100 pA the drift is 4.990, 4.983 and
-       4.976 mV, and the 50 pA step lies 5 uV (0.001 % of full scale) from the line through the other two. It is an
-       offset of every reading, and the model takes it as a term of its own from a block transient.
-     - ``make settling`` (``doc/runs/settling.txt``, schematic, slow); the model's term comes with the model.
+     - Kept, and shown not to bend the transfer curve. On the schematic the drift at 0, 50 and 100 pA was 4.990,
+       4.983 and 4.976 mV. On the extracted core it is 3.94, 4.10 and 4.25 mV, which is linear in the sense
+       current, and the 50 pA step lies 10 uV (0.002 % of full scale) from the line through the 0 and 100 pA steps.
+       The part common to every window is an offset of each reading, and the model takes it as a term of its own
+       from a block transient.
+     - ``make settling`` (``doc/runs/settling.txt``, extracted core, slow); the model's term comes with the model.
    * - 14
      - The closed loop has no DC solution at slow, and ngspice falls back to a transient operating point without an
        error, so leakage taken from a plain ``.op`` is that of a railed loop.
@@ -151,7 +155,7 @@ specification. The table keeps the same columns.
      - high
      - Each finger of the main and replica gates and of the injector halves is drawn on its own diffusion, and the
        end dummies are tied to the rails, never to ``iin`` or ``vrep``. The amplifier centring of finding 12 brings
-       the nominal residual at fast to -0.015 pA.
+       the nominal residual at fast to -0.015 pA on the schematic and -0.104 pA on the extracted core.
      - ``cancel`` at fast after the repair and with the extracted core; row ``residual_core`` on the extracted core
        (``signoff/fesca_core.toml``).
    * - 16

@@ -72,3 +72,28 @@ held off with its drain on ``vgn``. Its leakage is about 4 nA at fast and neglig
 amplifier's operating point only where the offset arises. The nominal leakage window then reads -0.011, -0.059
 and -0.015 pA at typical, slow and fast, and the 30-sample set at fast gives 0.99 pA as mean plus 3 sigma
 (``signoff sim signoff/fesca.toml leakage``, schematic).
+
+First layouts of the cancellation core
+--------------------------------------
+
+The first runs of ``signoff run signoff/fesca_core.toml`` failed in these ways, each mended in
+``layout/fesca_core.py`` or the core's schematic.
+
+- LVS refused the schematic's ``cparasitic`` wire loads, which have no drawn counterpart. The core's schematic
+  dropped them, since the extraction now gives the wiring.
+- Evenly spaced tie positions fell on a 1 nm grid, and Magic snapped them. Positions are rounded to 10 nm.
+- NBL.a (16 errors). The deck grows nBuLay under any NWell more than 3 um across, and in 3.45 um PMOS-row wells it
+  joined each ``ntap1``'s own nBuLay into notched shapes under 1 um. The row wells are 2.8 um tall.
+- M1.d (35 errors). Via landings of 0.21 by 0.29 um on 0.15 and 0.25 um fingers gave 0.061 um2 of Metal1 against
+  0.09 um2. The landings are 0.44 um tall.
+- M1.b (3 errors). Tie Metal1 that started 30 nm under the rail left a 90 nm notch. The rail covers each tie.
+- LU.a (1 error). The input pair's own well had one tie, more than 20 um from its far device. Every separate well
+  has a tie at both ends.
+- M1.b (2 errors) on the 0.13 um PMOS of the amplifier centring, whose gate goes up to the rail. The gate strap
+  left a Metal1 slit beside the source strip on the same rail. The two are joined.
+- Coupling. With the capacitors above the rows, long parallel Metal4 jogs and adjacent tracks, extraction gave
+  52 fF from ``iin`` to ``vout`` and 45 fF from ``vout`` to ``vrep``. The first adds 2.6 % to Cf and would pull
+  the typical full-scale step to about 0.487 V. The second would inject about 2 pA into ``vrep`` during a 0.5 V
+  ramp of ``vout``. The capacitors moved right of the spines and are reached on Metal5, ``vss`` tracks shield
+  ``vout``, ``iin`` and ``vrep`` from each other, the gates and matched halves sit at the ends of their rows next
+  to the spines, and tracks are 0.8 um apart. Extraction now gives 4.6 fF and 0.4 fF.

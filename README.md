@@ -91,16 +91,44 @@ fixed-seed mismatch samples. The model, sequencer-bench and flow rows have no be
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The design-review runs (`make review`, schematic, recorded in `doc/runs`) give the following.
+The design-review runs (`make review`, recorded in `doc/runs`) give the following. The inventory and the injector
+sweep split the core into its blocks, so they run on its schematic. The settling and tolerance runs use the
+extracted core.
 
 | Run | Typical | Slow | Fast |
 |---|---|---|---|
-| current into `iin` from the OTA input, main gate and error amplifier, loop closed, `vout` 0.3 V | 0.49 pA | 0.19 pA | 1.84 pA |
-| injector range into `iin`, source side (amplifier input -60 mV) | +16.1 pA | +6.7 pA | +45.8 pA |
-| injector range into `iin`, sink side (amplifier input +60 mV) | -48.1 pA | -2.2 pA | -588 pA |
+| current into `iin` from the OTA input, main gate and error amplifier, loop closed, `vout` 0.3 V | 0.49 pA | 0.19 pA | 1.86 pA |
+| current into `iin` from the parked injectors (`cancel_en` low) | 0.13 pA | 0.02 pA | 1.23 pA |
+| injector range into `iin`, source side (amplifier input -60 mV) | +16.4 pA | +6.7 pA | +67.8 pA |
+| injector range into `iin`, sink side (amplifier input +60 mV) | -47.9 pA | -2.2 pA | -485 pA |
 
-At fast the nominal leakage window reads 0.1181 pA at the bench tolerances and 0.1177 pA at ten times tighter ones
-(`abstol`, `chgtol`, `gmin` and `reltol` each divided by ten).
+The parked injectors' current is the source halves' own gate-to-drain tunnelling with `vgp` at rest near `vdd`,
+the same as while the loop runs. At fast the nominal leakage window on the extracted core reads -0.1043 pA at the
+bench tolerances and -0.1054 pA at ten times tighter ones (`abstol`, `chgtol`, `gmin` and `reltol` each divided by
+ten). At slow the cancellation loop still settles through the window, and `vrep - iin` drifts by 3.94, 4.10 and
+4.25 mV at 0, 50 and 100 pA (`make settling`). The 50 pA step lies 10 uV from the line through the other two, so
+the settling adds an offset and no nonlinearity.
+
+## Layout
+
+The cancellation core is drawn by `layout/fesca_core.py` from the kit's PCells, and `make layout` writes
+`build/gds/fesca_core.gds` and the picture below. It measures 178 by 54 um (9565 um2), and the extraction gives
+443.7 fF of wiring capacitance (`signoff run signoff/fesca_core.toml`). Four device rows, each with a Metal3
+routing channel under it, sit left of Metal4 spines, and Cf and Crep sit right of them.
+
+![fesca_core layout](doc/img/fesca_core_layout.png)
+
+| Group | Placement |
+|---|---|
+| main and replica gates | each device as two 0.15 um fingers, each on its own diffusion, dummy A B B A dummy in the NMOS and PMOS rows; the second half is mirrored so the two `vrep` strips face each other |
+| end dummies | every terminal on the row's rail, never on `iin` or `vrep` |
+| injector sink and source halves | A B B A, each finger on its own diffusion |
+| error amplifier | input pair A B B A in its own well on `tail`, mirror load A B B A |
+| OTA-input dummy | its own well on `dummys` |
+| Cf, Crep | `cap_cmim`, top plate on `iin` and on `vrep` |
+
+The kit's DRC deck finds no error and LVS matches. Every bench of `signoff/fesca.toml` simulates the extracted
+core. Extraction leaves 4.6 fF between `iin` and `vout` and 0.4 fF between `vout` and `vrep`.
 
 ## Crossings
 
@@ -116,16 +144,17 @@ corner.
 | `slow_bcs` | ss | 1.08 V | 0 C | bcs |
 | `fast_wcs` | ff | 1.32 V | 70 C | wcs |
 
-Every figure below is from the schematic. The crossings come from `doc/runs/crossings.txt` and the three normal
-corners from `doc/runs/blocks.txt`, both made by `make crossings`. The leakage window is the nominal sample alone.
-Every block works at every crossing, and no row is missed there.
+The crossings come from `doc/runs/crossings.txt` and the three normal corners from `doc/runs/blocks.txt`, both made
+by `make crossings`. `fesca_ota`, `fesca_bias` and `fesca_ctrl` are schematics, and every bench that holds the core
+(`ota_loop`, `leakage`, `cancel_loop`) simulates its extracted netlist. The leakage window is the nominal sample alone. Every block works at every
+crossing, and no row is missed there.
 
 | Bench | Figure | Typical | Slow | Fast | `slow_hv` | `fast_lv` | `slow_bcs` | `fast_wcs` |
 |---|---|---|---|---|---|---|---|---|
-| `ota_loop` | phase margin (deg) | 83.8 | 95.9 | 69.3 | 96.9 | 68.6 | 77.7 | 85.8 |
-| `cancel_loop` | phase margin (deg) | 90.3 | 91.5 | 90.0 | 91.5 | 89.9 | 91.5 | 90.1 |
-| `leakage` | residual (pA) | -0.010 | -0.059 | 0.329 | -0.075 | 0.409 | -0.043 | 0.324 |
-| `leakage` | Cf (pF) | 2.000 | 2.202 | 1.801 | 2.203 | 1.801 | 1.803 | 2.200 |
+| `ota_loop` | phase margin (deg) | 83.4 | 95.5 | 68.9 | 96.5 | 68.3 | 77.2 | 85.4 |
+| `cancel_loop` | phase margin (deg) | 96.4 | 93.3 | 92.3 | 93.0 | 92.5 | 93.6 | 92.2 |
+| `leakage` | residual (pA) | -0.049 | -0.098 | -0.104 | -0.124 | 0.036 | -0.084 | -0.102 |
+| `leakage` | Cf (pF) | 2.005 | 2.205 | 1.805 | 2.205 | 1.805 | 1.806 | 2.204 |
 | `bias` | `ib_ota` into the OTA's diode (nA) | 53.3 | 52.5 | 55.8 | 53.3 | 55.0 | 52.5 | 55.8 |
 | `bias` | `ib_core` into the core's diode (nA) | 26.7 | 26.3 | 27.8 | 26.7 | 27.4 | 26.3 | 27.8 |
 | `bias` | `ibias` level (V) | 0.182 | 0.248 | 0.103 | 0.248 | 0.103 | 0.248 | 0.103 |
@@ -141,12 +170,9 @@ Every block works at every crossing, and no row is missed there.
 | `ctrl` | supply current, power-down (nA) | 0.047 | 0.004 | 0.60 | 0.019 | 0.25 | 0.004 | 0.60 |
 
 The drivers' levels are taken with the `seq_*` inputs at the opposite of their isolated values during power-down,
-so the power-down column also shows that the isolation holds. At fast the bias block draws 2.2 nA in power-down,
-which is the zero-Vgs conduction of its lv NMOS output stacks with `vdd` across them. The power-down row holds at
-typical alone, where the block draws 0.067 nA.
-
-At fast the nominal leakage window now reads 0.329 pA. The 0.1181 pA quoted above was recorded before the
-injectors' sink drive was parked at `vcm`, and the circuit before that change still reads 0.1181 pA.
+so the power-down column also shows that the isolation holds. At fast the bias block draws 2.2 nA in power-down.
+It was not split by device, and the likely path is its lv NMOS output stacks, which then have `vdd` across them.
+The power-down row holds at typical alone, where the block draws 0.067 nA.
 
 ## Simulation time
 
@@ -168,15 +194,15 @@ A clock cycle of the top level costs about 130 time steps at `chgtol=1e-18`, so 
 (`chain`, `wake`, `cancel`, `supply`) take nearly all of the time.
 
 CPU seconds of one `signoff sim` each in `make crossings`, ngspice and measurement together, as the records give them.
-The machine was shared, so equal runs differ by up to a factor of 1.8.
+The machine was shared with other runs, so equal runs can differ by up to a factor of 1.8.
 
 | Bench | Typical | Slow | Fast | `slow_hv` | `fast_lv` | `slow_bcs` | `fast_wcs` |
 |---|---|---|---|---|---|---|---|
-| `ota_loop` | 2.5 | 3.9 | 2.4 | 2.8 | 4.0 | 4.3 | 2.6 |
-| `leakage` (nominal sample) | 7.8 | 7.3 | 8.9 | 8.5 | 10.7 | 8.0 | 9.9 |
-| `cancel_loop` | 2.0 | 2.2 | 2.0 | 2.4 | 2.5 | 2.3 | 2.3 |
-| `bias` | 1.1 | 1.2 | 1.1 | 1.7 | 1.7 | 1.1 | 1.2 |
-| `ctrl` | 6.1 | 6.4 | 6.0 | 11.1 | 6.3 | 7.3 | 6.8 |
+| `ota_loop` | 9.0 | 5.8 | 5.4 | 6.3 | 5.8 | 8.1 | 5.7 |
+| `leakage` (nominal sample) | 20.6 | 16.1 | 25.0 | 19.2 | 19.7 | 18.4 | 23.5 |
+| `cancel_loop` | 4.3 | 4.2 | 5.8 | 4.7 | 4.5 | 4.4 | 4.5 |
+| `bias` | 1.2 | 1.2 | 1.3 | 1.3 | 1.4 | 1.3 | 1.3 |
+| `ctrl` | 6.0 | 6.5 | 6.3 | 7.2 | 7.5 | 7.1 | 6.1 |
 
 ## Use
 
@@ -184,12 +210,13 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer for `d_cosim` and runs the `chain` bench at typical, printing the full-scale step and INL |
-| `make check` | the measurement tests (pytest), then `signoff run signoff/fesca.toml`, then the open items |
+| `make` | builds the sequencer for `d_cosim` and the core's layout, and runs the `chain` bench at typical, printing the full-scale step and INL |
+| `make check` | the measurement tests (pytest), then the layout, then `signoff run` on each configuration in `signoff/`, then the open items |
+| `make layout` | the core's GDS under `build/gds` and its picture in `doc/img` |
 | `make review` | the design-review runs, recorded in `doc/runs` |
 | `make crossings` | the short block benches at the normal corners and the crossings, recorded in `doc/runs` |
 
-The project needs ngspice 45 with `d_cosim` and Icarus Verilog (`ivlng`), the IHP SG13G2 kit under `$PDK_ROOT`,
+The project needs ngspice 45 with `d_cosim` and Icarus Verilog (`ivlng`), KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3 with NumPy and pytest, and `signoff`, the sign-off tool. `signoff run` runs every bench at the corners
 and mismatch samples that the locked limits name and holds each figure to its row. Its last line decides: only
 `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
@@ -200,8 +227,9 @@ and mismatch samples that the locked limits name and holds each figure to its ro
 |---|---|
 | `ip/` | circuits, one block a file |
 | `rtl/` | sequencer |
+| `layout/` | the core's layout script |
 | `tb/` | ngspice benches, named as the figures they print, and the crossings configuration |
 | `fesca_meas/` | measurement code that turns bench tables into figures |
-| `tests/` | pytest tests of the measurement code; inputs written here are in `tests/cases/` |
+| `tests/` | pytest tests of the measurement code; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits copy and the open items |
-| `doc/` | design review, design failures and recorded runs |
+| `doc/` | design review, design failures, recorded runs and the layout picture |
