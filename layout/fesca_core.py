@@ -1,22 +1,4 @@
-"""Layout of fesca_core, the cancellation core, drawn from the SG13G2 PCells of the kit.
-
-Run from the project's root by `make layout`, which calls `klayout -zz -r layout/fesca_core.py` with
-KLAYOUT_PATH set to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout. The script writes build/gds/fesca_core.gds and
-doc/img/fesca_core_layout.png; that PNG is generated here and is not edited by hand.
-
-Floor plan: four device rows stacked from the bottom, each with its routing channel under it and its
-supply rail over it; Metal4 spines right of the rows; Crep and Cf right of the spines. In a row every
-terminal that is not on the row's rail drops on Metal2 to a Metal3 track of its net in the channel.
-Nets that reach more than one row, a rail or a capacitor also run on a spine. Rails are Metal1 over
-the well or substrate ties. vout, iin and vrep run between vss shields and reach the capacitors on
-Metal5, so that vout couples to vrep by well under 1 fF.
-
-Matched groups, each finger on its own diffusion:
-- main and replica gates, 0.15u fingers, dummy-A-B-B-A-dummy in the NMOS row and again in the PMOS row;
-  the dummies have every terminal on the row's rail
-- injector sink halves and source halves, A-B-B-A
-- error amplifier input pair (in its own well on tail) and mirror load, A-B-B-A
-"""
+"""Layout of fesca_core from the kit's PCells; `make layout` runs it and it writes doc/img/fesca_core_layout.png."""
 
 import os
 
@@ -233,7 +215,6 @@ def psd_cover(row, x1, x2):
             max(b.right for b in boxes), max(b.top for b in boxes))
 
 
-# ---------------------------------------------------------------------------------------------
 # device rows; device() takes w, l, ng (PCell values), left, gate, right
 GAP, WIDE = 0.6, 1.0
 
@@ -339,7 +320,6 @@ def p1(row):
     psd_cover(row, x1, row.x)
 
 
-# ---------------------------------------------------------------------------------------------
 # rows, stacked from the bottom; each channel has one Metal3 track for each net that drops into it.
 # vout, iin and vrep lie between vss shields, so that vout couples to neither of the others.
 
@@ -378,7 +358,6 @@ for name, kind, rail, build in (("row_n1", "n", "vss", n1), ("row_p3", "p", "vdd
     tracks.append(track)
 
 right = max(r.x for r in rows) + 1500
-# ---------------------------------------------------------------------------------------------
 # spines: nets that reach several rows, a rail or a capacitor; the last five 1.2 um apart, vout
 # and iin each between supply spines
 LAST = ["vout", "vdd", "iin", "vss", "vrep"]
@@ -417,7 +396,6 @@ for k, r in enumerate(rows):
     stack(spine_x[r.rail], ry, 1, 4)
     spine_y[r.rail].append(ry)
 
-# ---------------------------------------------------------------------------------------------
 # capacitors right of the spines: Crep at the bottom, Cf over it. The top plate (TopMetal1) is the
 # first node; each net reaches its plate on Metal5 from its spine.
 cap_x = spine_x[LAST[-1]] + 4000
@@ -448,7 +426,6 @@ for n, (jy, plate) in pins.items():
 for n, ys in spine_y.items():
     vwire("m4", spine_x[n], min(ys) - END, max(ys) + END)
 
-# ---------------------------------------------------------------------------------------------
 # port labels on metal, in the top cell
 PORTS = "iin vout vcm ib mrst mrstb rrst rrstb inj injb vrep vrep_sense vdd vss".split()
 for n in PORTS:
@@ -464,7 +441,6 @@ os.makedirs("build/gds", exist_ok=True)
 ly.write("build/gds/fesca_core.gds")
 print("wrote build/gds/fesca_core.gds", top.dbbox())
 
-# ---------------------------------------------------------------------------------------------
 # picture for the documents, generated from the GDS just written
 tech = pya.Technology.technology_by_name("sg13g2")
 view = pya.LayoutView()
