@@ -176,6 +176,8 @@ specification. The table keeps the same columns.
      - The last CI took 83 to 88 CPU minutes, and the drawn core, a second mismatch set, the model, the flow and
        the gate-level supply bench add to it on a machine that may have two cores.
      - medium
-     - Every added bench is timed, the flow runs in ``make`` and its bench only reads reports, and CI is held under
-       140 CPU minutes.
-     - CPU time of each bench and the total in the README.
+     - Every added bench is timed, the flow runs in ``make`` and its bench only reads reports, and CI is to stay
+       under 140 CPU minutes. With the extracted core in every bench, CI took 193 CPU minutes on 8 cores, so the
+       budget is missed and stands in ``signoff/pending``.
+     - CPU time of each bench and the total in the README; ``doc/failures.rst`` (simulation time with the
+       extracted core).

@@ -97,3 +97,13 @@ The first runs of ``signoff run signoff/fesca_core.toml`` failed in these ways, 
   ramp of ``vout``. The capacitors moved right of the spines and are reached on Metal5, ``vss`` tracks shield
   ``vout``, ``iin`` and ``vrep`` from each other, the gates and matched halves sit at the ends of their rows next
   to the spines, and tracks are 0.8 um apart. Extraction now gives 4.6 fF and 0.4 fF.
+
+Simulation time with the extracted core
+---------------------------------------
+
+The extracted core has 183 devices and capacitors against 106 in the schematic, and a time step of the top level
+costs about 1.4 times as much. ``chain`` at typical took 1847 CPU seconds against 1318 on the schematic. A clock
+cycle still takes about 140 steps, about 100 of them in the 2 ns after each clock edge, where the 150 ps tail of
+the clock pad holds the step near 50 ps. A larger ``xtrtol`` cut the steps of a 2 ms run by a quarter at 20 and by
+a third at 50, but at 50 the Icarus shim reported time reversals and the run lost its windows, and a ``.options``
+line in the deck does not override the one that the sign-off tool writes first. The benches keep ``xtrtol=7``.

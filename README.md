@@ -61,28 +61,30 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/fesca.toml` when
-`.ci/run` ran on a fresh clone of the committed circuits and benches, and copied from the `spec/table.md` that the run leaves.
-Rows the specification states at one corner run there alone; the residual row is the mean plus three sigma of 30
-fixed-seed mismatch samples. The model, sequencer-bench and flow rows have no bench yet and stand in
-`signoff/pending`; the stretch row on residual leakage is printed and gates nothing.
+Every figure below was made by `signoff run` on `signoff/fesca.toml` and `signoff/fesca_core.toml` when `.ci/run`
+ran on a fresh clone of commit 8f5c366, and is copied from the `spec/table.md` that each run leaves. Every bench
+holds the extracted netlist of the drawn core, while `fesca_ota`, `fesca_bias` and `fesca_ctrl` are schematics.
+The sign-off tool labels every row of a `models` configuration "on the schematic", which here means the mix just
+described. Rows the specification states at one corner run there alone, and the residual rows are the mean plus
+three sigma of 30 fixed-seed mismatch samples. The model, sequencer-bench and flow rows have no bench yet and stand
+in `signoff/pending`, and the stretch rows on residual leakage are printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.50001 | V | typical | 0.50001 | 0.50001 | met on the schematic |
-| Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.55634 | V | fast | 0.45434 | 0.55634 | met on the schematic |
-| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0013 | %FS | typical | 0.0013 | 0.0013 | met on the schematic |
-| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0017 | %FS | fast | 0.0011 | 0.0017 | met on the schematic |
-| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | 1.1498 | pA | fast, 3sigma of 30 samples | -0.78717 | 1.1498 | met on the schematic |
-| Residual input-referred leakage, stretch goal | at least -1, at most 1 | 1.1498 | pA | fast, 3sigma of 30 samples | -0.78717 | 1.1498 | missed on the schematic (stretch) |
-| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 30.381 |  | fast | 30.381 | 30.381 | met on the schematic |
-| Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1217 | pA | slow | 0.1041 | 0.1217 | met on the schematic |
-| Supply current, active | at most 0.8 | 0.61169 | uA | typical | 0.61169 | 0.61169 | met on the schematic |
-| Supply current, power-down | at most 5 | 1.1675 | nA | typical | 1.1675 | 1.1675 | met on the schematic |
-| Power-down release to first window start | at most 200 | 164 | us | slow | 164 | 164 | met on the schematic |
-| First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0001 | %FS | slow | 0.0001 | 0.0001 | met on the schematic |
-| Integrator loop phase margin, worse of reset and integrate phases | at least 45 | 69.26 | deg | fast | 69.26 | 95.9 | met on the schematic |
-| Cancellation loop phase margin | at least 45 | 90.32 | deg | typical | 90.32 | 91.48 | met on the schematic |
+| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49882 | V | typical | 0.49882 | 0.49882 | met |
+| Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.45341 | V | slow | 0.45341 | 0.55333 | met |
+| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0002 | %FS | typical | 0.0002 | 0.0002 | met |
+| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0062 | %FS | fast | 0.0002 | 0.0062 | met |
+| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.0149 | pA | fast, 3sigma of 30 samples | -1.0149 | 0.83603 | met |
+| Residual input-referred leakage, stretch goal | at least -1, at most 1 | -1.0149 | pA | fast, 3sigma of 30 samples | -1.0149 | 0.83603 | missed (stretch) |
+| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 25.053 |  | fast | 25.053 | 25.053 | met |
+| Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1172 | pA | slow | 0.1014 | 0.1172 | met |
+| Supply current, active | at most 0.8 | 0.6117 | uA | typical | 0.6117 | 0.6117 | met |
+| Supply current, power-down | at most 5 | 0.77828 | nA | typical | 0.77828 | 0.77828 | met |
+| Power-down release to first window start | at most 200 | 164 | us | slow | 164 | 164 | met |
+| First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0024 | %FS | slow | 0.0024 | 0.0024 | met |
+| Integrator loop phase margin, worse of reset and integrate phases | at least 45 | 68.85 | deg | fast | 68.85 | 95.51 | met |
+| Cancellation loop phase margin | at least 45 | 92.26 | deg | fast | 92.26 | 96.44 | met |
 | Model against transistors, end-of-window output at 50 pA | at most 2 |  | mV |  |  |  | not measured |
 | Sequencer bench mismatches against its reference model | at most 0 |  |  |  |  |  | not measured |
 | Clock cycles whose outputs the sequencer bench compared | at least 1000 |  |  |  |  |  | not measured |
@@ -90,6 +92,11 @@ fixed-seed mismatch samples. The model, sequencer-bench and flow rows have no be
 | Routing, antenna and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.0149 | pA | fast, 3sigma of 30 samples | -1.0149 | 0.83603 | met |
+| Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -1.0149 | pA | fast, 3sigma of 30 samples | -1.0149 | 0.83603 | missed (stretch) |
+
+`fesca_core` has no DRC error in the kit's deck, and LVS matches. The planted OTA fault (`ota_miller_cap`) fails
+`ota_stability`, and the planted layout fault (`layout_replica_finger`) fails LVS.
 
 The design-review runs (`make review`, recorded in `doc/runs`) give the following. The inventory and the injector
 sweep split the core into its blocks, so they run on its schematic. The settling and tolerance runs use the
@@ -176,22 +183,28 @@ The power-down row holds at typical alone, where the block draws 0.067 nA.
 
 ## Simulation time
 
-Seconds of one ngspice run (one thread each) in that CI run; the 30 mismatch samples of `leakage`
-are summed. The whole `.ci/run` took 22.0 minutes on 8 cores and 86 CPU minutes, of which pytest took 2 s.
+Seconds of each ngspice run (one thread each) in that CI run, taken from the times its files were written. The 30
+mismatch samples of each `leakage` set are summed. The runs shared 8 cores, and a run that shares the machine takes
+about a third longer than one alone (`chain` at typical: 1847 CPU s alone with the same netlist).
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| `chain` | 1318 | 1290 | 1252 |
-| `wake` | | 514 | |
-| `cancel` | | | 535 |
-| `leakage` (30 samples) | | | 260 |
-| `supply` | 85 | | |
-| `noise` | 2 | 2 | 1 |
-| `ota_loop` | 2 | 2 | 2 |
-| `cancel_loop` | 2 | 1 | 1 |
+| `chain` | 2530 | 2527 | 2471 |
+| `wake` | | 1056 | |
+| `cancel` | | | 1119 |
+| `leakage`, `signoff/fesca.toml` (30 samples) | | | 781 |
+| `leakage`, `signoff/fesca_core.toml` (30 samples) | | | 829 |
+| `supply` | 213 | | |
+| `noise` | 6 | 5 | 7 |
+| `ota_loop` | 9 | 8 | 5 |
+| `cancel_loop` | 3 | 4 | 4 |
 
-A clock cycle of the top level costs about 130 time steps at `chgtol=1e-18`, so the benches that run the sequencer
-(`chain`, `wake`, `cancel`, `supply`) take nearly all of the time.
+The whole `.ci/run` took 44.5 minutes on 8 cores and 193 CPU minutes (11,581 s of user and system time), against a
+budget of 140 CPU minutes, which it misses. DRC, LVS, extraction and the two planted faults took 25 s together, and
+pytest 3 s. A time step of the top level costs about 1.4 times as much with the extracted core as with its schematic,
+and a clock cycle takes about 140 steps, so the four benches that run the sequencer (`chain`, `wake`, `cancel`,
+`supply`) take 86 % of the time (`doc/failures.rst`). On a machine with 2 cores the same runs would take about
+75 minutes, an estimate from the times of single runs that was not measured.
 
 CPU seconds of one `signoff sim` each in `make crossings`, ngspice and measurement together, as the records give them.
 The machine was shared with other runs, so equal runs can differ by up to a factor of 1.8.
