@@ -29,16 +29,15 @@ xsrcrep vrep vgp rail vdd sg13_lv_pmos w=0.3u l=4u ng=1
 xsrciin iin vgp rail vdd sg13_lv_pmos w=0.3u l=4u ng=1
 
 * enable and park
-* vgn is parked at vcm, the level of iin, so the iin sink half has no drain-source voltage when parked.
-* a park at vdd made both sink halves conduct from vgn into iin and vrep.
+* vgn is parked at vcm, the level of iin, so the iin sink half has no drain-source voltage when parked
 xconnect drive inj vgn vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xparkn vgn injb vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xparkp vgp inj vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * amplifier centring
-* At ff 70 C vgn must sit 130 mV above the amplifier's load diode, and its 25 dB of gain then leaves
+* at ff 70 C vgn must sit 130 mV above the amplifier's load diode, and its 25 dB of gain then leaves
 * vrep 7 mV under iin, which costs 0.33 pA of residual through the leakages' voltage dependence.
-* This PMOS is held off and feeds its leakage into vgn, about 4 nA at fast and almost nothing at slow,
+* this pmos is held off and feeds its leakage into vgn, about 4 nA at fast and almost nothing at slow,
 * so it moves the amplifier's output current only where the offset arises.
 xbalance vgn vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends fesca_injector

@@ -1,9 +1,8 @@
 fesca settling: the leakage window at three constant sense currents
 .include tb/leakage_window.sp
 
-* the cancellation loop still settles through the window at slow. Its charge must not depend on
-* the sense current: the 50 pA step then lies on the line through the 0 and 100 pA steps, and
-* vrep - iin drifts alike in the three runs.
+* the cancellation loop still settles through the window at slow. Where its charge does not depend
+* on the sense current, the 50 pA step lies on the line through the 0 and 100 pA steps.
 isense snode 0 dc 0
 
 .save v(vout) v(vrep) v(iin) v(vcm)
