@@ -1,7 +1,7 @@
 fesca settling: the leakage window at three constant sense currents
 .include tb/leakage_window.sp
 
-* the cancellation loop still settles through the window at slow. Where its charge does not depend
+* the cancellation loop still settles through the window at slow. If its charge does not depend
 * on the sense current, the 50 pA step lies on the line through the 0 and 100 pA steps.
 isense snode 0 dc 0
 
