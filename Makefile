@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
 BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
-.PHONY: all rtl layout chain check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
+.PHONY: all rtl layout chain records plots check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
 
 all: chain
 
@@ -41,6 +41,25 @@ signoff: rtl layout
 check: test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# the model's records, too long for CI: residual leakage over 0 to 70 C and 1.08 to 1.32 V, the
+# transfer curve in 5 pA steps and the output noise spectrum, at each process corner
+records: rtl layout
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model_records --corner $$corner --out build/records/$$corner > build/records.$$corner.log 2>&1 & \
+	done; wait
+	{ for corner in $(CORNERS); do \
+	    echo "$$ signoff sim $(CONFIG) model_records --corner $$corner"; \
+	    grep -v '^record_' build/records.$$corner.log; \
+	    log=build/records/$$corner/spec/model_records/$$corner/command.log; \
+	    grep -q '^error_mv = ' $$log || { echo "no model figures for $$corner" >&2; exit 1; }; \
+	    grep '^record_' $$log | sed "s/^/$$corner /"; \
+	  done; } > doc/runs/model_records.txt
+
+# the datasheet's plots, from the records, the typical chain run of `make` and the layout
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --root-user-action=ignore matplotlib
+	$(PYTHON) doc/plots.py
 
 # design-review runs, recorded under doc/runs
 review: inventory injector tolerance zero_vgs settling

@@ -2,11 +2,9 @@
 * so that each mismatch sample is one 10 ms window with no sequencer clock
 
 .include tb/board.sp
-.include ip/fesca_bias.sp
-.include ip/fesca_ota.sp
 
 * gates close at rest; the replica gate opens at t1, the main gate at t0 (window start)
-.param t1=150u t0=170u tfall=5.9m
+.param t1=150u t0=170u tfall=5.9m tedge=1n
 
 vsup vdd 0 {vdd}
 vboard vdda 0 {vdd}
@@ -28,11 +26,11 @@ vpdob pdob 0 {vdd}
 vinj inj 0 {vdd}
 vinjb injb 0 0
 
-* switch drives: 1 ns edges through 5 kOhm, about a driver inverter's output resistance
-vmrst mrst_s 0 pwl(0 {vdd} {t0} {vdd} {t0+1n} 0)
-vmrstb mrstb_s 0 pwl(0 0 {t0} 0 {t0+1n} {vdd})
-vrrst rrst_s 0 pwl(0 {vdd} {t1} {vdd} {t1+1n} 0)
-vrrstb rrstb_s 0 pwl(0 0 {t1} 0 {t1+1n} {vdd})
+* switch drives: tedge edges through 5 kOhm, about a driver inverter's output resistance
+vmrst mrst_s 0 pwl(0 {vdd} {t0} {vdd} {t0+tedge} 0)
+vmrstb mrstb_s 0 pwl(0 0 {t0} 0 {t0+tedge} {vdd})
+vrrst rrst_s 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0)
+vrrstb rrstb_s 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd})
 xrmrst mrst_s mrst 0 rhigh w=0.5u l=1.7u
 xrmrstb mrstb_s mrstb 0 rhigh w=0.5u l=1.7u
 xrrrst rrst_s rrst 0 rhigh w=0.5u l=1.7u

@@ -1,4 +1,6 @@
 fesca settling: the leakage window at three constant sense currents
+.include ip/fesca_bias.sp
+.include ip/fesca_ota.sp
 .include tb/leakage_window.sp
 
 * the cancellation loop still settles through the window at slow. If its charge does not depend

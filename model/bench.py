@@ -1,0 +1,216 @@
+"""The model bench: block runs at one corner fill the model, which is then held
+against the transistors' own 10 ms window at 50 pA.
+
+Run by the sign-off tool as a command bench, in $SIGNOFF_DIR, with the corner's
+header and netlist in $SIGNOFF_HEADER and $SIGNOFF_NETLIST. `--records` adds
+the model's records: residual leakage over temperature and supply, the transfer
+curve and the output noise spectrum.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fesca_meas import noise
+from fesca_meas.waves import WaveError, read_table
+
+from .fesca_model import Fesca, Injection, Leakage, ModelError, Table
+
+ROOT = Path(__file__).resolve().parent.parent
+WINDOW = 10e-3
+SENSE = 50e-12
+EDGE = 1e-9
+RECORD_TEMPERATURES = "( 0 10 20 27 30 40 50 60 70 )"
+RECORD_SUPPLIES = "( 1.08 1.14 1.2 1.26 1.32 )"
+FAILED = re.compile(r"^\s*error\b|transient op|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+
+
+class BlockError(RuntimeError):
+    """A block run failed or left no result."""
+
+
+def simulate(deck, folder, header, netlist, replace=None):
+    """Run a deck from tb/ with the corner's header and netlist after its title line."""
+    lines = (ROOT / "tb" / f"{deck}.sp").read_text().splitlines()
+    for old, new in (replace or {}).items():
+        if old not in lines:
+            raise BlockError(f"{deck}: no line '{old}' to replace")
+        lines[lines.index(old)] = new
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    (folder / f"{deck}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{deck}.log").write_text(log)
+    if done.returncode != 0:
+        raise BlockError(f"{deck}: ngspice exit status {done.returncode}")
+    # the closed loop has no DC solution at slow, and ngspice then falls back to a transient
+    # operating point without failing, so that is taken as a failed run
+    for line in log.splitlines():
+        if FAILED.search(line):
+            raise BlockError(f"{deck}: {line.strip()}")
+    return log
+
+
+def records(log, tag):
+    """The key=value pairs of every line that starts with tag."""
+    found = []
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        entry = {}
+        for word in words[1:]:
+            key, sep, value = word.partition("=")
+            try:
+                entry[key] = float(value)
+            except ValueError:
+                raise BlockError(f"garbled {tag} line: {line.strip()}") from None
+            if not sep or not math.isfinite(entry[key]):
+                raise BlockError(f"garbled {tag} line: {line.strip()}")
+        found.append(entry)
+    if not found:
+        raise BlockError(f"no {tag} line")
+    return found
+
+
+def field(entry, key):
+    if key not in entry:
+        raise BlockError(f"a block result has no {key}")
+    return entry[key]
+
+
+def operating_points(points):
+    """Leakage, balance and loop tables from the held operating points."""
+    temps = sorted({field(p, "temp") for p in points})
+    supplies = sorted({field(p, "vdd") for p in points})
+    per_cell = len(points) // (len(temps) * len(supplies))
+    if per_cell < 2 or per_cell * len(temps) * len(supplies) != len(points):
+        raise BlockError(f"{len(points)} operating points do not fill the temperature and supply grid")
+    grid = {}
+    for p in points:
+        grid.setdefault((p["temp"], p["vdd"]), []).append(p)
+
+    def table(key, pick):
+        return Table(tuple(temps), tuple(supplies),
+                     np.array([[pick(grid[(t, v)], key) for v in supplies] for t in temps]))
+
+    levels = [float(np.mean([field(cell[k], "vout") for cell in grid.values()])) for k in range(per_cell)]
+    tables = tuple(
+        Table(tuple(temps), tuple(supplies),
+              np.array([[field(grid[(t, v)][k], "residual_pa") * 1e-12 for v in supplies] for t in temps]))
+        for k in range(per_cell)
+    )
+    lowest = lambda cell, key: field(cell[0], key)
+    error = Table(tuple(temps), tuple(supplies),
+                  np.array([[field(grid[(t, v)][0], "vrep") - field(grid[(t, v)][0], "iin") for v in supplies] for t in temps]))
+    return Leakage(tuple(levels), tables), error, table("loop_g_s", lowest), table("vrep_c_f", lowest)
+
+
+def start_of_window(shorts):
+    """Cf, offset, injection and the loop's error as the main gate opens."""
+    base = [s for s in shorts if field(s, "edge") == EDGE and field(s, "vcm") < 0.31]
+    slow = [s for s in shorts if field(s, "edge") != EDGE]
+    high = [s for s in shorts if field(s, "edge") == EDGE and field(s, "vcm") >= 0.31]
+    if not (len(base) == len(slow) == len(high) == 1):
+        raise BlockError("the short runs need the base, a slower edge and a higher level")
+    base, slow, high = base[0], slow[0], high[0]
+    cf = field(base, "cf_f")
+    charge = field(base, "inject_v") * cf
+    injection = Injection(
+        charge=charge,
+        edge=EDGE,
+        level=field(base, "vcm") + field(base, "offset_v"),
+        per_second=(field(slow, "inject_v") * cf - charge) / (field(slow, "edge") - EDGE),
+        per_volt=(field(high, "inject_v") * cf - charge)
+        / (field(high, "vcm") + field(high, "offset_v") - field(base, "vcm") - field(base, "offset_v")),
+    )
+    return cf, field(base, "offset_v"), injection, field(base, "error0_v")
+
+
+def window_noise(folder):
+    """Variance of vout(T) - vout(0) at the two held levels of the noise bench."""
+    levels, variances = [], []
+    for case, level in (("low", 0.3), ("high", 0.86)):
+        spectrum = read_table(folder / f"noise_{case}.dat", ["frequency", "onoise_spectrum"])
+        levels.append(level)
+        variances.append(noise.window_variance(spectrum["frequency"], spectrum["onoise_spectrum"], WINDOW))
+    return tuple(levels), tuple(variances)
+
+
+def fill(folder, header, netlist, record=False):
+    """Every block run of the model at this corner, and the model they fill."""
+    replace = {}
+    if record:
+        replace = {"set temperatures = ( 0 27 70 )": f"set temperatures = {RECORD_TEMPERATURES}",
+                   "set supplies = ( 1.08 1.2 1.32 )": f"set supplies = {RECORD_SUPPLIES}"}
+    points = records(simulate("model_op", folder, header, netlist, replace), "point")
+    leakage, balance, conductance, capacitance = operating_points(points)
+    cf, offset, injection, start_error = start_of_window(records(simulate("model_short", folder, header, netlist), "short"))
+    simulate("noise", folder, header, netlist)
+    levels, variances = window_noise(folder)
+    return Fesca(cf, offset, injection, leakage, balance, conductance, capacitance, start_error, levels, variances)
+
+
+def print_records(model, folder, temp, vdd, vcm):
+    """The records that are too long for CI, from the model."""
+    for t in model.balance.temps:
+        for v in model.balance.supplies:
+            print(f"record_residual temp={t:g} vdd={v:g} "
+                  f"low_pa={model.leakage.at(t, v, model.leakage.levels[0]) * 1e12:.5f} "
+                  f"high_pa={model.leakage.at(t, v, model.leakage.levels[-1]) * 1e12:.5f}")
+    currents = np.arange(0, 101, 5) * 1e-12
+    steps = [model.end_of_window(i, WINDOW, temp, vdd, vcm, EDGE) - vcm for i in currents]
+    line = steps[0] + (currents - currents[0]) * (steps[-1] - steps[0]) / (currents[-1] - currents[0])
+    for current, step, straight in zip(currents, steps, line):
+        print(f"record_transfer sense_pa={current * 1e12:g} step_v={step:.6f} "
+              f"inl_pct={(step - straight) / (steps[-1] - steps[0]) * 100:.5f}")
+    spectrum = read_table(folder / "noise_low.dat", ["frequency", "onoise_spectrum"])
+    for f, density in zip(spectrum["frequency"], spectrum["onoise_spectrum"]):
+        print(f"record_noise frequency_hz={f:.5g} vout_density_v={abs(density):.5g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--records", action="store_true", help="also print the model's long records")
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: the sign-off environment is incomplete ({error})", file=sys.stderr)
+        return 1
+    try:
+        model = fill(folder, header, netlist, args.records)
+        window = records(simulate("model_window", folder, header, netlist), "window")[0]
+        vcm = field(window, "vcm_v")
+        transistors = field(window, "vout_v")
+        predicted = model.end_of_window(SENSE, WINDOW, temp, vdd, vcm, EDGE)
+        start = vcm + model.offset
+        print(f"cf_pf = {model.cf * 1e12:.5f}")
+        print(f"offset_mv = {model.offset * 1e3:.4f}")
+        print(f"injection_fc = {model.injection.at(EDGE, start) * 1e15:.4f}")
+        print(f"residual_pa = {model.leakage.at(temp, vdd, start) * 1e12:.5f}")
+        print(f"settling_mv = {model.settling_charge(WINDOW, temp, vdd) / model.cf * 1e3:.4f}")
+        print(f"ktc_uv = {math.sqrt(model.reset_noise(temp)) * 1e6:.2f}")
+        print(f"ota_noise_uv = {math.sqrt(model.window_noise(predicted)) * 1e6:.2f}")
+        print(f"spread_uv = {model.spread(predicted, temp) * 1e6:.2f}")
+        print(f"model_vout_v = {predicted:.6f}")
+        print(f"transistor_vout_v = {transistors:.6f}")
+        print(f"error_mv = {abs(predicted - transistors) * 1e3:.4f}")
+        if args.records:
+            print_records(model, folder, temp, vdd, vcm)
+    except (BlockError, ModelError, WaveError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
