@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
 BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
-.PHONY: all rtl layout chain check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
+.PHONY: all rtl layout chain sequencer check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
 
 all: chain
 
@@ -26,6 +26,10 @@ layout:
 chain: rtl layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical | tee build/chain.typical.log
 	@grep -E 'step_fs_v|inl_pct' build/chain.typical.log >/dev/null
+
+# the sequencer's Icarus testbench and reset test, outside the sign-off
+sequencer:
+	bash tb/sequencer.sh build/sequencer
 
 # pytest is the only package the tests add to the Python that the benches use
 pytest:
