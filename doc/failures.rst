@@ -107,3 +107,22 @@ cycle still takes about 140 steps, about 100 of them in the 2 ns after each cloc
 the clock pad holds the step near 50 ps. A larger ``xtrtol`` cut the steps of a 2 ms run by a quarter at 20 and by
 a third at 50, but at 50 the Icarus shim reported time reversals and the run lost its windows, and a ``.options``
 line in the deck does not override the one that the sign-off tool writes first. The benches keep ``xtrtol=7``.
+
+A third set of trials ran 600 us of the top level at typical, which covers wake and 40 clock cycles
+(``signoff sim`` on scratch copies of the chain deck). The run took 133 time steps a cycle, 30 of them in the
+5 ns after the end of the rising ramp and 54 after the falling one. KLU instead of Sparse took 40 % longer.
+``vntol=1e-5`` and ``1e-4`` in the deck left the count unchanged, so the tail is held by the capacitor charge
+tolerance (``chgtol=1e-18``), which the pA figures need. A clock with smooth tanh edges and no breakpoints took
+167 steps a cycle and stopped with "timestep too small" at the steepest shape tried. Slower ramps of 50 and
+100 ns took 113 and 104 steps, and the clock driven straight onto the pin without the pad's resistance took 82.
+None of these brings the sequencer benches under the budget, and the bench keeps its pad and 5 ns edges.
+
+Planted faults in the OTA that the noise row misses
+---------------------------------------------------
+
+Three slips in ``fesca_ota`` were tried as the fault that moves a figure of the model. With the input pair at a
+quarter of its area (0.5u/0.5u) the ``noise`` row read 0.159 pA at slow. With the tail at a tenth of its width
+(a tenth of its current) it read 0.113 pA, and with the mirror loads at a tenth of their length 0.135 pA. The
+pair's flicker noise is only part of the window noise, so none of these reaches 0.2 pA. The pair typed at the
+kit's minimum length of 0.13 um, an eighth of its area, reads 0.2097 pA at slow and is caught. The three misses
+stay as ``[[fault]]`` entries and are listed in ``signoff/pending``.

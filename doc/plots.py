@@ -1,0 +1,141 @@
+"""The datasheet's plots, written to doc/img.
+
+Reads the model's records (doc/runs/model_records.txt, from `make records`) and
+the typical chain run that `make` leaves under build/signoff. Exits non-zero
+when an input is missing or unreadable.
+"""
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from fesca_meas.waves import WaveError, read_table  # noqa: E402
+
+RECORDS = ROOT / "doc/runs/model_records.txt"
+CHAIN = ROOT / "build/signoff/fesca.sim.chain/spec/chain/typical/chain.dat"
+IMAGES = ROOT / "doc/img"
+CORNERS = ("typical", "slow", "fast")
+COLOURS = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+
+
+def read_records(path):
+    """Record lines by corner and kind, each a dict of floats."""
+    if not path.is_file():
+        raise WaveError(f"no records file {path.name}; run make records")
+    found = defaultdict(list)
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) < 3 or not words[1].startswith("record_"):
+            continue
+        try:
+            entry = {key: float(value) for key, _, value in (word.partition("=") for word in words[2:])}
+        except ValueError:
+            raise WaveError(f"unreadable record: {line}") from None
+        found[(words[0], words[1])].append(entry)
+    for corner in CORNERS:
+        for kind in ("record_residual", "record_transfer", "record_noise"):
+            if not found[(corner, kind)]:
+                raise WaveError(f"no {kind} lines for {corner}")
+    return found
+
+
+def column(entries, key):
+    return np.array([entry[key] for entry in entries])
+
+
+def figure():
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    ax.grid(True, alpha=0.3)
+    return fig, ax
+
+
+def save(fig, name):
+    fig.tight_layout()
+    fig.savefig(IMAGES / name)
+    plt.close(fig)
+
+
+def transfer(found):
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    for corner in CORNERS:
+        entries = found[(corner, "record_transfer")]
+        current = column(entries, "sense_pa")
+        top.plot(current, column(entries, "step_v"), "o-", ms=3, color=COLOURS[corner], label=corner)
+        bottom.plot(current, column(entries, "inl_pct"), "o-", ms=3, color=COLOURS[corner], label=corner)
+    top.set_ylabel("step, vout - vcm (V)")
+    bottom.set_ylabel("INL (% of full scale)")
+    bottom.set_xlabel("sense current (pA)")
+    for ax in (top, bottom):
+        ax.grid(True, alpha=0.3)
+    top.legend()
+    top.set_title("Transfer curve, 10 ms window (model)")
+    save(fig, "transfer.png")
+
+
+def residual(found):
+    fig, ax = figure()
+    styles = {1.08: ":", 1.2: "-", 1.32: "--"}
+    for corner in CORNERS:
+        entries = found[(corner, "record_residual")]
+        for supply, style in styles.items():
+            chosen = [e for e in entries if abs(e["vdd"] - supply) < 1e-6]
+            if not chosen:
+                raise WaveError(f"no residual records at {supply} V for {corner}")
+            ax.plot(column(chosen, "temp"), column(chosen, "low_pa"), style, color=COLOURS[corner],
+                    label=f"{corner}, {supply:.2f} V")
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("residual leakage (pA)")
+    ax.set_title("Residual leakage at vout = 0.3 V (model)")
+    ax.legend(fontsize=7, ncol=3)
+    save(fig, "residual.png")
+
+
+def noise(found):
+    fig, ax = figure()
+    for corner in CORNERS:
+        entries = found[(corner, "record_noise")]
+        ax.loglog(column(entries, "frequency_hz"), column(entries, "vout_density_v"), color=COLOURS[corner], label=corner)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("vout noise (V/sqrt(Hz))")
+    ax.set_title("Output noise, integrate phase at vout = 0.3 V (.noise)")
+    ax.legend()
+    save(fig, "noise.png")
+
+
+def wake():
+    table = read_table(CHAIN, ["time", "v(vout)", "v(ready)"])
+    inside = table["time"] <= 21e-3
+    fig, ax = figure()
+    ax.plot(table["time"][inside] * 1e3, table["v(vout)"][inside], label="vout")
+    ax.plot(table["time"][inside] * 1e3, table["v(ready)"][inside] * 0.5, label="ready (scaled by 0.5)")
+    ax.set_xlabel("time from power-up (ms)")
+    ax.set_ylabel("V")
+    ax.set_title("Wake-up and the first two windows, 0 and 25 pA, typical")
+    ax.legend()
+    save(fig, "wake.png")
+
+
+def main():
+    IMAGES.mkdir(parents=True, exist_ok=True)
+    try:
+        found = read_records(RECORDS)
+        transfer(found)
+        residual(found)
+        noise(found)
+        wake()
+    except WaveError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
