@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
 BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
-.PHONY: all rtl layout chain sequencer records plots check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
+.PHONY: all rtl layout chain sequencer records plots offset check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
 
 all: chain
 
@@ -59,6 +59,12 @@ records: rtl layout
 	    grep -q '^error_mv = ' $$log || { echo "no model figures for $$corner" >&2; exit 1; }; \
 	    grep '^record_' $$log | sed "s/^/$$corner /"; \
 	  done; } > doc/runs/model_records.txt
+
+# output offset at 0 pA over the 30 mismatch samples at typical, which no row bounds
+offset: rtl layout
+	$(SIGNOFF) sim $(CONFIG) offset --corner typical --samples 30 --out build/offset > build/offset.log
+	{ echo "$$ signoff sim $(CONFIG) offset --corner typical --samples 30"; cat build/offset.log; \
+	  $(PYTHON) -m fesca_meas.offset build/offset/spec/offset/typical_sample_*/run.log; } > doc/runs/offset.txt
 
 # the datasheet's plots, from the records, the typical chain run of `make` and the layout
 plots:

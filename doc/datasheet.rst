@@ -1,0 +1,232 @@
+FESCA datasheet
+===============
+
+FESCA is a hard macro for IHP SG13G2 that measures the leakage of a switched-off power domain. A scaled sense
+device sinks 0 to 100 pA from the summing node ``iin``, and a two-stage Miller OTA integrates that current on a
+2 pF ``cap_cmim`` (Cf) for a 10 ms window. ``vout`` starts each window at ``vcm`` (0.3 V) and rises by 5 mV per
+pA, so a full-scale current gives a 0.5 V step for the chip's ADC, which samples ``vout`` on the rising edge of
+``ready``. There is no trim.
+
+Every current into ``iin`` other than the sense current is an error. The largest are the leakage of the reset
+switch across Cf and the gate tunnelling current of the OTA's input device. A replica transmission gate joins a
+0.15 pF replica capacitor (Crep) to ``vout`` exactly as the main gate joins ``iin`` to ``vout``, so both gates
+see the same drain-source voltage through the window, and the replica node ``vrep`` also carries a
+current-biased dummy of the OTA input device. A 10 nA error amplifier compares ``vrep`` with ``iin`` and drives
+class-B injectors whose matched halves feed both nodes. The loop holds ``vrep`` fixed, so the current that it
+injects equals the replica node's leakage, and the matched half cancels the same leakage at ``iin``. The
+technique follows *Leakage Current Cancellation Technique for Low Power Switched-Capacitor Circuits* (Wong,
+Hossain, Walker, ISLPED 2001), section 3.2.
+
+Block diagram
+-------------
+
+::
+
+                        vcm
+                         |
+   iin o----+------------(-) fesca_ota (+)----+-------------o vout --> ADC, 1 pF
+            |                                 |
+            +----------- Cf 2 pF -------------+
+            +----------- main gate -----------+
+            |                                 |
+            |     vrep --- replica gate ------+
+            |      |  \-- Crep, OTA-input dummy
+            |      v
+            +--> error amplifier --> injectors: sink and source halves into iin and vrep
+                                                  (fesca_core, drawn)
+   ibias o--> fesca_bias --> OTA and core currents, off in power-down
+   clk, pd, cancel_en o--> fesca_ctrl <--> fesca_seq (sequencer on vdd_seq) --> switch drives, ready o
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - ``fesca_ota``
+     - two-stage Miller OTA, PMOS input pair in ``sg13_lv``, 450 nA
+   * - ``fesca_core``
+     - main and replica gates, Cf, Crep, OTA-input dummy, error amplifier and injectors, drawn in common centroid
+   * - ``fesca_bias``
+     - mirrors from the 100 nA ``ibias``, off in power-down
+   * - ``fesca_ctrl``
+     - pad buffers, reset synchroniser on ``vdd``, header of the sequencer rail ``vdd_seq``, isolation, gate
+       drivers and the ``vout`` pull-down, all thick-oxide devices
+   * - ``fesca_seq``
+     - sequencer in ``sg13g2_stdcell`` on ``vdd_seq``, 16 flops
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 18 52
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - ``vdd``
+     - supply
+     - 1.08 to 1.32 V
+     - the only supply; ``pd`` must be high while it ramps
+   * - ``vss``
+     - ground
+     - 0 V
+     -
+   * - ``iin``
+     - analog input
+     - held at ``vcm``
+     - summing node; the sense device sinks 0 to 100 pA
+   * - ``vcm``
+     - analog input
+     - 0.3 V
+     - OTA reference, gate load only
+   * - ``ibias``
+     - analog input
+     - 0.1 to 0.25 V
+     - 100 nA into an NMOS diode
+   * - ``clk``
+     - digital input
+     - CMOS
+     - 100 kHz sequencer clock
+   * - ``pd``
+     - digital input
+     - CMOS
+     - power-down, high active, asynchronous
+   * - ``cancel_en``
+     - digital input
+     - CMOS
+     - 1 in use; 0 parks the injectors and opens the loop; taken only while both gates are closed
+   * - ``vout``
+     - analog output
+     - 0.3 to 0.86 V
+     - into the ADC's 1 pF sampling switch; pulled to ``vss`` in power-down
+   * - ``ready``
+     - digital output
+     - CMOS
+     - high for one cycle at each window end; low in power-down
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Least
+     - Typical
+     - Greatest
+   * - supply ``vdd`` (V)
+     - 1.08
+     - 1.2
+     - 1.32
+   * - temperature (C)
+     - 0
+     - 27
+     - 70
+   * - sense current (pA)
+     - 0
+     -
+     - 100
+   * - sense source capacitance (pF)
+     -
+     - 2
+     -
+   * - ``ibias`` (nA)
+     -
+     - 100
+     -
+   * - ``vcm`` (V)
+     -
+     - 0.3
+     -
+   * - ``clk`` (kHz)
+     -
+     - 100
+     -
+   * - ADC sampling capacitance on ``vout`` (pF)
+     -
+     - 1
+     -
+
+Every figure below was simulated at three corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives
+and HBT wcs) and fast (ff, 1.32 V, 70 C, passives and HBT bcs). The crossings of these ranges (slow at 1.32 V,
+fast at 1.08 V, and each process corner with the other passive corner) were run on the short block benches and
+are listed in the README.
+
+Frame timing
+------------
+
+The sequencer counts ``clk`` cycles of 10 us. Every output changes on a rising edge of ``clk`` and leaves a flop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 16 16 16 16
+
+   * - State
+     - Length (cycles)
+     - Main gate
+     - Replica gate
+     - Injectors
+     - ``ready``
+   * - power-down
+     -
+     - closed
+     - closed
+     - parked
+     - 0
+   * - wake
+     - 2 synchroniser edges, then 13
+     - closed
+     - closed
+     - enabled
+     - 0
+   * - acquire
+     - 2
+     - closed
+     - open
+     - enabled
+     - 0
+   * - integrate
+     - 1000
+     - open
+     - open
+     - enabled
+     - 0
+   * - sample
+     - 1
+     - open
+     - open
+     - enabled
+     - 1
+   * - reset
+     - 4, then acquire
+     - closed
+     - closed
+     - enabled
+     - 0
+
+A frame is 1007 cycles (10.07 ms). The window runs from the main gate's opening edge to the rising edge of
+``ready``, which is 1000 cycles. In acquire the replica gate opens first, so the cancellation loop returns to its
+linear range while the main gate still holds ``iin``. ``cancel_en`` passes a two-flop synchroniser and changes the
+injector enable only on a clock edge that both starts and ends with both gates closed, because a change with the
+replica gate open would move Crep's charge into ``iin``.
+
+Wake-up
+-------
+
+While ``pd`` is high the bias, the OTA and the core are off, the sequencer rail ``vdd_seq`` is switched off, the
+injectors are parked and ``vout`` is pulled to ``vss``. Two synchroniser flops on ``vdd`` stay cleared by ``pd``
+with their clock gated, and hold every sequencer flop in reset and every isolated output at its power-down value.
+When ``pd`` falls they release the sequencer two ``clk`` edges later. After 13 wake cycles with both gates closed,
+2 acquire cycles follow and the first window starts. The first window is as accurate as the later ones (see the
+table of results).
+
+.. image:: img/wake.png
+   :alt: vout and ready from power-up through the first two windows
+
+The figure shows ``vout`` and ``ready`` of the ``chain`` bench at typical from power-up, made by ``make`` (the
+extracted core, with the OTA, bias and control blocks as schematics and the sequencer co-simulated). The first
+window integrates 0 pA and the second 25 pA.
