@@ -24,7 +24,8 @@ column. Rows and benches are those of ``signoff/fesca.toml``; recorded runs are 
        sequencer flop in reset and every isolated output at its power-down value until two clock edges after ``pd``
        falls. ``pd`` must be high while ``vdd`` ramps.
      - ``wake`` bench from power-down (rows ``wake_time``, ``wake_first_window``); the sequencer's Icarus reset test
-       with random and unknown start states is pending with the sequencer bench.
+       (row ``logic_reset``) starts from unknown registers and from eight random register states, and the
+       sequencer bench asserts ``pd`` in every state (row ``logic_failures``).
    * - 2
      - One PMOS-input five-transistor output cannot drive the PMOS injector off. The source side always passes its
        limiter current, the net injection spans only 0 to +1.6 times the leakage, the loop rails and the
@@ -71,7 +72,8 @@ column. Rows and benches are those of ``signoff/fesca.toml``; recorded runs are 
      - medium
      - The sequencer synchronises ``cancel_en`` and applies it only while both gates are closed.
      - ``cancel`` bench drops ``cancel_en`` 8 ms into its first window, whose residual must show no change; the
-       sequencer bench check is pending with that bench.
+       sequencer bench changes ``cancel_en`` in every state and holds the injector enable to its reference, which
+       lets it change only on an edge with both gates closed (row ``logic_failures``).
    * - 8
      - The active supply table does not close (765 nA against 800 nA with decap fill and the dummy), and
        ``d_cosim`` draws no current.
@@ -140,14 +142,16 @@ specification. The table keeps the same columns.
        current, and the 50 pA step lies 10 uV (0.002 % of full scale) from the line through the 0 and 100 pA steps.
        The part common to every window is an offset of each reading, and the model takes it as a term of its own
        from a block transient.
-     - ``make settling`` (``doc/runs/settling.txt``, extracted core, slow); the model's term comes with the model.
+     - ``make settling`` (``doc/runs/settling.txt``, extracted core, slow); the model's settling term
+       (``settling_mv`` of the ``model`` bench), and row ``model_agreement`` at slow.
    * - 14
      - The closed loop has no DC solution at slow, and ngspice falls back to a transient operating point without an
        error, so leakage taken from a plain ``.op`` is that of a railed loop.
      - high
      - Operating points are taken as ``inventory`` takes them, with ``vrep`` pinned at its zero-current level, and a
        log that shows a transient operating point counts as a failed run.
-     - Row ``model_agreement`` at slow, pending with the model.
+     - Row ``model_agreement`` at every corner. The ``model`` bench fails a block run whose log shows a transient
+       operating point, and its operating points pin ``vrep``.
    * - 15
      - After finding 12 the cancellation ratio needs the closed-loop residual at fast under about a tenth of the
        open-loop figure. Shared diffusion in an ABBA row would give ``iin`` and ``vrep`` unequal junctions, which
@@ -164,7 +168,9 @@ specification. The table keeps the same columns.
      - medium
      - The circuit fault is planted in ``fesca_ota`` (Miller capacitor typed at a tenth of its length) and is caught
        by ``ota_stability``, whose bench takes seconds.
-     - ``[[fault]] ota_miller_cap`` in ``signoff/fesca.toml``.
+     - ``[[fault]] ota_miller_cap`` in ``signoff/fesca.toml``. The fault that moves a figure of the model is the
+       OTA input pair typed at the kit's minimum length (``ota_input_length``), caught by ``noise``. Three other
+       OTA slips that the noise row misses stay as listed misses (``doc/failures.rst``).
    * - 17
      - A crossing kept as a new ``[[corner]]`` of ``signoff/fesca.toml`` would rerun every row without a corner
        list, the chain included.

@@ -112,14 +112,18 @@ def noise(found):
 
 def wake():
     table = read_table(CHAIN, ["time", "v(vout)", "v(ready)"])
-    inside = table["time"] <= 21e-3
-    fig, ax = figure()
-    ax.plot(table["time"][inside] * 1e3, table["v(vout)"][inside], label="vout")
-    ax.plot(table["time"][inside] * 1e3, table["v(ready)"][inside] * 0.5, label="ready (scaled by 0.5)")
-    ax.set_xlabel("time from power-up (ms)")
-    ax.set_ylabel("V")
-    ax.set_title("Wake-up and the first two windows, 0 and 25 pA, typical")
-    ax.legend()
+    time = table["time"]
+    fig, (early, frames) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100, gridspec_kw={"width_ratios": [1, 2]})
+    for ax, stop, scale, unit in ((early, 0.3e-3, 1e6, "us"), (frames, 21e-3, 1e3, "ms")):
+        inside = time <= stop
+        ax.plot(time[inside] * scale, table["v(vout)"][inside], label="vout")
+        ax.plot(time[inside] * scale, table["v(ready)"][inside] * 0.5, label="ready / 2")
+        ax.set_xlabel(f"time from power-up ({unit})")
+        ax.grid(True, alpha=0.3)
+    early.set_ylabel("V")
+    early.set_title("wake-up, pd falls at 28 us", fontsize=10)
+    frames.set_title("first two windows, 0 and 25 pA", fontsize=10)
+    frames.legend()
     save(fig, "wake.png")
 
 
