@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
 BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
-.PHONY: all rtl layout chain check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
+.PHONY: all rtl layout flow chain check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
 
 all: chain
 
@@ -22,6 +22,10 @@ layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fesca_core.py
 
+# the sequencer routed by the stock OpenROAD flow, and its SPICE netlist, in build/flow
+flow:
+	flow/run.sh
+
 # main job: the whole chain at typical, step and INL
 chain: rtl layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical | tee build/chain.typical.log
@@ -35,7 +39,7 @@ test: pytest
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and any that fails fails the target
-signoff: rtl layout
+signoff: rtl layout flow
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 check: test signoff
