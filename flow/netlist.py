@@ -22,7 +22,32 @@ def node(name):
     return re.sub(r"\\?\[(\d+)\\?\]", r"_\1", name)
 
 
-def convert(text, cells):
+def net_capacitance(spef):
+    """Total capacitance of each net in farads, coupling counted to ground."""
+    names = {}
+    unit = None
+    loads = {}
+    section = None
+    for line in spef.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "*C_UNIT":
+            unit = float(fields[1]) * {"PF": 1e-12, "FF": 1e-15}[fields[2].upper()]
+        elif fields[0] == "*NAME_MAP":
+            section = "map"
+        elif fields[0] == "*D_NET":
+            section = None
+            name = names.get(fields[1], fields[1])
+            loads[name] = float(fields[2])
+        elif section == "map" and fields[0].startswith("*") and len(fields) == 2:
+            names[fields[0]] = fields[1]
+    if unit is None or not loads:
+        raise ValueError("the SPEF has no capacitance unit or no nets")
+    return {node(name): value * unit for name, value in loads.items()}
+
+
+def convert(text, cells, loads=None):
     out = []
     header = None
     for line in join_continuations(text):
@@ -38,6 +63,9 @@ def convert(text, cells):
             header = ".subckt fesca_seq " + " ".join(PORTS)
             out.append(header)
         elif keyword == ".ends":
+            wires = sorted((name, value) for name, value in (loads or {}).items() if name not in ("VDD", "VSS"))
+            for index, (name, value) in enumerate(wires):
+                out.append(f"Cwire{index} {name} VSS {value:.4g}")
             out.append(".ends fesca_seq")
         elif keyword.startswith("x"):
             master = fields[-1]
@@ -52,13 +80,15 @@ def convert(text, cells):
 
 
 def main():
-    source, target = sys.argv[1:3]
+    source, spef, target = sys.argv[1:4]
     library = os.path.join(os.environ["PDK_ROOT"],
                            "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     with open(library) as handle:
         cells = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
+    with open(spef) as handle:
+        loads = net_capacitance(handle.read())
     with open(source) as handle:
-        lines = convert(handle.read(), cells)
+        lines = convert(handle.read(), cells, loads)
     with open(target, "w") as handle:
         handle.write("* fesca_seq as routed, written by flow/netlist.py\n")
         handle.write(f".include {library}\n\n")

@@ -11,6 +11,7 @@ done
 
 # the flow does not track its own settings, so every run starts afresh
 work=$root/build/flow
+results=$work/results/ihp-sg13g2/fesca_seq/base
 rm -rf "$work"
 mkdir -p "$work"
 cores=${NUM_CORES:-$(nproc)}
@@ -28,13 +29,14 @@ cpu_s = %U user + %S system'
 }
 
 # netlist
-# write_cdl takes the kit's CDL masters, whose pin order equals that of the kit's SPICE file
-"${flow[@]}" "$work/results/ihp-sg13g2/fesca_seq/base/6_final.cdl" >>"$work/flow.log" 2>&1 || {
+# write_cdl takes the kit's CDL masters, whose pin order equals that of the kit's SPICE file.
+# Each net gets its extracted capacitance as one lumped load.
+"${flow[@]}" "$results/6_final.cdl" >>"$work/flow.log" 2>&1 || {
   tail -n 30 "$work/flow.log" >&2
   echo "write_cdl failed, log in build/flow/flow.log" >&2
   exit 1
 }
-python3 flow/netlist.py "$work/results/ihp-sg13g2/fesca_seq/base/6_final.cdl" "$work/fesca_seq.sp"
+python3 flow/netlist.py "$results/6_final.cdl" "$results/6_final.spef" "$work/fesca_seq.sp"
 
 # summary
 python3 - "$work/logs/ihp-sg13g2/fesca_seq/base/6_report.json" >"$work/summary.txt" <<'END'

@@ -1,13 +1,27 @@
 fesca supply: active current inside the first window, then power-down current
 .include ip/fesca.sp
 .include tb/board.sp
+.include build/flow/fesca_seq.sp
 
-* pd rises 1.5 ms into the first window; each average runs over whole clock cycles
-.param t0=192u ton=1.5m
+* The routed sequencer costs about 40 ms of CPU per time step, so the averages are short.
+* Active takes ten cycles of the integrate phase, which opens at t0. pd rises ton after t0,
+* and power-down takes five cycles once vdd_seq has decayed. Each window starts between edges.
+.param t0=192u ton=132.5u tdecay=150u
 
 vsup vdd 0 {vdd}
 vboard vdda 0 {vdd}
-xdut vdd 0 iin vcm ibias clk pd cancel_en vout ready fesca
+
+* the routed sequencer on its rail, in place of the logic model inside fesca
+xdut vdd 0 iin vcm ibias clk pd cancel_en vout ready
++ rstn_seq seq_mrst seq_rrst seq_inj seq_ready vdd_seq mrst fesca_analog
+xseq clk rstn_seq cancel_en seq_mrst seq_rrst seq_inj seq_ready vdd_seq 0 fesca_seq
+
+* bench-only tie of vdd_seq to vdd through 1 ohm from 1 us after pd falls until pd rises
+* Behind the header alone (about 1 kohm and 200 fF), Newton fails on vdd_seq at a clock edge
+* with "timestep too small". The tie leaves the average unchanged, because the header drops
+* only 0.1 mV, and it is released before the rail decays.
+vtie tie 0 pwl(0 0 29u 0 30u 1 {t0+ton} 1 {t0+ton+1u} 0)
+btie vdd vdd_seq i=v(tie)*(v(vdd)-v(vdd_seq))
 
 xsense iin snode 0 board_sense
 isense snode 0 dc 50p
@@ -21,16 +35,20 @@ xpcen cen_s cancel_en 0 board_pad
 
 xadc vout ready hold vdda 0 board_adc
 
-.save v(vout) i(vsup)
-.csparam tact0={t0+0.5m} tact1={t0+1.5m} tpd0={t0+ton+1m} tpd1={t0+ton+1.5m}
-.csparam tstop={t0+ton+1.5m}
+.save v(vout) v(vdd_seq) i(vsup)
+.csparam tact0={t0+22.5u} tact1={t0+122.5u} tpd0={t0+ton+tdecay} tpd1={t0+ton+tdecay+50u}
+.csparam tstop={t0+ton+tdecay+50u}
 .control
-tran 1u $&tstop
+* Steps are held to 0.25 us. From a longer step into a clock edge, Newton fails on the
+* sequencer's rail with "timestep too small".
+tran 1u $&tstop 0 0.25u
 meas tran iact avg i(vsup) from=$&tact0 to=$&tact1
 meas tran ipd avg i(vsup) from=$&tpd0 to=$&tpd1
+meas tran vrail find v(vdd_seq) at=$&tpd0
 let active = -iact*1e6
 let down = -ipd*1e9
 echo "iactive_ua = $&active"
 echo "ipd_na = $&down"
+echo "vdd_seq_pd_v = $&vrail"
 .endc
 .end

@@ -33,3 +33,32 @@ def test_missing_port_fails():
 def test_truncated_netlist_fails():
     with pytest.raises(ValueError, match="complete"):
         netlist.convert(TEXT.replace(".ENDS fesca_seq", ""), CELLS)
+
+
+SPEF = """*C_UNIT 1 PF
+*NAME_MAP
+*1 _000_
+*2 count\\[0\\]
+*D_NET *1 0.0015
+*CONN
+*D_NET *2 0.0098
+*D_NET VDD 0.5
+"""
+
+
+def test_net_capacitance_follows_the_name_map_and_unit():
+    loads = netlist.net_capacitance(SPEF)
+    assert loads["_000_"] == pytest.approx(1.5e-15)
+    assert loads["count_0"] == pytest.approx(9.8e-15)
+
+
+def test_loads_go_on_signal_nets_only():
+    lines = netlist.convert(TEXT, CELLS, netlist.net_capacitance(SPEF))
+    wires = [line for line in lines if line.startswith("Cwire")]
+    assert wires == ["Cwire0 _000_ VSS 1.5e-15", "Cwire1 count_0 VSS 9.8e-15"]
+    assert lines[-1] == ".ends fesca_seq"
+
+
+def test_spef_without_unit_fails():
+    with pytest.raises(ValueError, match="unit"):
+        netlist.net_capacitance(SPEF.replace("*C_UNIT 1 PF\n", ""))
