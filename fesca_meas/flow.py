@@ -76,6 +76,8 @@ def worst(corners):
 
 
 def run_sta(results, corner):
+    if not os.environ.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT is not set")
     library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" / LIBRARIES[corner]
     for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
         if not (results / name).is_file():
@@ -107,7 +109,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         drc, antennas, corners = measure(args.flow)
-    except (FlowError, KeyError) as error:
+    except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
     setup, hold = worst(corners)

@@ -39,9 +39,9 @@ xadc vout ready hold vdda 0 board_adc
 .csparam tact0={t0+22.5u} tact1={t0+122.5u} tpd0={t0+ton+tdecay} tpd1={t0+ton+tdecay+50u}
 .csparam tstop={t0+ton+tdecay+50u}
 .control
-* Steps are held to 0.25 us. From a longer step into a clock edge, Newton fails on the
-* sequencer's rail with "timestep too small".
-tran 1u $&tstop 0 0.25u
+* Steps are held to 0.1 us. From longer steps into a clock edge, Newton fails with
+* "timestep too small" (at 0.25 us and 1 us in a run of this deck).
+tran 1u $&tstop 0 0.1u
 meas tran iact avg i(vsup) from=$&tact0 to=$&tact1
 meas tran ipd avg i(vsup) from=$&tpd0 to=$&tpd1
 meas tran vrail find v(vdd_seq) at=$&tpd0
