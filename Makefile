@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
 BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
-.PHONY: all rtl layout chain sequencer records plots offset check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
+.PHONY: all rtl layout flow chain sequencer records plots offset check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
 
 all: chain
 
@@ -21,6 +21,10 @@ build/rtl/fesca_seq.vvp: rtl/fesca_seq.sv
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fesca_core.py
+
+# the sequencer routed by the stock OpenROAD flow, and its SPICE netlist, in build/flow
+flow:
+	flow/run.sh
 
 # main job: the whole chain at typical, step and INL
 chain: rtl layout
@@ -39,7 +43,7 @@ test: pytest
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and any that fails fails the target
-signoff: rtl layout
+signoff: rtl layout flow
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 check: test signoff
