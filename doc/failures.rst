@@ -126,3 +126,20 @@ quarter of its area (0.5u/0.5u) the ``noise`` row read 0.159 pA at slow. With th
 pair's flicker noise is only part of the window noise, so none of these reaches 0.2 pA. The pair typed at the
 kit's minimum length of 0.13 um, an eighth of its area, reads 0.2097 pA at slow and is caught. The three misses
 stay as ``[[fault]]`` entries and are listed in ``signoff/pending``.
+
+Routed sequencer on its switched rail
+-------------------------------------
+
+With the routed gate netlist on ``vdd_seq`` behind the header, every ``supply`` run stopped with "timestep too
+small" at a clock edge, and a deck of the gates alone behind the header failed at the first falling edge of
+``clk``. It failed the same way behind a 1 kOhm or 10 Ohm resistor, with 3.75 pF of ``cap_cmim`` on the rail,
+with ``gmin`` at 1e-12, ``chgtol`` at 1e-14, ``abstol`` at 1e-12, trapezoidal integration, KLU and 50 ns clock
+edges. Gates fed from an ideal rail ran further, to 57 us, and stopped there too unless the step was held to
+0.1 us. The ``supply`` bench therefore ties ``vdd_seq`` to ``vdd`` through a bench-only 1 Ohm element while the
+rail is on and holds the step to 0.1 us, which costs about 16 CPU minutes. The tie stands in
+``signoff/pending``, because the specification allows no ideal element between the blocks and the rail's dip at
+each edge goes unsimulated.
+
+The header alone (1.4 kOhm at slow) fed the rail's 200 fF of wiring, so each clock edge of the routed sequencer
+would have drawn its charge through it. ``fesca_ctrl`` now carries a 2.4 pF ``cap_cmim`` on ``vdd_seq`` as the
+rail's reservoir. Its effect on the dip is not simulated, for the reason above.
