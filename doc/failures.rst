@@ -132,10 +132,10 @@ Routed sequencer on its switched rail
 
 With the routed gate netlist on ``vdd_seq`` behind the header, every ``supply`` run stopped with "timestep too
 small" at a clock edge, and a deck of the gates alone behind the header failed at the first falling edge of
-``clk``. It failed the same way behind a 1 kOhm or 10 Ohm resistor, with 3.75 pF of ``cap_cmim`` on the rail,
+``clk``. It failed the same way behind a 1 kOhm resistor, with 3.75 pF of ``cap_cmim`` on the rail,
 with ``gmin`` at 1e-12, ``chgtol`` at 1e-14, ``abstol`` at 1e-12, trapezoidal integration, KLU and 50 ns clock
-edges. Gates fed from an ideal rail ran further, to 57 us, and stopped there too unless the step was held to
-0.1 us. The ``supply`` bench therefore ties ``vdd_seq`` to ``vdd`` through a bench-only 1 Ohm element while the
+edges. Gates fed from an ideal rail ran further, to 57 us, and stopped there too at the default step. The whole
+top ran through with a near-ideal rail and the step held to 0.1 us. The ``supply`` bench therefore ties ``vdd_seq`` to ``vdd`` through a bench-only 1 Ohm element while the
 rail is on and holds the step to 0.1 us, which costs about 16 CPU minutes. The tie stands in
 ``signoff/pending``, because the specification allows no ideal element between the blocks and the rail's dip at
 each edge goes unsimulated.
