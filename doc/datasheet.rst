@@ -230,3 +230,68 @@ table of results).
 The figure shows ``vout`` and ``ready`` of the ``chain`` bench at typical from power-up, made by ``make`` (the
 extracted core, with the OTA, bias and control blocks as schematics and the sequencer co-simulated). The first
 window integrates 0 pA and the second 25 pA.
+
+Transfer curve
+--------------
+
+.. image:: img/transfer.png
+   :alt: step and INL against sense current at three corners
+
+The step ``vout - vcm`` at the end of the window follows the sense current at 4.99 mV/pA at typical, and Cf's
+corners set the slope elsewhere (2.20 pF at slow and 1.81 pF at fast, from the model bench). The curves are the
+model's, in 5 pA steps (``make records``, ``doc/runs/model_records.txt``). The INL of the model is at most
+0.0011 % of full scale. On transistors the ``chain`` bench measures the step at 0, 25, 50, 75 and 100 pA, and its
+INL is given in the table of results.
+
+Output offset
+-------------
+
+Every reading carries an offset, which is the OTA's offset, the main gate's injected charge, the residual leakage
+over the window and the cancellation loop's settling charge. At 0 pA and typical the end-of-window output lies 0.94
+mV above ``vcm`` on average, with a sigma of 3.77 mV over the 30 fixed-seed mismatch samples (``make offset``,
+``doc/runs/offset.txt``, extracted core).
+
+Residual leakage
+----------------
+
+.. image:: img/residual.png
+   :alt: residual leakage against temperature at three supplies and three corners
+
+The residual leakage is the current other than the sense current that Cf integrates, signed like the sense current.
+The figure gives it at ``vout`` = 0.3 V against temperature at 1.08, 1.2 and 1.32 V for each process corner, from
+the model's operating points (``make records``). At both ends of the output range (0.3 and 0.86 V) it lies between
+-0.17 and +0.03 pA. The cancellation loop takes out all but this from a summed leakage into ``iin`` of up to 2.65
+pA at fast with the loop opened.
+
+Noise
+-----
+
+.. image:: img/noise.png
+   :alt: output noise density in the integrate phase at three corners
+
+The output noise density in the integrate phase comes from ``.noise`` with ``vout`` held at 0.3 V. ngspice has no
+periodic noise analysis and its devices are silent in transient, so the noise of a window is an estimate. It
+weighs this spectrum by the difference of the output across the window and adds the sampled noise of the reset,
+and the table of results gives it referred to the input. The model puts the spread of one reading at 516, 520
+and 542 uV rms at typical, slow and fast, of which kT/Cf is 41 to 51 uV.
+
+Layout of the cancellation core
+-------------------------------
+
+.. image:: img/fesca_core_layout.png
+   :alt: layout of fesca_core
+
+The core is drawn by ``layout/fesca_core.py`` from the kit's PCells and measures 178 by 54 um. The main and
+replica gates are two 0.15 um fingers each, every finger on its own diffusion, in dummy A B B A dummy rows with the
+end dummies on the rails. The injector halves and the error amplifier's input pair and mirror are A B B A, and Cf
+and Crep sit right of the Metal4 spines, reached on Metal5. The kit's DRC deck finds no error, LVS matches, and
+every bench simulates the extracted netlist (capacitance only).
+
+Sequencer
+---------
+
+The sequencer is synthesised from ``rtl/fesca_seq.sv`` and routed by the kit's stock OpenROAD flow. It has
+16 flops in 92 cells on a 100 by 100 um core. At 100 kHz setup slack is large, and hold is met with 0.14 ns
+to spare at the fast corner. In
+power-down its rail is off. The ``supply`` bench runs its routed netlist as kit transistors, so the active
+current includes the sequencer's own.

@@ -140,6 +140,8 @@ rail is on and holds the step to 0.1 us, which costs about 16 CPU minutes. The t
 ``signoff/pending``, because the specification allows no ideal element between the blocks and the rail's dip at
 each edge goes unsimulated.
 
-The header alone (1.4 kOhm at slow) fed the rail's 200 fF of wiring, so each clock edge of the routed sequencer
-would have drawn its charge through it. ``fesca_ctrl`` now carries a 2.4 pF ``cap_cmim`` on ``vdd_seq`` as the
-rail's reservoir. Its effect on the dip is not simulated, for the reason above.
+The header alone (1.4 kOhm at slow) feeds the rail's 200 fF of wiring, so each clock edge of the routed sequencer
+draws its charge through it. A 2.4 pF ``cap_cmim`` on ``vdd_seq`` in ``fesca_ctrl`` as the rail's reservoir made
+the ``supply`` bench stop at 62 us with "timestep too small" even with the tie, which then forms a time constant of
+a few picoseconds with it, so the reservoir was taken out again. The rail's dip at each edge stays unsimulated and
+open in ``signoff/pending``.

@@ -72,11 +72,6 @@ xrst2 rstnb rstn_seq vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 * leaks 2 pA at typical and 0.23 nA at fast.
 xhead vdd_seq pdo vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4
 
-* rail reservoir
-* The clock edges take their charge from this capacitor rather than through the header, whose
-* 1.4 kohm would let the rail dip at every edge.
-xdecap vdd_seq vss cap_cmim w=40u l=40u
-
 * isolation, forced while rstn_seq=0
 * The seq_* inputs float while vdd_seq is off, so each one sits in series with an off device
 * of the forcing input to avoid a crowbar path.

@@ -17,7 +17,7 @@ xdut vdd 0 iin vcm ibias clk pd cancel_en vout ready
 xseq clk rstn_seq cancel_en seq_mrst seq_rrst seq_inj seq_ready vdd_seq 0 fesca_seq
 
 * bench-only tie of vdd_seq to vdd through 1 ohm from 1 us after pd falls until pd rises
-* Behind the header and its reservoir, Newton fails on vdd_seq at the first clock edges with
+* Behind the header alone, Newton fails on vdd_seq at the first clock edges with
 * "timestep too small", whatever the tolerances, integration method or solver. The tie leaves
 * the average unchanged, because the header drops only 0.1 mV, and it is released before the
 * rail decays.

@@ -34,7 +34,7 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 
 | Block | File | Contents |
 |---|---|---|
-| `fesca` | `ip/fesca.sp` | top level, the sequencer co-simulated through `d_cosim` |
+| `fesca` | `ip/fesca.sp` | top level: `fesca_analog` (the analog blocks, control and wire loads) with the sequencer co-simulated through `d_cosim` |
 | `fesca_ota` | `ip/fesca_ota.sp` | two-stage Miller OTA, PMOS input pair in `sg13_lv`, 450 nA |
 | `fesca_core` | `ip/fesca_core.sp` | main and replica gates, Cf, Crep, OTA-input dummy, error amplifier, injectors |
 | `fesca_tgate` | `ip/fesca_tgate.sp` | transmission gate, used twice |
@@ -42,7 +42,7 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 | `fesca_injector` | `ip/fesca_injector.sp` | class-B injectors with separate sink and source drives |
 | `fesca_bias` | `ip/fesca_bias.sp` | mirrors from the 100 nA `ibias`, power-down gating |
 | `fesca_ctrl` | `ip/fesca_ctrl.sp` | pad buffers, reset synchroniser, sequencer rail header, isolation, drivers, `vout` pull-down |
-| `fesca_seq` | `rtl/fesca_seq.sv` | sequencer: wake, acquire, 1000-cycle integrate, sample, reset |
+| `fesca_seq` | `rtl/fesca_seq.sv` | sequencer: wake, acquire, 1000-cycle integrate, sample, reset; routed by `flow/run.sh` |
 
 ## Ports
 
@@ -115,6 +115,63 @@ bench tolerances and -0.1054 pA at ten times tighter ones (`abstol`, `chgtol`, `
 ten). At slow the cancellation loop still settles through the window, and `vrep - iin` drifts by 3.94, 4.10 and
 4.25 mV at 0, 50 and 100 pA (`make settling`). The 50 pA step lies 10 uV from the line through the other two, so
 the settling adds an offset and no nonlinearity.
+
+## Model
+
+`model/fesca_model.py` gives the output at the end of a window of length T as
+
+    vout(T) = vcm + Vos + Qinj / Cf + (1 / Cf) * integral of (Isense + Ires(vout)) dt - Qsettle / Cf
+    Qsettle = Crep * (Vbal - V0) * (1 - exp(-T / tau)),   tau = Crep / Gloop
+
+Ires is the residual leakage, signed like the sense current and a function of temperature, supply and `vout`.
+Qinj is the charge that the main gate's opening leaves on Cf, a function of the gate's edge time and of the level
+at which it switches. Qsettle is the charge that the cancellation loop puts into `iin` while `vrep` settles from
+its level V0 at the window start to its balance Vbal, which matters at slow, where the loop settles through the
+window. The spread of one reading is kT/Cf and the OTA's noise over the window.
+
+The `model` bench (`model/bench.py`) fills every parameter at its corner from block runs of the same netlist as the
+other benches (the extracted core, with `fesca_ota` and `fesca_bias` as schematics), then runs the transistors'
+own 10 ms window at 50 pA and prints `error_mv`, the distance between the two outputs. A block run fails if
+ngspice exits with an error, prints an error line, or falls back to a transient operating point.
+
+| Block run | Deck | Parameters |
+|---|---|---|
+| start of a window, 1 ns and 100 ns gate edges, and `vcm` at 0.35 V | `tb/model_short.sp` | Cf from a 2 nA ramp, Vos, Qinj against edge time and level, V0 |
+| operating points with `vout` held at 0.3, 0.58 and 0.86 V and `vrep` pinned at its zero-current level, at 0, 27 and 70 C and 1.08, 1.2 and 1.32 V | `tb/model_op.sp` | Ires, Vbal, Gloop and the capacitance of `vrep` (from `.ac`) |
+| `.noise` of the integrate and reset phases | `tb/noise.sp` | window noise |
+| 10 ms window at 50 pA on transistors | `tb/model_window.sp` | the figure that the model is held to |
+
+`make records` runs the same bench with the temperature and supply lists refined to 10 C and 60 mV steps and
+prints the model's records: residual leakage over 0 to 70 C and 1.08 to 1.32 V, the transfer curve from 0 to
+100 pA in 5 pA steps, and the output noise spectrum (`doc/runs/model_records.txt`). The model's full-scale step is
+0.49863, 0.45335 and 0.55258 V at typical, slow and fast, against 0.49882, 0.45341 and 0.55333 V of the `chain`
+bench, and its INL is at most 0.0011 % (fast) against 0.0062 % on transistors. The model carries no term for the
+OTA's gain against `vout`, which is the likely part of the difference.
+
+## Sequencer
+
+`rtl/fesca_seq.sv` has 16 flops: a 10-bit count, the two gate drives, `ready`, the injector enable and two
+synchroniser stages for `cancel_en`. `tb/fesca_seq_tb.sv` checks it in Icarus against a reference model that
+counts clock edges since `pd` fell and places each cycle in the frame by arithmetic. The stimulus asserts `pd` in
+every state, changes `cancel_en` in every state and at random, and runs back-to-back frames, and every output is
+compared at every clock. `tb/fesca_seq_reset_tb.sv` starts the sequencer from unknown registers and from eight
+random register states, and counts the output samples that are X or Z after the reset. `tb/sequencer.sh` runs
+both as the `sequencer` bench.
+
+`flow/run.sh` takes `fesca_seq` through the kit's stock OpenROAD flow (platform `ihp-sg13g2`, `sg13g2_stdcell`) into
+`build/flow`, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5 % derate, the clock at
+100 kHz, fill cells without decaps and the clock-tree and track settings that the kit needs. It then writes the
+routed netlist as kit subcircuits with the extracted net capacitances (`build/flow/fesca_seq.sp`), which the
+`supply` bench runs in place of `d_cosim`. The `flow` bench reads the route log and DRC report and times the
+final database with OpenSTA, one corner per session.
+
+| Figure | Value |
+|---|---|
+| cells, without fill | 92 |
+| core, die | 100 by 100 um, 140 by 140 um (the platform's power ring needs a core of about 100 um) |
+| routing and antenna violations | 0 |
+| worst setup slack | 999.71 ns at slow, set by the 1000 ns bound on `cancel_en`; 9997.9 ns between registers |
+| worst hold slack | 0.141 ns at fast |
 
 ## Layout
 
@@ -224,12 +281,17 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer for `d_cosim` and the core's layout, and runs the `chain` bench at typical, printing the full-scale step and INL |
-| `make check` | the measurement tests (pytest), then the layout, then `signoff run` on each configuration in `signoff/`, then the open items |
+| `make check` | the measurement tests (pytest), then the layout and the sequencer's flow, then `signoff run` on each configuration in `signoff/`, then the open items |
 | `make layout` | the core's GDS under `build/gds` and its picture in `doc/img` |
 | `make review` | the design-review runs, recorded in `doc/runs` |
 | `make crossings` | the short block benches at the normal corners and the crossings, recorded in `doc/runs` |
+| `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its SPICE netlist |
+| `make sequencer` | the sequencer's Icarus testbench and reset test, outside the sign-off |
+| `make records` | the model's records at the three corners (`doc/runs/model_records.txt`) |
+| `make offset` | the output offset at 0 pA over 30 mismatch samples at typical (`doc/runs/offset.txt`) |
+| `make plots` | the datasheet's plots in `doc/img`, from the records and the typical `chain` run of `make`; installs matplotlib |
 
-The project needs ngspice 45 with `d_cosim` and Icarus Verilog (`ivlng`), KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`,
+The project needs ngspice 45 with `d_cosim` and Icarus Verilog (`ivlng`), KLayout, Magic and Netgen, OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3 with NumPy and pytest, and `signoff`, the sign-off tool. `signoff run` runs every bench at the corners
 and mismatch samples that the locked limits name and holds each figure to its row. Its last line decides: only
 `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
@@ -241,8 +303,10 @@ and mismatch samples that the locked limits name and holds each figure to its ro
 | `ip/` | circuits, one block a file |
 | `rtl/` | sequencer |
 | `layout/` | the core's layout script |
-| `tb/` | ngspice benches, named as the figures they print, and the crossings configuration |
+| `tb/` | ngspice benches, named as the figures they print, the sequencer's Icarus testbenches and the crossings configuration |
 | `fesca_meas/` | measurement code that turns bench tables into figures |
-| `tests/` | pytest tests of the measurement code; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code, the model and the flow's readers; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits copy and the open items |
-| `doc/` | design review, design failures, recorded runs and the layout picture |
+| `model/` | the Python model and its command bench |
+| `flow/` | the sequencer's OpenROAD flow script, constraints and netlist converter |
+| `doc/` | datasheet, design review, design failures, recorded runs, plots and their generator |
