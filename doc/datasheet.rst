@@ -151,7 +151,7 @@ Operating conditions
      - 1
      -
 
-Every figure below was simulated at three corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives
+The figures below were simulated at three corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives
 and HBT wcs) and fast (ff, 1.32 V, 70 C, passives and HBT bcs). The crossings of these ranges (slow at 1.32 V,
 fast at 1.08 V, and each process corner with the other passive corner) were run on the short block benches and
 are listed in the README.
@@ -227,9 +227,117 @@ table of results).
 .. image:: img/wake.png
    :alt: vout and ready from power-up through the first two windows
 
-The figure shows ``vout`` and ``ready`` of the ``chain`` bench at typical from power-up, made by ``make`` (the
-extracted core, with the OTA, bias and control blocks as schematics and the sequencer co-simulated). The first
+The figure shows ``vout`` and ``ready`` of the ``chain`` bench at typical from power-up, from the run that ``make``
+made at commit 3f6eeee (the extracted core, with the OTA, bias and control blocks as schematics and the sequencer
+co-simulated), plotted by ``make plots``. The first
 window integrates 0 pA and the second 25 pA.
+
+Results
+-------
+
+Unless named otherwise, every figure comes from ``signoff run signoff/fesca.toml`` in the CI run of commit
+5bb42d2. The benches hold the extracted netlist of the drawn core with the OTA, bias and control blocks as
+schematics, and every analog block is transistors. The residual leakage row is the specification's at fast,
+1.32 V and 70 C, the supply rows at typical and the wake-up rows at slow, 1.08 V and 0 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 9 9 12 20
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Source
+   * - Full-scale step at 100 pA, ``vout - vcm`` sampled by the ADC (V)
+     - 0.49 to 0.51 typical, 0.43 to 0.58
+     - 0.4988
+     - 0.4534
+     - 0.5533
+     - extracted core, ``chain``
+   * - INL over 0 to 100 pA, endpoint line (% of full scale)
+     - at most 0.5
+     - 0.0002
+     - 0.0009
+     - 0.0062
+     - extracted core, ``chain``
+   * - Residual input-referred leakage, mean and 3 sigma of 30 mismatch samples (pA)
+     - -3 to 3 (stretch -1 to 1)
+     -
+     -
+     - -1.015 to 0.836
+     - extracted core, ``leakage``
+   * - Cancellation ratio, open-loop over residual leakage
+     - at least 10
+     -
+     -
+     - 25.1
+     - extracted core, ``cancel``
+   * - Input-referred current noise over the window, estimate from ``.noise`` (pA rms)
+     - at most 0.2
+     - 0.108
+     - 0.117
+     - 0.101
+     - extracted core, ``noise``
+   * - Supply current, active (uA)
+     - at most 0.8
+     - 0.697
+     -
+     -
+     - extracted core and routed sequencer, ``supply``
+   * - Supply current, power-down (nA)
+     - at most 5
+     - 0.776
+     -
+     -
+     - extracted core and routed sequencer, ``supply``
+   * - Power-down release to first window start (us)
+     - at most 200
+     -
+     - 164
+     -
+     - extracted core, ``wake``
+   * - First window at 100 pA against the settled one (% of full scale)
+     - at most 1
+     -
+     - 0.0024
+     -
+     - extracted core, ``wake``
+   * - Integrator loop phase margin, worse phase (deg)
+     - at least 45
+     - 83.4
+     - 95.5
+     - 68.9
+     - extracted core, ``ota_loop``
+   * - Cancellation loop phase margin (deg)
+     - at least 45
+     - 96.4
+     - 93.3
+     - 92.3
+     - extracted core, ``cancel_loop``
+   * - Model against transistors, end-of-window output at 50 pA (mV)
+     - at most 2
+     - 0.061
+     - 0.004
+     - 0.345
+     - model and extracted core, ``model``
+   * - Output offset at 0 pA, mean and sigma of 30 mismatch samples (mV)
+     -
+     - 0.94, 3.77
+     -
+     -
+     - extracted core, ``make offset``
+
+The sequencer passes its Icarus testbench with 0 mismatches over 11834 compared clock cycles and its reset test
+with 0 unknown outputs, and its routed layout has no routing or antenna violation, 999.7 ns of setup slack and
+0.141 ns of hold slack over the slow and fast corners with a 5 % derate (the same CI run). The residual rows on
+the extracted core in ``signoff/fesca_core.toml`` give the same -1.015 pA, and the core has no DRC error and
+matches LVS.
+
+Two conditions of these figures are open. The ``supply`` bench ties the sequencer rail to ``vdd`` through a
+bench-only 1 Ohm element while the rail is on, because ngspice stops at the clock edges otherwise, so the rail's
+dip at each edge is not simulated. The stretch goal of 1 pA residual leakage is missed by 0.015 pA.
 
 Transfer curve
 --------------

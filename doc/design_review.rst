@@ -80,7 +80,9 @@ column. Rows and benches are those of ``signoff/fesca.toml``; recorded runs are 
      - medium
      - Fill cells without decaps, sequencer budget 70 nA, dummy 75 nA with a 150 nA OTA tail (610 nA), and the
        routed gate netlist in the supply bench.
-     - ``supply`` bench; the gate netlist in it is pending with the flow.
+     - ``supply`` bench with the routed sequencer as kit transistors on ``vdd_seq`` (rows ``iactive``, ``ipd``).
+       The bench ties the rail to ``vdd`` while it is on, which stands in ``signoff/pending``
+       (``doc/failures.rst``).
    * - 9
      - Default ``chgtol`` (10 fC) and ``abstol`` (1 pA) are the size of the figures.
      - medium
@@ -183,7 +185,8 @@ specification. The table keeps the same columns.
        the gate-level supply bench add to it on a machine that may have two cores.
      - medium
      - Every added bench is timed, the flow runs in ``make`` and its bench only reads reports, and CI is to stay
-       under 140 CPU minutes. With the extracted core in every bench, CI took 193 CPU minutes on 8 cores, so the
-       budget is missed and stands in ``signoff/pending``.
+       under 140 CPU minutes. With the extracted core in every bench, the model, the flow and the routed
+       sequencer in ``supply``, CI took 153 CPU minutes on 8 cores, so the budget is missed and stands in
+       ``signoff/pending``.
      - CPU time of each bench and the total in the README; ``doc/failures.rst`` (simulation time with the
        extracted core).

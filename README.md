@@ -62,12 +62,13 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 ## Results
 
 Every figure below was made by `signoff run` on `signoff/fesca.toml` and `signoff/fesca_core.toml` when `.ci/run`
-ran on a fresh clone of commit 8f5c366, and is copied from the `spec/table.md` that each run leaves. Every bench
-holds the extracted netlist of the drawn core, while `fesca_ota`, `fesca_bias` and `fesca_ctrl` are schematics.
-The sign-off tool labels every row of a `models` configuration "on the schematic", which here means the mix just
-described. Rows the specification states at one corner run there alone, and the residual rows are the mean plus
-three sigma of 30 fixed-seed mismatch samples. The model, sequencer-bench and flow rows have no bench yet and stand
-in `signoff/pending`, and the stretch rows on residual leakage are printed and gate nothing.
+ran on a fresh clone of commit 5bb42d2, and is copied from the `spec/table.md` that each run leaves. Every analog
+bench holds the extracted netlist of the drawn core, while `fesca_ota`, `fesca_bias` and `fesca_ctrl` are
+schematics, and the `supply` bench runs the routed sequencer as kit transistors. The sign-off tool labels every
+analog row of a `models` configuration "on the schematic", which here means the mix just described. Rows the
+specification states at one corner run there alone, and the residual rows are the mean plus three sigma of 30
+fixed-seed mismatch samples. The model row compares the Python model with the transistors, the logic rows come
+from Icarus and the flow rows from OpenROAD. The stretch rows on residual leakage are printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,24 +80,29 @@ in `signoff/pending`, and the stretch rows on residual leakage are printed and g
 | Residual input-referred leakage, stretch goal | at least -1, at most 1 | -1.0149 | pA | fast, 3sigma of 30 samples | -1.0149 | 0.83603 | missed (stretch) |
 | Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 25.053 |  | fast | 25.053 | 25.053 | met |
 | Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1172 | pA | slow | 0.1014 | 0.1172 | met |
-| Supply current, active | at most 0.8 | 0.6117 | uA | typical | 0.6117 | 0.6117 | met |
-| Supply current, power-down | at most 5 | 0.77828 | nA | typical | 0.77828 | 0.77828 | met |
+| Supply current, active | at most 0.8 | 0.69692 | uA | typical | 0.69692 | 0.69692 | met |
+| Supply current, power-down | at most 5 | 0.77616 | nA | typical | 0.77616 | 0.77616 | met |
 | Power-down release to first window start | at most 200 | 164 | us | slow | 164 | 164 | met |
 | First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0024 | %FS | slow | 0.0024 | 0.0024 | met |
 | Integrator loop phase margin, worse of reset and integrate phases | at least 45 | 68.85 | deg | fast | 68.85 | 95.51 | met |
 | Cancellation loop phase margin | at least 45 | 92.26 | deg | fast | 92.26 | 96.44 | met |
-| Model against transistors, end-of-window output at 50 pA | at most 2 |  | mV |  |  |  | not measured |
-| Sequencer bench mismatches against its reference model | at most 0 |  |  |  |  |  | not measured |
-| Clock cycles whose outputs the sequencer bench compared | at least 1000 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing, antenna and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model against transistors, end-of-window output at 50 pA | at most 2 | 0.3453 | mV | fast | 0.0044 | 0.3453 | met |
+| Sequencer bench mismatches against its reference model | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Clock cycles whose outputs the sequencer bench compared | at least 1000 | 11834 |  | typical | 11834 | 11834 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Routing, antenna and DRC violations of the routed sequencer | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 999.71 | ns | typical | 999.71 | 999.71 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1408 | ns | typical | 0.1408 | 0.1408 | met |
 | Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.0149 | pA | fast, 3sigma of 30 samples | -1.0149 | 0.83603 | met |
 | Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -1.0149 | pA | fast, 3sigma of 30 samples | -1.0149 | 0.83603 | missed (stretch) |
 
-`fesca_core` has no DRC error in the kit's deck, and LVS matches. The planted OTA fault (`ota_miller_cap`) fails
-`ota_stability`, and the planted layout fault (`layout_replica_finger`) fails LVS.
+`fesca_core` has no DRC error in the kit's deck, and LVS matches. Four planted faults are caught: the OTA's Miller
+capacitor at a tenth of its length (`ota_miller_cap`) fails `ota_stability`, the OTA input pair at the kit's minimum
+length (`ota_input_length`) fails `noise`, the integrate count off by one (`seq_integrate_count`) fails
+`logic_failures`, and one replica finger drawn too narrow (`layout_replica_finger`) fails LVS. Three more OTA slips
+aimed at `noise` are not caught and stand as listed misses in `signoff/pending` (`doc/failures.rst`). The last line
+of `signoff run` on `signoff/fesca.toml` was `SIGNOFF OPEN fesca (not signed off): 2 passed; open: faults`, with
+every row met, and on `signoff/fesca_core.toml` `SIGNOFF PASS fesca_core: 6 passed`.
 
 The design-review runs (`make review`, recorded in `doc/runs`) give the following. The inventory and the injector
 sweep split the core into its blocks, so they run on its schematic. The settling and tolerance runs use the
@@ -140,6 +146,21 @@ ngspice exits with an error, prints an error line, or falls back to a transient 
 | operating points with `vout` held at 0.3, 0.58 and 0.86 V and `vrep` pinned at its zero-current level, at 0, 27 and 70 C and 1.08, 1.2 and 1.32 V | `tb/model_op.sp` | Ires, Vbal, Gloop and the capacitance of `vrep` (from `.ac`) |
 | `.noise` of the integrate and reset phases | `tb/noise.sp` | window noise |
 | 10 ms window at 50 pA on transistors | `tb/model_window.sp` | the figure that the model is held to |
+
+The `model` bench printed the following in the CI run at 5bb42d2.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Cf (pF) | 2.0048 | 2.2037 | 1.8078 |
+| Vos, `vout - vcm` with the gates closed (mV) | 0.103 | 0.065 | 0.571 |
+| Qinj (fC) | 0.46 | 0.29 | 0.61 |
+| Ires at the window start (pA) | -0.053 | -0.028 | -0.109 |
+| Qsettle / Cf (mV) | 0.24 | 0.50 | 0.87 |
+| kT/Cf, rms (uV) | 45 | 41 | 51 |
+| OTA noise over the window, rms (uV) | 514 | 518 | 540 |
+| vout(T) at 50 pA, model (V) | 0.549226 | 0.526462 | 0.576012 |
+| vout(T) at 50 pA, transistors (V) | 0.549287 | 0.526458 | 0.576357 |
+| `error_mv` | 0.061 | 0.004 | 0.345 |
 
 `make records` runs the same bench with the temperature and supply lists refined to 10 C and 60 mV steps and
 prints the model's records: residual leakage over 0 to 70 C and 1.08 to 1.32 V, the transfer curve from 0 to
@@ -240,28 +261,30 @@ The power-down row holds at typical alone, where the block draws 0.067 nA.
 
 ## Simulation time
 
-Seconds of each ngspice run (one thread each) in that CI run, taken from the times its files were written. The 30
-mismatch samples of each `leakage` set are summed. The runs shared 8 cores, and a run that shares the machine takes
-about a third longer than one alone (`chain` at typical: 1847 CPU s alone with the same netlist).
+Seconds of each run (one thread each) in the CI run at 5bb42d2, taken from the times its files were written. The
+30 mismatch samples of each `leakage` set are summed. The runs shared 8 cores. The `model` bench counts its four
+block and window runs, and `flow` and `sequencer` read or simulate in under a second each.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| `chain` | 2530 | 2527 | 2471 |
-| `wake` | | 1056 | |
-| `cancel` | | | 1119 |
-| `leakage`, `signoff/fesca.toml` (30 samples) | | | 781 |
-| `leakage`, `signoff/fesca_core.toml` (30 samples) | | | 829 |
-| `supply` | 213 | | |
-| `noise` | 6 | 5 | 7 |
-| `ota_loop` | 9 | 8 | 5 |
+| `chain` | 1777 | 1744 | 1705 |
+| `wake` | | 700 | |
+| `cancel` | | | 735 |
+| `supply`, with the routed sequencer | 915 | | |
+| `leakage`, `signoff/fesca.toml` (30 samples) | | | 619 |
+| `leakage`, `signoff/fesca_core.toml` (30 samples) | | | 606 |
+| `model` | 75 | 69 | 81 |
+| `noise` | 4 | 5 | 4 |
+| `ota_loop` | 5 | 5 | 5 |
 | `cancel_loop` | 3 | 4 | 4 |
 
-The whole `.ci/run` took 44.5 minutes on 8 cores and 193 CPU minutes (11,581 s of user and system time), against a
-budget of 140 CPU minutes, which it misses. DRC, LVS, extraction and the two planted faults took 25 s together, and
-pytest 3 s. A time step of the top level costs about 1.4 times as much with the extracted core as with its schematic,
-and a clock cycle takes about 140 steps, so the four benches that run the sequencer (`chain`, `wake`, `cancel`,
-`supply`) take 86 % of the time (`doc/failures.rst`). On a machine with 2 cores the same runs would take about
-75 minutes, an estimate from the times of single runs that was not measured.
+The sequencer's flow took 43 s of wall time and 60 s of CPU (49 s user, 11 s system) in the same run, and DRC, LVS,
+extraction and the seven planted faults about 30 s together. The whole `.ci/run` took 32.2 minutes on 8 cores and
+153 CPU minutes (9185 s of user and system time), against a budget of 140 CPU minutes, which it misses. The four
+benches that run the sequencer (`chain`, `wake`, `cancel`, `supply`) take 82 % of it. A clock cycle takes about
+130 time steps of the whole top level, most of them right after the clock's edges, and the routed sequencer in
+`supply` costs about 40 ms a step with the step held to 0.1 us (`doc/failures.rst`). On a machine with 2 cores the
+same runs would take about 80 minutes, an estimate from these times that was not measured.
 
 CPU seconds of one `signoff sim` each in `make crossings`, ngspice and measurement together, as the records give them.
 The machine was shared with other runs, so equal runs can differ by up to a factor of 1.8.
