@@ -169,7 +169,7 @@ The sequencer counts ``clk`` cycles of 10 us. Every output changes on a rising e
      - Length (cycles)
      - Main gate
      - Replica gate
-     - Injectors
+     - Injectors, ``cancel_en`` = 1
      - ``ready``
    * - power-down
      -
@@ -221,16 +221,15 @@ While ``pd`` is high the bias, the OTA and the core are off, the sequencer rail 
 injectors are parked and ``vout`` is pulled to ``vss``. Two synchroniser flops on ``vdd`` stay cleared by ``pd``
 with their clock gated, and hold every sequencer flop in reset and every isolated output at its power-down value.
 When ``pd`` falls they release the sequencer two ``clk`` edges later. After 13 wake cycles with both gates closed,
-2 acquire cycles follow and the first window starts. The first window is as accurate as the later ones (see the
-table of results).
+2 acquire cycles follow and the first window starts. At slow the first window at 100 pA lands within 0.0024 % of
+full scale of a settled one (see the table of results).
 
 .. image:: img/wake.png
    :alt: vout and ready from power-up through the first two windows
 
 The figure shows ``vout`` and ``ready`` of the ``chain`` bench at typical from power-up, from the run that ``make``
 made at commit 3f6eeee (the extracted core, with the OTA, bias and control blocks as schematics and the sequencer
-co-simulated), plotted by ``make plots``. The first
-window integrates 0 pA and the second 25 pA.
+co-simulated), plotted by ``make plots``. The first window integrates 0 pA and the second 25 pA.
 
 Results
 -------
