@@ -65,7 +65,7 @@ def convert(text, cells, loads=None):
         elif keyword == ".ends":
             wires = sorted((name, value) for name, value in (loads or {}).items() if name not in ("VDD", "VSS"))
             for index, (name, value) in enumerate(wires):
-                out.append(f"xwire{index} {name} VSS cparasitic c={value:.4g}")
+                out.append(f"Cwire{index} {name} VSS {value:.4g}")
             out.append(".ends fesca_seq")
         elif keyword.startswith("x"):
             master = fields[-1]

@@ -54,8 +54,8 @@ def test_net_capacitance_follows_the_name_map_and_unit():
 
 def test_loads_go_on_signal_nets_only():
     lines = netlist.convert(TEXT, CELLS, netlist.net_capacitance(SPEF))
-    wires = [line for line in lines if line.startswith("xwire")]
-    assert wires == ["xwire0 _000_ VSS cparasitic c=1.5e-15", "xwire1 count_0 VSS cparasitic c=9.8e-15"]
+    wires = [line for line in lines if line.startswith("Cwire")]
+    assert wires == ["Cwire0 _000_ VSS 1.5e-15", "Cwire1 count_0 VSS 9.8e-15"]
     assert lines[-1] == ".ends fesca_seq"
 
 
