@@ -144,4 +144,6 @@ The header alone (1.4 kOhm at slow) feeds the rail's 200 fF of wiring, so each c
 draws its charge through it. A 2.4 pF ``cap_cmim`` on ``vdd_seq`` in ``fesca_ctrl`` as the rail's reservoir made
 the ``supply`` bench stop at 62 us with "timestep too small" even with the tie, which then forms a time constant of
 a few picoseconds with it, so the reservoir was taken out again. The rail's dip at each edge stays unsimulated and
-open in ``signoff/pending``.
+open in ``signoff/pending``. The bench is that fragile: with the routed nets' extracted capacitances written as the
+kit's ``cparasitic`` instead of plain capacitors, it stopped at 62 us in the same way, so the netlist keeps plain
+capacitors, as extraction output usually is.
