@@ -183,8 +183,10 @@ both as the `sequencer` bench.
 `build/flow`, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5 % derate, the clock at
 100 kHz, fill cells without decaps and the clock-tree and track settings that the kit needs. It then writes the
 routed netlist as kit subcircuits with the extracted net capacitances (`build/flow/fesca_seq.sp`), which the
-`supply` bench runs in place of `d_cosim`. The `flow` bench reads the route log and DRC report and times the
-final database with OpenSTA, one corner per session.
+`supply` bench runs in place of `d_cosim`. In that bench a bench-only 1 Ohm element ties `vdd_seq` to `vdd` while
+the rail is on and the step is held to 0.1 us, because ngspice otherwise stops at the clock edges. This stands in
+`signoff/pending`, and the rail's dip at each edge is not simulated (`doc/failures.rst`). The `flow` bench reads
+the route log and DRC report and times the final database with OpenSTA, one corner per session.
 
 | Figure | Value |
 |---|---|
