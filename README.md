@@ -286,7 +286,10 @@ extraction and the seven planted faults about 30 s together. The whole `.ci/run`
 benches that run the sequencer (`chain`, `wake`, `cancel`, `supply`) take 82 % of it. A clock cycle takes about
 130 time steps of the whole top level, most of them right after the clock's edges, and the routed sequencer in
 `supply` costs about 40 ms a step with the step held to 0.1 us (`doc/failures.rst`). On a machine with 2 cores the
-same runs would take about 80 minutes, an estimate from these times that was not measured.
+same runs would take about 80 minutes, an estimate from these times that was not measured. A second `.ci/run` of
+the same code at 8197362, whose commits after 5bb42d2 change only documents and the open items, gave the same
+figures in 36.3 minutes and 172 CPU minutes (10,332 s), so the CPU time of equal runs on the shared machine
+differs by about an eighth.
 
 CPU seconds of one `signoff sim` each in `make crossings`, ngspice and measurement together, as the records give them.
 The machine was shared with other runs, so equal runs can differ by up to a factor of 1.8.
