@@ -186,7 +186,7 @@ specification. The table keeps the same columns.
      - medium
      - Every added bench is timed, the flow runs in ``make`` and its bench only reads reports, and CI is to stay
        under 140 CPU minutes. With the extracted core in every bench, the model, the flow and the routed
-       sequencer in ``supply``, CI took 153 CPU minutes on 8 cores, so the budget is missed and stands in
-       ``signoff/pending``.
+       sequencer in ``supply``, CI took 153 and, in a second run of the same code, 172 CPU minutes on 8 cores, so
+       the budget is missed and stands in ``signoff/pending``.
      - CPU time of each bench and the total in the README; ``doc/failures.rst`` (simulation time with the
        extracted core).
