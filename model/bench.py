@@ -96,20 +96,18 @@ def operating_points(points):
     for p in points:
         grid.setdefault((p["temp"], p["vdd"]), []).append(p)
 
-    def table(key, pick):
+    def table(value):
         return Table(tuple(temps), tuple(supplies),
-                     np.array([[pick(grid[(t, v)], key) for v in supplies] for t in temps]))
+                     np.array([[value(grid[(t, v)]) for v in supplies] for t in temps]))
 
-    levels = [float(np.mean([field(cell[k], "vout") for cell in grid.values()])) for k in range(per_cell)]
-    tables = tuple(
-        Table(tuple(temps), tuple(supplies),
-              np.array([[field(grid[(t, v)][k], "residual_pa") * 1e-12 for v in supplies] for t in temps]))
-        for k in range(per_cell)
-    )
-    lowest = lambda cell, key: field(cell[0], key)
-    error = Table(tuple(temps), tuple(supplies),
-                  np.array([[field(grid[(t, v)][0], "vrep") - field(grid[(t, v)][0], "iin") for v in supplies] for t in temps]))
-    return Leakage(tuple(levels), tables), error, table("loop_g_s", lowest), table("vrep_c_f", lowest)
+    # the loop and the balance are taken with vout at its lowest held level
+    levels = tuple(float(np.mean([field(cell[k], "vout") for cell in grid.values()])) for k in range(per_cell))
+    leakage = Leakage(levels, tuple(table(lambda cell, k=k: field(cell[k], "residual_pa") * 1e-12)
+                                    for k in range(per_cell)))
+    balance = table(lambda cell: field(cell[0], "vrep") - field(cell[0], "iin"))
+    conductance = table(lambda cell: field(cell[0], "loop_g_s"))
+    capacitance = table(lambda cell: field(cell[0], "vrep_c_f"))
+    return leakage, balance, conductance, capacitance
 
 
 def start_of_window(shorts):
