@@ -190,3 +190,78 @@ specification. The table keeps the same columns.
        the budget is missed and stands in ``signoff/pending``.
      - CPU time of each bench and the total in the README; ``doc/failures.rst`` (simulation time with the
        extracted core).
+
+Review of the drawn core, the model and the sequencer
+-----------------------------------------------------
+
+``.ci/run`` was run on a clean clone on 8 cores and pinned to two cores, and the routed sequencer's supply bench was
+reduced to its smallest failing deck. The table keeps the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - ``.ci/run`` took 126 minutes of wall time and 249 CPU minutes pinned to two cores, against CI's limit of 120.
+       The four benches that run the sequencer took 82 % of the CPU, about 5,000 clock cycles a ``chain`` at about
+       130 time steps a cycle.
+     - high
+     - The sequencer clock drops from 100 kHz to 50 kHz (below), which halves the cycles of every window, and
+       ``cancel`` runs its two windows from the leakage-window deck with the gates and the injector park driven
+       from the bench.
+     - ``.ci/run`` pinned to two cores (``taskset -c 0,1``), with each bench's CPU time and the wall times in the
+       README.
+   * - 20
+     - With the machine's cores kept busy by other runs, every ``chain`` was still running at its 60-minute
+       time-out and the sign-off failed.
+     - high
+     - Every bench needs less than a third of its time-out on a free core.
+     - CPU time of each bench in the README.
+   * - 21
+     - The routed sequencer behind the real header stops ngspice with "timestep too small" at a clock edge, so the
+       ``supply`` bench ties ``vdd_seq`` to ``vdd`` through a bench-only element.
+     - medium
+     - See the ``supply`` bench and ``doc/failures.rst``.
+     - ``supply`` bench (rows ``iactive``, ``ipd``).
+
+Clock rate
+~~~~~~~~~~
+
+The sequencer clock is 50 kHz. A window is 500 cycles (10.000 ms), and a frame is acquire 2, integrate 500,
+sample 1 and reset 2 cycles, 505 cycles or 10.10 ms. Wake takes 5 cycles after the two synchroniser edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - 100 kHz
+     - 50 kHz
+   * - cycles a window, a frame
+     - 1000, 1007
+     - 500, 505
+   * - wake, acquire, reset
+     - 130 us, 20 us, 40 us
+     - 100 us, 40 us, 40 us
+   * - ``pd`` release to window start (two synchroniser edges, wake, acquire)
+     - 160 to 170 us
+     - 160 to 180 us
+   * - sequencer flops
+     - 16 (10-bit count)
+     - 15 (9-bit count)
+   * - clock power of the sequencer and its pin
+     - C V\ :sup:`2` f
+     - half
+
+The gains are half the clock's dynamic current and half the simulated cycles of every bench that runs the
+sequencer. The cost is wake margin. The window start lies at most 180 us after ``pd`` falls, which leaves 20 us
+against the 200 us limit, and the analog blocks get at least 120 us from ``pd`` release to acquire, against 5 us
+for the bias and 20 us for the OTA. Acquire doubles to 40 us, so the cancellation loop has more time to return to
+its linear range before the window. The window is a count of clock periods, so a frequency error of the clock is
+a gain error of the same size at either rate. Random period jitter adds over the window as the square root of the
+count, and at 1 ns rms a period it is 22 ns rms over 500 periods, 2 ppm of the window.
