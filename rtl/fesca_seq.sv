@@ -11,12 +11,12 @@ module fesca_seq (
 );
 
     // remaining cycles of each state, minus one
-    localparam logic [9:0] WAKE_LAST      = 10'd12;
-    localparam logic [9:0] ACQUIRE_LAST   = 10'd1;
-    localparam logic [9:0] INTEGRATE_LAST = 10'd999;
-    localparam logic [9:0] RESET_LAST     = 10'd3;
+    localparam logic [8:0] WAKE_LAST      = 9'd4;
+    localparam logic [8:0] ACQUIRE_LAST   = 9'd1;
+    localparam logic [8:0] INTEGRATE_LAST = 9'd499;
+    localparam logic [8:0] RESET_LAST     = 9'd1;
 
-    logic [9:0] count;
+    logic [8:0] count;
     logic       cancel_meta;
     logic       cancel_sync;
 
@@ -27,7 +27,7 @@ module fesca_seq (
     assign acquire   = main_rst & ~rep_rst;
     assign integrate = ~main_rst & ~ready;
     assign sample    = ready;
-    assign last      = (count == 10'd0);
+    assign last      = (count == 9'd0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -52,7 +52,7 @@ module fesca_seq (
             ready    <= 1'b0;
             count    <= RESET_LAST;
         end else if (!last) begin
-            count <= count - 10'd1;
+            count <= count - 9'd1;
         end else if (closed) begin
             rep_rst <= 1'b0;
             count   <= ACQUIRE_LAST;

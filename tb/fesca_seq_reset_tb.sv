@@ -2,9 +2,9 @@
 
 module fesca_seq_reset_tb;
 
-    localparam time PERIOD = 10us;
+    localparam time PERIOD = 20us;
     localparam int RESET_HOLD = 20;
-    localparam int AFTER_RESET = 1100;
+    localparam int AFTER_RESET = 600;
     localparam int RANDOM_STARTS = 8;
     localparam int SEED = 4021;
 
@@ -74,7 +74,7 @@ module fesca_seq_reset_tb;
     // as well as the asynchronous one. The release follows a rising edge by 1 ns like a flop.
     task automatic apply_reset();
         @(posedge clk);
-        #(200 + $unsigned($random(seed)) % 4600);
+        #(200 + $unsigned($random(seed)) % (PERIOD / 2 - 400));
         rst_n = 1'b0;
         cancel_en = $random(seed);
 
@@ -86,7 +86,7 @@ module fesca_seq_reset_tb;
 
         repeat (AFTER_RESET) begin
             @(posedge clk);
-            #(200 + $unsigned($random(seed)) % 4600);
+            #(200 + $unsigned($random(seed)) % (PERIOD / 2 - 400));
             if ($unsigned($random(seed)) % 64 == 0)
                 cancel_en = ~cancel_en;
         end

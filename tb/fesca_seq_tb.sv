@@ -2,15 +2,15 @@
 
 module fesca_seq_tb;
 
-    localparam time PERIOD = 10us;
+    localparam time PERIOD = 20us;
 
     // sequence in clk cycles
     localparam int SYNC_EDGES       = 2;
-    localparam int WAKE_CYCLES      = 13;
+    localparam int WAKE_CYCLES      = 5;
     localparam int ACQUIRE_CYCLES   = 2;
-    localparam int INTEGRATE_CYCLES = 1000;
+    localparam int INTEGRATE_CYCLES = 500;
     localparam int SAMPLE_CYCLES    = 1;
-    localparam int RESET_CYCLES     = 4;
+    localparam int RESET_CYCLES     = 2;
     localparam int FRAME_CYCLES     = ACQUIRE_CYCLES + INTEGRATE_CYCLES + SAMPLE_CYCLES + RESET_CYCLES;
     localparam int WAKE_EDGES       = SYNC_EDGES + WAKE_CYCLES;
     localparam int SAMPLE_START     = ACQUIRE_CYCLES + INTEGRATE_CYCLES;
@@ -156,16 +156,20 @@ module fesca_seq_tb;
         return $unsigned($random(seed)) % limit;
     endfunction
 
+    task automatic clear_of_edges();
+        #(200 + random_below(PERIOD / 2 - 400));
+    endtask
+
     task automatic inside_next_cycle();
         @(posedge clk);
-        #(200 + random_below(4600));
+        clear_of_edges();
         if (random_below(2) == 1)
             #(PERIOD / 2);
     endtask
 
     task automatic later_this_cycle();
         @(negedge clk);
-        #(200 + random_below(4600));
+        clear_of_edges();
     endtask
 
     task automatic reach(state_t state, int offset);
@@ -188,7 +192,7 @@ module fesca_seq_tb;
             repeat (cycles - 1)
                 inside_next_cycle();
             @(posedge clk);
-            #(200 + random_below(4600));
+            clear_of_edges();
         end else begin
             #(50 + random_below(50));
         end
@@ -218,7 +222,7 @@ module fesca_seq_tb;
             inside_next_cycle();
         toggle_cancel();
         @(posedge clk);
-        #(200 + random_below(4600));
+        clear_of_edges();
         pd = 1'b0;
 
         // wake and back-to-back windows
@@ -226,7 +230,7 @@ module fesca_seq_tb;
         toggle_cancel();
         reach(WAKE, 1);
         toggle_cancel();
-        reach(WAKE, 9);
+        reach(WAKE, WAKE_EDGES - 4);
         toggle_cancel();
         reach(WAKE, WAKE_EDGES - 3);
         toggle_cancel();
@@ -242,13 +246,15 @@ module fesca_seq_tb;
         end
 
         // power-down in every state
-        reach(INTEGRATE, 473);
+        reach(INTEGRATE, 236);
         power_down(2);
         later_this_cycle();
         power_down(0);
         reach(WAKE, 1);
         power_down(0);
-        reach(WAKE, 7);
+        reach(WAKE, SYNC_EDGES);
+        power_down(2);
+        reach(WAKE, SYNC_EDGES + WAKE_CYCLES / 2);
         power_down(1);
         reach(WAKE, WAKE_EDGES - 1);
         power_down(3);
@@ -264,8 +270,6 @@ module fesca_seq_tb;
         power_down(3);
         reach(RESET, 0);
         power_down(1);
-        reach(RESET, 2);
-        power_down(2);
         reach(RESET, RESET_CYCLES - 1);
         power_down(5);
 
