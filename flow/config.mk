@@ -14,7 +14,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
 # The platform's power ring sits 4.5 um outside the core and is 12 um wide, and it needs a
-# core of about 100 um, so the die is far larger than the 16 flops need.
+# core of about 100 um, so the die is far larger than the 15 flops need.
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.35

@@ -1,4 +1,4 @@
-set clk_period 10000
+set clk_period 20000
 
 create_clock -name clk -period $clk_period [get_ports clk]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
