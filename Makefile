@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
 BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
-.PHONY: all rtl layout flow chain sequencer records plots offset check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
+.PHONY: all rtl layout flow chain sequencer records plots offset stretch check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings clean
 
 all: chain
 
@@ -69,6 +69,15 @@ offset: rtl layout
 	$(SIGNOFF) sim $(CONFIG) offset --corner typical --samples 30 --out build/offset > build/offset.log
 	{ echo "$$ signoff sim $(CONFIG) offset --corner typical --samples 30"; cat build/offset.log; \
 	  $(PYTHON) -m fesca_meas.offset build/offset/spec/offset/typical_sample_*/run.log; } > doc/runs/offset.txt
+
+# the first 1 ms of the chain at typical with ngspice's time points, iterations and CPU time
+stretch: rtl layout
+	{ echo "$$ signoff sim $(CONFIG) chain_stretch --corner typical"; \
+	  $(SIGNOFF) sim $(CONFIG) chain_stretch --corner typical --out build/stretch >/dev/null 2>&1; \
+	  log=build/stretch/spec/chain_stretch/typical/run.log; \
+	  grep -q '^Transient timepoints' $$log || { echo "no run statistics in $$log" >&2; exit 1; }; \
+	  grep -E '^(Transient (timepoints|iterations|analysis time)|Accepted timepoints|Rejected timepoints|Matrix load time)' $$log; \
+	} > doc/runs/stretch.txt
 
 # the datasheet's plots, from the records, the typical chain run of `make` and the layout
 plots:

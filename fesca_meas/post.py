@@ -62,8 +62,8 @@ def leakage(folder):
 
 
 def cancel(folder):
-    table = read_table(folder / "cancel.dat", ["time", "v(vout)", "v(xdut.mrst)", "v(ready)", "v(vdd)"])
-    opened = window_start(table)
+    table = read_table(folder / "cancel.dat", ["time", "v(vout)", "v(mrst)"])
+    opened = window_start(table, "v(mrst)")
     if opened.size < 2:
         raise WaveError("the open-loop window is missing")
     closed_loop, capacitance = residual(table, opened[0])

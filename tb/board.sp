@@ -28,8 +28,8 @@ vvcm vcm_s vss 0.3
 xrvcm vcm_s vcm vss rhigh w=0.5u l=3.5u
 .ends board_refs
 
-* 100 kHz clock with 5 ns edges, first rising edge at 2 us
+* 50 kHz clock with 5 ns edges, first rising edge at 2 us
 .subckt board_clock clk vss
-vclk clk_s vss pulse(0 {vdd} 2u 5n 5n 4.995u 10u)
+vclk clk_s vss pulse(0 {vdd} 2u 5n 5n 9.995u 20u)
 xpad clk_s clk vss board_pad
 .ends board_clock

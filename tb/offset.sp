@@ -8,7 +8,7 @@ isense snode 0 dc 0
 .save v(vout) v(vcm)
 .csparam tstop={t0+10m}
 .control
-tran 1u $&tstop
+tran 1u $&tstop 0 10u
 meas tran vout_end find v(vout) at=$&tstop
 meas tran vcm_end find v(vcm) at=$&tstop
 let offset = (vout_end - vcm_end)*1e3

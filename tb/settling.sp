@@ -12,7 +12,7 @@ isense snode 0 dc 0
 .control
 foreach current 0 50 100
   alter isense dc={$current}p
-  tran 1u $&tstop
+  tran 1u $&tstop 0 10u
   let step = v(vout) - v(vcm)
   let error = (v(vrep) - v(iin))*1e3
   meas tran step_end find step at=$&tstop

@@ -1,0 +1,19 @@
+* the macro on its board: supplies, references, clock, pd and cancel_en pads, sense port and ADC
+.include ip/fesca.sp
+.include tb/board.sp
+
+* pd falls at 28 us, rstn_seq rises at the second clock edge after it (62 us), and wake and
+* acquire take 5 and 2 cycles of 20 us, so the first window opens at t0. A frame is 505 cycles.
+.param t0=202u frame=10.1m
+
+vsup vdd 0 {vdd}
+vboard vdda 0 {vdd}
+xdut vdd 0 iin vcm ibias clk pd cancel_en vout ready fesca
+
+xsense iin snode 0 board_sense
+xrefs vcm ibias 0 board_refs
+xclk clk 0 board_clock
+vpd pd_s 0 pwl(0 {vdd} 28u {vdd} 28.005u 0)
+xppd pd_s pd 0 board_pad
+xpcen cen_s cancel_en 0 board_pad
+xadc vout ready hold vdda 0 board_adc
