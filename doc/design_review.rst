@@ -249,8 +249,8 @@ sample 1 and reset 2 cycles, 505 cycles or 10.10 ms. Wake takes 5 cycles after t
      - 130 us, 20 us, 40 us
      - 100 us, 40 us, 40 us
    * - ``pd`` release to window start (two synchroniser edges, wake, acquire)
-     - 160 to 170 us
-     - 160 to 180 us
+     - 155 to 165 us
+     - 150 to 170 us
    * - sequencer flops
      - 16 (10-bit count)
      - 15 (9-bit count)
@@ -259,8 +259,9 @@ sample 1 and reset 2 cycles, 505 cycles or 10.10 ms. Wake takes 5 cycles after t
      - half
 
 The gains are half the clock's dynamic current and half the simulated cycles of every bench that runs the
-sequencer. The cost is wake margin. The window start lies at most 180 us after ``pd`` falls, which leaves 20 us
-against the 200 us limit, and the analog blocks get at least 120 us from ``pd`` release to acquire, against 5 us
+sequencer. The cost is wake margin. The first synchroniser edge comes at the release of ``pd`` if ``clk`` is high
+and at its next rising edge if not, so the window start lies 150 to 170 us after ``pd`` falls. That leaves 30 us
+against the 200 us limit, and the analog blocks get at least 110 us from ``pd`` release to acquire, against 5 us
 for the bias and 20 us for the OTA. Acquire doubles to 40 us, so the cancellation loop has more time to return to
 its linear range before the window. The window is a count of clock periods, so a frequency error of the clock is
 a gain error of the same size at either rate. Random period jitter adds over the window as the square root of the

@@ -147,3 +147,68 @@ a few picoseconds with it, so the reservoir was taken out again. The rail's dip 
 open in ``signoff/pending``. The bench is that fragile: with the routed nets' extracted capacitances written as the
 kit's ``cparasitic`` instead of plain capacitors, it stopped at 62 us in the same way, so the netlist keeps plain
 capacitors, as extraction output usually is.
+
+Simulation time on two cores
+----------------------------
+
+``.ci/run`` pinned to two cores took 126 minutes at the 100 kHz clock, over CI's limit of 120. The record of the
+first 1 ms of ``chain`` at typical (``make stretch``, deck ``tb/chain_stretch.sp``, extracted core) shows where the
+time goes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - 100 kHz clock
+     - 50 kHz clock
+   * - time points
+     - 16519
+     - 9881
+   * - accepted, rejected
+     - 15063, 1456
+     - 8889, 992
+   * - Newton iterations
+     - 45998
+     - 28797
+   * - CPU time (s)
+     - 53.1
+     - 30.4
+   * - of which device evaluation (matrix load, s)
+     - 45.9
+     - 26.4
+
+Both were ``signoff sim signoff/fesca.toml chain_stretch --corner typical`` on a free core, the first at the
+100 kHz sequencer and deck timing, the second after the change to 50 kHz. Device evaluation takes 87 % of the
+CPU, and a clock cycle takes about 140 time points whatever its length, most of them in the few nanoseconds after
+each edge, where the clock pad's 150 ps tail is followed down to the charge tolerance. Halving the clock rate
+therefore nearly halves the cost of a window. A cap of 5 us or 10 us on the step instead of the 1 us print step
+took 8.5 % fewer time points (9041) and 7 % less CPU, and the sequencer benches keep the 1 us step.
+
+The leakage-window deck has no clock, and ``tran 1u`` had capped its step at 1 us, so every 10 ms window took at
+least 10,000 time points. With the cap at 10 us, the nominal window at fast took 4.0 CPU seconds against 28.6,
+its residual moved from -0.1043 to -0.1049 pA and Cf stayed at 1.8052 pF. Over the 30 mismatch samples at fast,
+the mean plus 3 sigma moved from -1.0149 to -1.0132 pA and the largest sample from 0.8361 to 0.8360 pA, and the
+set took 75 CPU seconds against 615. Ten times tighter tolerances had moved the nominal figure by 1.1 fA (``make
+tolerance``), more than the cap does.
+
+The ``cancel`` bench had run the sequencer through two frames (about 735 CPU seconds). It now runs two windows of
+the leakage-window deck, with the injectors parked through ``inj`` and ``injb`` in the reset between them, in
+about 6 CPU seconds. The sequencer's handling of ``cancel_en`` stays covered by its Icarus bench.
+
+A first version of the two-window deck repeated the drives every frame with ``pwl ... r=0``. The repeat closed the
+gates at 10.1 ms, inside the single-window decks' windows, and ngspice stopped at the second repeat (20.2 ms) with a
+step of 6e-18 s, the rounding of the repeat time. The second window's edges are now written out, with the first
+window's closing edge past the end of the single-window runs.
+
+Wake bench at slow with the sense current on in power-down
+----------------------------------------------------------
+
+At the 50 kHz clock the ``wake`` bench at slow stopped with "timestep too small" at ``vboard#branch`` at a clock
+edge while ``pd`` was still high, at 14.7 us in the sign-off run and at 22.0 us in a rerun of its deck by hand that stopped
+at 40 us. The ``chain`` bench at slow, whose sense current is 0 in power-down, ran through. A wrapper
+around the kit's compiled device models, which reports any evaluation with a value that is not finite, found none
+in the failing run, so Newton failed on finite values. With 100 pA flowing through power-down, the main gate
+holds ``iin`` on ``vout``, which the pull-down holds at ``vss``, and ``iin``, ``vout`` and the sense node sit a few
+microvolts under ground. The bench now starts the sense current when ``pd`` falls. The first window's error then
+read 0.0039 % of full scale against 0.0024 % at 100 kHz.

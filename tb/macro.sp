@@ -2,9 +2,10 @@
 .include ip/fesca.sp
 .include tb/board.sp
 
-* pd falls at 28 us, rstn_seq rises at the second clock edge after it (62 us), and wake and
-* acquire take 5 and 2 cycles of 20 us, so the first window opens at t0. A frame is 505 cycles.
-.param t0=202u frame=10.1m
+* pd falls at 28 us while clk is high, which is the synchroniser's first edge, so rstn_seq rises
+* at the next rising edge (42 us). Wake and acquire take 5 and 2 cycles of 20 us, so the first
+* window opens at t0. A frame is 505 cycles.
+.param t0=182u frame=10.1m
 
 vsup vdd 0 {vdd}
 vboard vdda 0 {vdd}

@@ -4,9 +4,9 @@ fesca supply: active current inside the first window, then power-down current
 .include build/flow/fesca_seq.sp
 
 * The routed sequencer costs about 40 ms of CPU per time step, so the averages are short.
-* Active takes ten cycles of the integrate phase, which opens at t0. pd rises ton after t0,
-* and power-down takes five cycles once vdd_seq has decayed. Each window starts between edges.
-.param t0=192u ton=132.5u tdecay=150u
+* Active takes five cycles of the integrate phase, which opens at t0. pd rises ton after t0,
+* and power-down takes 50 us once vdd_seq has decayed. Each average starts between edges.
+.param t0=182u ton=132.5u tdecay=150u
 
 vsup vdd 0 {vdd}
 vboard vdda 0 {vdd}
