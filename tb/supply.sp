@@ -17,10 +17,11 @@ xdut vdd 0 iin vcm ibias clk pd cancel_en vout ready
 xseq clk rstn_seq cancel_en seq_mrst seq_rrst seq_inj seq_ready vdd_seq 0 fesca_seq
 
 * bench-only tie of vdd_seq to vdd through 1 ohm from 1 us after pd falls until pd rises
-* Behind the header alone, Newton fails on vdd_seq at the first clock edges with
-* "timestep too small", whatever the tolerances, integration method or solver. The tie leaves
-* the average unchanged, because the header drops only 0.1 mV, and it is released before the
-* rail decays.
+* Behind the header alone, Newton at a clock edge can swing vdd_seq until the kit's PSP model
+* returns NaN, and ngspice restarts every shorter step from that solution, so the run stops
+* with "timestep too small" (252 us at typical). The tie leaves the average unchanged, because
+* the header drops only 0.1 mV, and it is released before the rail decays. tb/rail_dip.sp
+* measures the dip at the edges.
 vtie tie 0 pwl(0 0 29u 0 30u 1 {t0+ton} 1 {t0+ton+1u} 0)
 btie vdd vdd_seq i=v(tie)*(v(vdd)-v(vdd_seq))
 
