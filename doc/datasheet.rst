@@ -53,7 +53,7 @@ Block diagram
      - pad buffers, reset synchroniser on ``vdd``, header of the sequencer rail ``vdd_seq``, isolation, gate
        drivers and the ``vout`` pull-down, all thick-oxide devices
    * - ``fesca_seq``
-     - sequencer in ``sg13g2_stdcell`` on ``vdd_seq``, 16 flops
+     - sequencer in ``sg13g2_stdcell`` on ``vdd_seq``, 15 flops
 
 Ports
 -----
@@ -89,7 +89,7 @@ Ports
    * - ``clk``
      - digital input
      - CMOS
-     - 100 kHz sequencer clock
+     - 50 kHz sequencer clock
    * - ``pd``
      - digital input
      - CMOS
@@ -159,7 +159,7 @@ are listed in the README.
 Frame timing
 ------------
 
-The sequencer counts ``clk`` cycles of 10 us. Every output changes on a rising edge of ``clk`` and leaves a flop.
+The sequencer counts ``clk`` cycles of 20 us. Every output changes on a rising edge of ``clk`` and leaves a flop.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ The sequencer counts ``clk`` cycles of 10 us. Every output changes on a rising e
      - parked
      - 0
    * - wake
-     - 2 synchroniser edges, then 13
+     - 2 synchroniser edges, then 5
      - closed
      - closed
      - enabled
@@ -190,7 +190,7 @@ The sequencer counts ``clk`` cycles of 10 us. Every output changes on a rising e
      - enabled
      - 0
    * - integrate
-     - 1000
+     - 500
      - open
      - open
      - enabled
@@ -202,14 +202,14 @@ The sequencer counts ``clk`` cycles of 10 us. Every output changes on a rising e
      - enabled
      - 1
    * - reset
-     - 4, then acquire
+     - 2, then acquire
      - closed
      - closed
      - enabled
      - 0
 
-A frame is 1007 cycles (10.07 ms). The window runs from the main gate's opening edge to the rising edge of
-``ready``, which is 1000 cycles. In acquire the replica gate opens first, so the cancellation loop returns to its
+A frame is 505 cycles (10.10 ms). The window runs from the main gate's opening edge to the rising edge of
+``ready``, which is 500 cycles (10.000 ms). In acquire the replica gate opens first, so the cancellation loop returns to its
 linear range while the main gate still holds ``iin``. ``cancel_en`` passes a two-flop synchroniser and changes the
 injector enable only on a clock edge that both starts and ends with both gates closed, because a change with the
 replica gate open would move Crep's charge into ``iin``.
@@ -220,15 +220,16 @@ Wake-up
 While ``pd`` is high the bias, the OTA and the core are off, the sequencer rail ``vdd_seq`` is switched off, the
 injectors are parked and ``vout`` is pulled to ``vss``. Two synchroniser flops on ``vdd`` stay cleared by ``pd``
 with their clock gated, and hold every sequencer flop in reset and every isolated output at its power-down value.
-When ``pd`` falls they release the sequencer two ``clk`` edges later. After 13 wake cycles with both gates closed,
-2 acquire cycles follow and the first window starts. At slow the first window at 100 pA lands within 0.0024 % of
+When ``pd`` falls they release the sequencer two ``clk`` edges later, where the first edge is the release itself
+if ``clk`` is high then. After 5 wake cycles with both gates closed, 2 acquire cycles follow and the first window
+starts, 150 to 170 us after ``pd`` falls. At slow the first window at 100 pA lands within 0.0024 % of
 full scale of a settled one (see the table of results).
 
 .. image:: img/wake.png
    :alt: vout and ready from power-up through the first two windows
 
-The figure shows ``vout`` and ``ready`` of the ``chain`` bench at typical from power-up, from the run that ``make``
-made at commit 3f6eeee (the extracted core, with the OTA, bias and control blocks as schematics and the sequencer
+The figure shows ``vout`` and ``ready`` of the ``chain`` bench at typical from power-up, from ``signoff sim
+signoff/fesca.toml chain --corner typical`` at commit b677014 (the extracted core, with the OTA, bias and control blocks as schematics and the sequencer
 co-simulated), plotted by ``make plots``. The first window integrates 0 pA and the second 25 pA.
 
 Results

@@ -212,3 +212,39 @@ in the failing run, so Newton failed on finite values. With 100 pA flowing throu
 holds ``iin`` on ``vout``, which the pull-down holds at ``vss``, and ``iin``, ``vout`` and the sense node sit a few
 microvolts under ground. The bench now starts the sense current when ``pd`` falls. The first window's error then
 read 0.0039 % of full scale against 0.0024 % at 100 kHz.
+
+Newton divergence on the sequencer rail
+---------------------------------------
+
+The cause of the ``supply`` bench's failures on the header-fed rail lies in the simulator and the kit's model,
+not in the netlist. A wrapper around the kit's compiled PSP model, which reports the first evaluation whose outputs
+are not finite, was run on the ``supply`` bench without the tie (100 kHz clock, step held to 0.1 us). It ran
+through the first 60 us and stopped with "timestep too small" at 252 us, 10 ns after a rising clock edge. At
+that time point Newton swung ``vdd_seq`` further on every iteration (1.20, 1.16, 1.29, 1.13, 1.30, 1.11, 0.40,
+1.52 V and on to 43 V, 214 V and 3.3e7 V), and at the 28th iteration the model returned NaN for
+``xseq.xrep_rst$_dffe_pn1p_.XN14``, an lv NMOS of 0.74/0.13 um in an ``sg13g2_dfrbpq_1``, with its drain at
+-3.2e8 V and its gate at 3.2e7 V. A lone device of that size returns finite values up to -1e6 V on its drain and
+NaN from about -3e6 V. PSP has no voltage limiting, and ngspice restarts every shorter step from the last iterate
+rather than from the last accepted solution, so once a NaN appears each retry starts from it until the step
+reaches 1e-19 s. The node named in the message is the first NaN node in ngspice's order, which is why it has been
+``vdd_seq``, ``xseq.net4`` or ``xdut.xbias.sdiode``.
+
+Other trials gave the same picture. The routed gates behind 1 kOhm with an ideal clock ran through 40 us at both
+0.5 ns and 5 ns edges. A lone flop on an ideal rail also produced NaN iterates during its operating point, which
+gmin stepping recovered. Inverters, buffers, a delay gate, a multiplexer and a 4-input NOR gave none, and one lv
+NMOS swept over plus and minus 3 V on every terminal stayed finite. A NaN written into a single Newton iteration
+of an inverter and flop on an ideal rail at a quiet time stopped the run the same way, while a 1 A error in one
+iteration was recovered from. The resistive rail makes the divergence more likely, because every cell's supply
+becomes one shared unknown.
+
+The ``supply`` bench therefore keeps its bench-only tie, and ``supply_rail_tie`` stays open. At the 50 kHz clock
+the tied bench also stopped at the 62 us edge with the step held to 0.1 us (three runs, with ``pd`` released at 28
+or 38 us and the tie applied from the start), and ran through with the step held to 0.05 us. ``tb/rail_dip.sp``
+stands in for the rail's dip. At 50 kHz it stopped at the same 62 us edge at every corner with steps of about
+1e-19 s, at step bounds of 0.1, 0.09 and 0.05 us and at a print step of 0.7 us, and ran through with that edge
+moved by 0.5 us or by 3 ns, so its clock is the board's moved by 0.5 us. It runs ``fesca_ctrl`` with the real header and the routed sequencer with their wire
+loads, and no analog block, over six clock edges. At the 100 kHz clock it gave dips of 246, 210 and 303 mV at
+typical, slow and fast, which agrees with the first 60 us of the ``supply`` bench without the tie (193 to 246 mV
+at the edges from 42 to 57 us). A dip of a fifth to a quarter of the supply is a design fault of the rail, which has
+only 200 fF of wiring behind a 1.4 kOhm header. The row ``rail_dip`` bounds it at 120 mV and stands in
+``signoff/pending`` until ``vdd_seq`` gets its decoupling.

@@ -20,7 +20,7 @@ xseq clk rstn_seq cancel_en seq_mrst seq_rrst seq_inj seq_ready vdd_seq 0 fesca_
 * Behind the header alone, Newton at a clock edge can swing vdd_seq until the kit's PSP model
 * returns NaN, and ngspice restarts every shorter step from that solution, so the run stops
 * with "timestep too small" (252 us at typical). The tie leaves the average unchanged, because
-* the header drops only 0.1 mV, and it is released before the rail decays. tb/rail_dip.sp
+* the header's mean drop is 0.1 mV, and it is released before the rail decays. tb/rail_dip.sp
 * measures the dip at the edges.
 vtie tie 0 pwl(0 0 29u 0 30u 1 {t0+ton} 1 {t0+ton+1u} 0)
 btie vdd vdd_seq i=v(tie)*(v(vdd)-v(vdd_seq))
@@ -41,9 +41,10 @@ xadc vout ready hold vdda 0 board_adc
 .csparam tact0={t0+22.5u} tact1={t0+122.5u} tpd0={t0+ton+tdecay} tpd1={t0+ton+tdecay+50u}
 .csparam tstop={t0+ton+tdecay+50u}
 .control
-* Steps are held to 0.1 us. From longer steps into a clock edge, Newton fails with
-* "timestep too small" (at 0.25 us and 1 us in a run of this deck).
-tran 1u $&tstop 0 0.1u
+* Steps are held to 0.05 us. From longer steps into a clock edge, Newton fails with
+* "timestep too small" even with the tie (at 0.25 us and 1 us at the 100 kHz clock, and at
+* 0.1 us at the 62 us edge at 50 kHz).
+tran 1u $&tstop 0 0.05u
 meas tran iact avg i(vsup) from=$&tact0 to=$&tact1
 meas tran ipd avg i(vsup) from=$&tpd0 to=$&tpd1
 meas tran vrail find v(vdd_seq) at=$&tpd0
