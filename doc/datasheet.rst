@@ -222,7 +222,7 @@ injectors are parked and ``vout`` is pulled to ``vss``. Two synchroniser flops o
 with their clock gated, and hold every sequencer flop in reset and every isolated output at its power-down value.
 When ``pd`` falls they release the sequencer two ``clk`` edges later, where the first edge is the release itself
 if ``clk`` is high then. After 5 wake cycles with both gates closed, 2 acquire cycles follow and the first window
-starts, 150 to 170 us after ``pd`` falls. At slow the first window at 100 pA lands within 0.0024 % of
+starts, 150 to 170 us after ``pd`` falls. At slow the first window at 100 pA lands within 0.0039 % of
 full scale of a settled one (see the table of results).
 
 .. image:: img/wake.png
@@ -236,7 +236,7 @@ Results
 -------
 
 Unless named otherwise, every figure comes from ``signoff run signoff/fesca.toml`` in the CI run of commit
-5bb42d2. The benches hold the extracted netlist of the drawn core with the OTA, bias and control blocks as
+2f65814. The benches hold the extracted netlist of the drawn core with the OTA, bias and control blocks as
 schematics, and every analog block is transistors. The residual leakage row is the specification's at fast,
 1.32 V and 70 C, the supply rows at typical and the wake-up rows at slow, 1.08 V and 0 C.
 
@@ -254,25 +254,25 @@ schematics, and every analog block is transistors. The residual leakage row is t
      - 0.49 to 0.51 typical, 0.43 to 0.58
      - 0.4988
      - 0.4534
-     - 0.5533
+     - 0.5534
      - extracted core, ``chain``
    * - INL over 0 to 100 pA, endpoint line (% of full scale)
      - at most 0.5
-     - 0.0002
-     - 0.0009
-     - 0.0062
+     - 0.0025
+     - 0.0021
+     - 0.0054
      - extracted core, ``chain``
    * - Residual input-referred leakage, mean and 3 sigma of 30 mismatch samples (pA)
      - -3 to 3 (stretch -1 to 1)
      -
      -
-     - -1.015 to 0.836
+     - -1.013 to 0.836
      - extracted core, ``leakage``
    * - Cancellation ratio, open-loop over residual leakage
      - at least 10
      -
      -
-     - 25.1
+     - 25.3
      - extracted core, ``cancel``
    * - Input-referred current noise over the window, estimate from ``.noise`` (pA rms)
      - at most 0.2
@@ -282,26 +282,26 @@ schematics, and every analog block is transistors. The residual leakage row is t
      - extracted core, ``noise``
    * - Supply current, active (uA)
      - at most 0.8
-     - 0.697
+     - 0.659
      -
      -
      - extracted core and routed sequencer, ``supply``
    * - Supply current, power-down (nA)
      - at most 5
-     - 0.776
+     - 0.785
      -
      -
      - extracted core and routed sequencer, ``supply``
    * - Power-down release to first window start (us)
      - at most 200
      -
-     - 164
+     - 154
      -
      - extracted core, ``wake``
    * - First window at 100 pA against the settled one (% of full scale)
      - at most 1
      -
-     - 0.0024
+     - 0.0039
      -
      - extracted core, ``wake``
    * - Integrator loop phase margin, worse phase (deg)
@@ -318,9 +318,9 @@ schematics, and every analog block is transistors. The residual leakage row is t
      - extracted core, ``cancel_loop``
    * - Model against transistors, end-of-window output at 50 pA (mV)
      - at most 2
-     - 0.061
+     - 0.078
      - 0.004
-     - 0.345
+     - 0.334
      - model and extracted core, ``model``
    * - Output offset at 0 pA, mean and sigma of 30 mismatch samples (mV)
      -
@@ -329,15 +329,17 @@ schematics, and every analog block is transistors. The residual leakage row is t
      -
      - extracted core, ``make offset``
 
-The sequencer passes its Icarus testbench with 0 mismatches over 11834 compared clock cycles and its reset test
+The sequencer passes its Icarus testbench with 0 mismatches over 5490 compared clock cycles and its reset test
 with 0 unknown outputs, and its routed layout has no routing or antenna violation, 999.7 ns of setup slack and
-0.141 ns of hold slack over the slow and fast corners with a 5 % derate (the same CI run). The residual rows on
-the extracted core in ``signoff/fesca_core.toml`` give the same -1.015 pA, and the core has no DRC error and
+0.131 ns of hold slack over the slow and fast corners with a 5 % derate (the same CI run). The residual rows on
+the extracted core in ``signoff/fesca_core.toml`` give the same -1.013 pA, and the core has no DRC error and
 matches LVS.
 
-Two conditions of these figures are open. The ``supply`` bench ties the sequencer rail to ``vdd`` through a
-bench-only 1 Ohm element while the rail is on, because ngspice stops at the clock edges otherwise, so the rail's
-dip at each edge is not simulated. The stretch goal of 1 pA residual leakage is missed by 0.015 pA.
+Three conditions of these figures are open. The ``supply`` bench ties the sequencer rail to ``vdd`` through a
+bench-only 1 Ohm element while the rail is on, because ngspice stops at the clock edges otherwise. Measured apart
+behind the real header (``tb/rail_dip.sp``), the rail dips by 241, 207 and 295 mV at each clock edge at typical,
+slow and fast, which the project's own bound of 120 mV does not allow until the rail gets its decoupling. The
+stretch goal of 1 pA residual leakage is missed by 0.013 pA.
 
 Transfer curve
 --------------
@@ -368,7 +370,7 @@ Residual leakage
 The residual leakage is the current other than the sense current that Cf integrates, signed like the sense current.
 The figure gives it at ``vout`` = 0.3 V against temperature at 1.08, 1.2 and 1.32 V for each process corner, from
 the model's operating points (``make records``). At both ends of the output range (0.3 and 0.86 V) it lies between
--0.17 and +0.03 pA. The cancellation loop takes out all but this from a summed leakage into ``iin`` of up to 2.65
+-0.17 and +0.03 pA. The cancellation loop takes out all but this from a summed leakage into ``iin`` of up to 2.66
 pA at fast with the loop opened.
 
 Noise
@@ -399,7 +401,7 @@ Sequencer
 ---------
 
 The sequencer is synthesised from ``rtl/fesca_seq.sv`` and routed by the kit's stock OpenROAD flow. It has
-16 flops in 92 cells on a 100 by 100 um core. At 100 kHz setup slack is large, and hold is met with 0.14 ns
+15 flops in 83 cells on a 100 by 100 um core. At 50 kHz setup slack is large, and hold is met with 0.13 ns
 to spare at the fast corner. In
 power-down its rail is off. The ``supply`` bench runs its routed netlist as kit transistors, so the active
 current includes the sequencer's own.

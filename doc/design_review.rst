@@ -71,9 +71,9 @@ column. Rows and benches are those of ``signoff/fesca.toml``; recorded runs are 
        ``vout``).
      - medium
      - The sequencer synchronises ``cancel_en`` and applies it only while both gates are closed.
-     - ``cancel`` bench drops ``cancel_en`` 8 ms into its first window, whose residual must show no change; the
-       sequencer bench changes ``cancel_en`` in every state and holds the injector enable to its reference, which
-       lets it change only on an edge with both gates closed (row ``logic_failures``).
+     - The sequencer bench changes ``cancel_en`` in every state and holds the injector enable to its reference,
+       which lets it change only on an edge with both gates closed (row ``logic_failures``). The ``cancel`` bench
+       parks the injectors in the reset between its two windows, as the sequencer does.
    * - 8
      - The active supply table does not close (765 nA against 800 nA with decap fill and the dummy), and
        ``d_cosim`` draws no current.
@@ -195,7 +195,7 @@ Review of the drawn core, the model and the sequencer
 -----------------------------------------------------
 
 ``.ci/run`` was run on a clean clone on 8 cores and pinned to two cores, and the routed sequencer's supply bench was
-reduced to its smallest failing deck. The table keeps the same columns.
+reduced to its smallest failing case. Findings 22 to 24 concern the second range and are not built yet. The table keeps the same columns.
 
 .. list-table::
    :header-rows: 1
@@ -211,23 +211,29 @@ reduced to its smallest failing deck. The table keeps the same columns.
        The four benches that run the sequencer took 82 % of the CPU, about 5,000 clock cycles a ``chain`` at about
        130 time steps a cycle.
      - high
-     - The sequencer clock drops from 100 kHz to 50 kHz (below), which halves the cycles of every window, and
+     - The sequencer clock drops from 100 kHz to 50 kHz (below), which halves the cycles of every window.
        ``cancel`` runs its two windows from the leakage-window deck with the gates and the injector park driven
-       from the bench.
-     - ``.ci/run`` pinned to two cores (``taskset -c 0,1``), with each bench's CPU time and the wall times in the
-       README.
+       from the bench, and the decks of that clockless window cap their step at 10 us instead of the 1 us print
+       step (``doc/failures.rst``).
+     - ``.ci/run`` on a fresh clone pinned to two cores (``taskset -c 0,1``) at 2f65814: 52.2 minutes and 102 CPU
+       minutes, with each bench's time in the README.
    * - 20
      - With the machine's cores kept busy by other runs, every ``chain`` was still running at its 60-minute
        time-out and the sign-off failed.
      - high
-     - Every bench needs less than a third of its time-out on a free core.
-     - CPU time of each bench in the README.
+     - Every bench needs less than a third of its time-out on a free core. The longest, ``chain``, took 1270 s
+       in the two-core run, and its time-out is 75 minutes.
+     - Time of each bench and its time-out in the README.
    * - 21
      - The routed sequencer behind the real header stops ngspice with "timestep too small" at a clock edge, so the
        ``supply`` bench ties ``vdd_seq`` to ``vdd`` through a bench-only element.
      - medium
-     - See the ``supply`` bench and ``doc/failures.rst``.
-     - ``supply`` bench (rows ``iactive``, ``ipd``).
+     - None in the design. Newton at a clock edge swings the rail until the kit's PSP model returns NaN (an lv NMOS
+       of a flop at -3.2e8 V on its drain), and ngspice restarts every shorter step from that iterate. The tie stays
+       in ``signoff/pending`` with this evidence (``doc/failures.rst``). Behind the real header the rail dips by
+       a fifth to a quarter of the supply at each edge, which is a design fault of the rail's decoupling.
+     - ``supply`` bench with the tie (rows ``iactive``, ``ipd``); ``rail_dip`` bench behind the real header (row
+       ``rail_dip``, open in ``signoff/pending``).
 
 Clock rate
 ~~~~~~~~~~

@@ -42,7 +42,7 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 | `fesca_injector` | `ip/fesca_injector.sp` | class-B injectors with separate sink and source drives |
 | `fesca_bias` | `ip/fesca_bias.sp` | mirrors from the 100 nA `ibias`, power-down gating |
 | `fesca_ctrl` | `ip/fesca_ctrl.sp` | pad buffers, reset synchroniser, sequencer rail header, isolation, drivers, `vout` pull-down |
-| `fesca_seq` | `rtl/fesca_seq.sv` | sequencer: wake, acquire, 1000-cycle integrate, sample, reset; routed by `flow/run.sh` |
+| `fesca_seq` | `rtl/fesca_seq.sv` | sequencer: wake, acquire, 500-cycle integrate, sample, reset; routed by `flow/run.sh` |
 
 ## Ports
 
@@ -53,7 +53,7 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 | `iin` | analog input | held at `vcm` | summing node; the sense device sinks 0 to 100 pA |
 | `vcm` | analog input | 0.3 V | OTA reference, gate load only |
 | `ibias` | analog input | 0.1 to 0.25 V | 100 nA into an NMOS diode |
-| `clk` | digital input | CMOS | 100 kHz sequencer clock |
+| `clk` | digital input | CMOS | 50 kHz sequencer clock |
 | `pd` | digital input | CMOS | power-down, high active, asynchronous |
 | `cancel_en` | digital input | CMOS | 1 in use; 0 parks the injectors (loop open); taken only while both gates are closed |
 | `vout` | analog output | 0.3 to 0.86 V | into the ADC's 1 pF sampling switch; pulled to `vss` in power-down |
@@ -62,47 +62,50 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 ## Results
 
 Every figure below was made by `signoff run` on `signoff/fesca.toml` and `signoff/fesca_core.toml` when `.ci/run`
-ran on a fresh clone of commit 5bb42d2, and is copied from the `spec/table.md` that each run leaves. Every analog
-bench holds the extracted netlist of the drawn core, while `fesca_ota`, `fesca_bias` and `fesca_ctrl` are
-schematics, and the `supply` bench runs the routed sequencer as kit transistors. The sign-off tool labels every
-analog row of a `models` configuration "on the schematic", which here means the mix just described. Rows the
-specification states at one corner run there alone, and the residual rows are the mean plus three sigma of 30
-fixed-seed mismatch samples. The model row compares the Python model with the transistors, the logic rows come
-from Icarus and the flow rows from OpenROAD. The stretch rows on residual leakage are printed and gate nothing.
+ran on a fresh clone of commit 2f65814 pinned to two cores, and is copied from the `spec/table.md` that each run
+leaves. Every analog bench holds the extracted netlist of the drawn core, while `fesca_ota`, `fesca_bias` and
+`fesca_ctrl` are schematics, and the `supply` and `rail_dip` benches run the routed sequencer as kit transistors.
+The sign-off tool labels every analog row of a `models` configuration "on the schematic", which here means the mix
+just described. Rows the specification states at one corner run there alone, and the residual rows are the mean
+plus three sigma of 30 fixed-seed mismatch samples. The model row compares the Python model with the transistors,
+the logic rows come from Icarus and the flow rows from OpenROAD. The stretch rows on residual leakage are printed
+and gate nothing. The last row, the dip of the sequencer rail, is the project's own and is open. Its words are
+those of the configuration after the run, which named its bound more loosely.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49882 | V | typical | 0.49882 | 0.49882 | met |
-| Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.45341 | V | slow | 0.45341 | 0.55333 | met |
-| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0002 | %FS | typical | 0.0002 | 0.0002 | met |
-| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0062 | %FS | fast | 0.0002 | 0.0062 | met |
-| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.0149 | pA | fast, 3sigma of 30 samples | -1.0149 | 0.83603 | met |
-| Residual input-referred leakage, stretch goal | at least -1, at most 1 | -1.0149 | pA | fast, 3sigma of 30 samples | -1.0149 | 0.83603 | missed (stretch) |
-| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 25.053 |  | fast | 25.053 | 25.053 | met |
+| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49883 | V | typical | 0.49883 | 0.49883 | met |
+| Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.45341 | V | slow | 0.45341 | 0.55336 | met |
+| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0025 | %FS | typical | 0.0025 | 0.0025 | met |
+| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0054 | %FS | fast | 0.0021 | 0.0054 | met |
+| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83599 | met |
+| Residual input-referred leakage, stretch goal | at least -1, at most 1 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83599 | missed (stretch) |
+| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 25.317 |  | fast | 25.317 | 25.317 | met |
 | Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1172 | pA | slow | 0.1014 | 0.1172 | met |
-| Supply current, active | at most 0.8 | 0.69692 | uA | typical | 0.69692 | 0.69692 | met |
-| Supply current, power-down | at most 5 | 0.77616 | nA | typical | 0.77616 | 0.77616 | met |
-| Power-down release to first window start | at most 200 | 164 | us | slow | 164 | 164 | met |
-| First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0024 | %FS | slow | 0.0024 | 0.0024 | met |
+| Supply current, active | at most 0.8 | 0.65909 | uA | typical | 0.65909 | 0.65909 | met |
+| Supply current, power-down | at most 5 | 0.78508 | nA | typical | 0.78508 | 0.78508 | met |
+| Power-down release to first window start | at most 200 | 154 | us | slow | 154 | 154 | met |
+| First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0039 | %FS | slow | 0.0039 | 0.0039 | met |
 | Integrator loop phase margin, worse of reset and integrate phases | at least 45 | 68.85 | deg | fast | 68.85 | 95.51 | met |
 | Cancellation loop phase margin | at least 45 | 92.26 | deg | fast | 92.26 | 96.44 | met |
-| Model against transistors, end-of-window output at 50 pA | at most 2 | 0.3453 | mV | fast | 0.0044 | 0.3453 | met |
+| Model against transistors, end-of-window output at 50 pA | at most 2 | 0.3342 | mV | fast | 0.0042 | 0.3342 | met |
 | Sequencer bench mismatches against its reference model | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Clock cycles whose outputs the sequencer bench compared | at least 1000 | 11834 |  | typical | 11834 | 11834 | met |
+| Clock cycles whose outputs the sequencer bench compared | at least 1000 | 5490 |  | typical | 5490 | 5490 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Routing, antenna and DRC violations of the routed sequencer | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 999.71 | ns | typical | 999.71 | 999.71 | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1408 | ns | typical | 0.1408 | 0.1408 | met |
-| Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.0149 | pA | fast, 3sigma of 30 samples | -1.0149 | 0.83603 | met |
-| Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -1.0149 | pA | fast, 3sigma of 30 samples | -1.0149 | 0.83603 | missed (stretch) |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1311 | ns | typical | 0.1311 | 0.1311 | met |
+| Dip of the sequencer rail vdd_seq at the clock edges behind the header, bound at a tenth of the 1.2 V supply | at most 120 | 295.33 | mV | fast | 206.87 | 295.33 | missed |
+| Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83599 | met |
+| Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83599 | missed (stretch) |
 
 `fesca_core` has no DRC error in the kit's deck, and LVS matches. Four planted faults are caught: the OTA's Miller
 capacitor at a tenth of its length (`ota_miller_cap`) fails `ota_stability`, the OTA input pair at the kit's minimum
 length (`ota_input_length`) fails `noise`, the integrate count off by one (`seq_integrate_count`) fails
 `logic_failures`, and one replica finger drawn too narrow (`layout_replica_finger`) fails LVS. Three more OTA slips
 aimed at `noise` are not caught and stand as listed misses in `signoff/pending` (`doc/failures.rst`). The last line
-of `signoff run` on `signoff/fesca.toml` was `SIGNOFF OPEN fesca (not signed off): 2 passed; open: faults`, with
-every row met, and on `signoff/fesca_core.toml` `SIGNOFF PASS fesca_core: 6 passed`.
+of `signoff run` on `signoff/fesca.toml` was `SIGNOFF OPEN fesca (not signed off): 1 passed; open: spec, faults`,
+with every row met but `rail_dip`, and on `signoff/fesca_core.toml` `SIGNOFF PASS fesca_core: 6 passed`.
 
 The design-review runs (`make review`, recorded in `doc/runs`) give the following. The inventory and the injector
 sweep split the core into its blocks, so they run on its schematic. The settling and tolerance runs use the
@@ -147,31 +150,35 @@ ngspice exits with an error, prints an error line, or falls back to a transient 
 | `.noise` of the integrate and reset phases | `tb/noise.sp` | window noise |
 | 10 ms window at 50 pA on transistors | `tb/model_window.sp` | the figure that the model is held to |
 
-The `model` bench printed the following in the CI run at 5bb42d2.
+The `model` bench printed the following in the same CI run at 2f65814.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Cf (pF) | 2.0048 | 2.2037 | 1.8078 |
 | Vos, `vout - vcm` with the gates closed (mV) | 0.103 | 0.065 | 0.571 |
-| Qinj (fC) | 0.46 | 0.29 | 0.61 |
+| Qinj (fC) | 0.47 | 0.29 | 0.61 |
 | Ires at the window start (pA) | -0.053 | -0.028 | -0.109 |
-| Qsettle / Cf (mV) | 0.24 | 0.50 | 0.87 |
+| Qsettle / Cf (mV) | 0.22 | 0.49 | 0.85 |
 | kT/Cf, rms (uV) | 45 | 41 | 51 |
 | OTA noise over the window, rms (uV) | 514 | 518 | 540 |
-| vout(T) at 50 pA, model (V) | 0.549226 | 0.526462 | 0.576012 |
-| vout(T) at 50 pA, transistors (V) | 0.549287 | 0.526458 | 0.576357 |
-| `error_mv` | 0.061 | 0.004 | 0.345 |
+| vout(T) at 50 pA, model (V) | 0.549250 | 0.526474 | 0.576038 |
+| vout(T) at 50 pA, transistors (V) | 0.549328 | 0.526470 | 0.576372 |
+| `error_mv` | 0.078 | 0.004 | 0.334 |
 
 `make records` runs the same bench with the temperature and supply lists refined to 10 C and 60 mV steps and
 prints the model's records: residual leakage over 0 to 70 C and 1.08 to 1.32 V, the transfer curve from 0 to
-100 pA in 5 pA steps, and the output noise spectrum (`doc/runs/model_records.txt`). The model's full-scale step is
-0.49863, 0.45335 and 0.55258 V at typical, slow and fast, against 0.49882, 0.45341 and 0.55333 V of the `chain`
-bench, and its INL is at most 0.0011 % (fast) against 0.0062 % on transistors. The model carries no term for the
+100 pA in 5 pA steps, and the output noise spectrum (`doc/runs/model_records.txt`, made at commit b677014). The model's full-scale step is 0.49865, 0.45337 and 0.55261 V at typical, slow and fast, against
+0.49883, 0.45341 and 0.55336 V of the `chain` bench, and its INL is at most 0.0011 % (fast) against 0.0054 % on
+transistors. The model carries no term for the
 OTA's gain against `vout`, which is the likely part of the difference.
 
 ## Sequencer
 
-`rtl/fesca_seq.sv` has 16 flops: a 10-bit count, the two gate drives, `ready`, the injector enable and two
+The sequencer runs at 50 kHz. A frame is acquire 2, integrate 500, sample 1 and reset 2 cycles (505 cycles, 10.10
+ms), and after power-down the two synchroniser edges in `fesca_ctrl` and 5 wake cycles come first. The choice of
+the clock rate is recorded in `doc/design_review.rst`.
+
+`rtl/fesca_seq.sv` has 15 flops: a 9-bit count, the two gate drives, `ready`, the injector enable and two
 synchroniser stages for `cancel_en`. `tb/fesca_seq_tb.sv` checks it in Icarus against a reference model that
 counts clock edges since `pd` fell and places each cycle in the frame by arithmetic. The stimulus asserts `pd` in
 every state, changes `cancel_en` in every state and at random, and runs back-to-back frames, and every output is
@@ -181,20 +188,29 @@ both as the `sequencer` bench.
 
 `flow/run.sh` takes `fesca_seq` through the kit's stock OpenROAD flow (platform `ihp-sg13g2`, `sg13g2_stdcell`) into
 `build/flow`, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5 % derate, the clock at
-100 kHz, fill cells without decaps and the clock-tree and track settings that the kit needs. It then writes the
+50 kHz, fill cells without decaps and the clock-tree and track settings that the kit needs. It then writes the
 routed netlist as kit subcircuits with the extracted net capacitances (`build/flow/fesca_seq.sp`), which the
-`supply` bench runs in place of `d_cosim`. In that bench a bench-only 1 Ohm element ties `vdd_seq` to `vdd` while
-the rail is on and the step is held to 0.1 us, because ngspice otherwise stops at the clock edges. This stands in
-`signoff/pending`, and the rail's dip at each edge is not simulated (`doc/failures.rst`). The `flow` bench reads
-the route log and DRC report and times the final database with OpenSTA, one corner per session.
+`supply` bench runs in place of `d_cosim`. The `flow` bench reads the route log and DRC report and times the final
+database with OpenSTA, one corner per session.
+
+In the `supply` bench a bench-only 1 Ohm element ties `vdd_seq` to `vdd` while the rail is on, and the step is held
+to 0.05 us. Behind the header alone, Newton at a clock edge can swing the rail until the kit's PSP model returns
+NaN, and ngspice then stops with "timestep too small" (`doc/failures.rst`). The tie stands in `signoff/pending`.
+`tb/rail_dip.sp` runs `fesca_ctrl` and the routed sequencer without the analog blocks, behind the real header, and
+measures the rail's dip over six clock edges. The dip is 241, 207 and 295 mV at typical, slow and fast
+(the CI run at 2f65814), a fifth to a quarter of the supply,
+against the project's own bound of 120 mV in the row `rail_dip`, which stands in `signoff/pending` until the rail
+gets its decoupling.
+
+The routed sequencer's figures below come from `make flow` and the `flow` bench in the same CI run.
 
 | Figure | Value |
 |---|---|
-| cells, without fill | 92 |
+| cells, without fill | 83 |
 | core, die | 100 by 100 um, 140 by 140 um (the platform's power ring needs a core of about 100 um) |
 | routing and antenna violations | 0 |
-| worst setup slack | 999.71 ns at slow, set by the 1000 ns bound on `cancel_en`; 9997.9 ns between registers |
-| worst hold slack | 0.141 ns at fast |
+| worst setup slack | 999.71 ns at slow, set by the 1000 ns bound on `cancel_en`; 19997.9 ns between registers (OpenSTA on the routed database, outside the sign-off) |
+| worst hold slack | 0.131 ns at fast |
 
 ## Layout
 
@@ -263,33 +279,39 @@ The power-down row holds at typical alone, where the block draws 0.067 nA.
 
 ## Simulation time
 
-Seconds of each run (one thread each) in the CI run at 5bb42d2, taken from the times its files were written. The
-30 mismatch samples of each `leakage` set are summed. The runs shared 8 cores. The `model` bench counts its four
-block and window runs, and `flow` and `sequencer` read or simulate in under a second each.
+Seconds of each run in the CI run at 2f65814, which was pinned to two cores (`taskset -c 0,1 bash .ci/run` on a
+fresh clone, nothing else running on the machine). The sign-off tool ran two runs at a time, each with one thread,
+so a run's wall time is its CPU time. The times are taken from the times its files were written, with each run
+starting when the one before it on its core ended. The 30 mismatch samples of each `leakage` set are summed, and
+the `model` bench counts its four block and window runs. `flow` and `sequencer` read or simulate in about a second
+each.
 
-| Bench | Typical | Slow | Fast |
-|---|---|---|---|
-| `chain` | 1777 | 1744 | 1705 |
-| `wake` | | 700 | |
-| `cancel` | | | 735 |
-| `supply`, with the routed sequencer | 915 | | |
-| `leakage`, `signoff/fesca.toml` (30 samples) | | | 619 |
-| `leakage`, `signoff/fesca_core.toml` (30 samples) | | | 606 |
-| `model` | 75 | 69 | 81 |
-| `noise` | 4 | 5 | 4 |
-| `ota_loop` | 5 | 5 | 5 |
-| `cancel_loop` | 3 | 4 | 4 |
+| Bench | Time-out (min) | Typical | Slow | Fast |
+|---|---|---|---|---|
+| `chain` | 75 | 1270 | 1261 | 1270 |
+| `wake` | 40 | | 514 | |
+| `supply`, with the routed sequencer | 45 | 797 | | |
+| `rail_dip`, with the routed sequencer | 15 | 150 | 134 | 107 |
+| `cancel` | 40 | | | 8 |
+| `leakage`, `signoff/fesca.toml` (30 samples) | 30 | | | 125 |
+| `leakage`, `signoff/fesca_core.toml` (30 samples) | 30 | | | 49 |
+| `model` | 20 | 74 | 71 | 58 |
+| `noise` | | 5 | 5 | 4 |
+| `ota_loop` | | 5 | 6 | 5 |
+| `cancel_loop` | | 5 | 4 | 4 |
 
-The sequencer's flow took 43 s of wall time and 60 s of CPU (49 s user, 11 s system) in the same run, and DRC, LVS,
-extraction and the seven planted faults about 30 s together. The whole `.ci/run` took 32.2 minutes on 8 cores and
-153 CPU minutes (9185 s of user and system time), against a budget of 140 CPU minutes, which it misses. The four
-benches that run the sequencer (`chain`, `wake`, `cancel`, `supply`) take 82 % of it. A clock cycle takes about
-130 time steps of the whole top level, most of them right after the clock's edges, and the routed sequencer in
-`supply` costs about 40 ms a step with the step held to 0.1 us (`doc/failures.rst`). On a machine with 2 cores the
-same runs would take about 80 minutes, an estimate from these times that was not measured. A second `.ci/run` of
-the same code at 8197362, whose commits after 5bb42d2 change only documents and the open items, gave the same
-figures in 36.3 minutes and 172 CPU minutes (10,332 s), so the CPU time of equal runs on the shared machine
-differs by about an eighth.
+The sequencer's flow took 64 s of wall time before the sign-off, the seven planted faults 41 s and DRC, LVS and
+extraction of the core 17 s. The whole `.ci/run` took 52.2 minutes of wall time on the two cores and 102 CPU
+minutes (6131 s of user and system time), against a budget of 140 CPU minutes. At the 100 kHz clock the same
+`.ci/run` had taken 126 minutes and 249 CPU minutes there. On 8 cores the longest run, one `chain`, sets the
+wall time, which is estimated at about 25 minutes and was not measured for this commit.
+
+The three `chain` runs are 60 % of the CPU. A clock cycle takes about 140 time steps whatever its length, most of
+them in the few nanoseconds after each clock edge, and device evaluation takes 87 % of the CPU
+(`doc/failures.rst`, `make stretch`). The 50 kHz clock halved the cycles of every window, `cancel` runs two
+windows of the clockless leakage-window deck instead of two sequencer frames, and that deck caps its step at 10 us
+instead of the 1 us print step, which took the two 30-sample sets from 1225 to 174 CPU seconds. Every time-out is at
+least three times its run's time here, and a blank one is the sign-off tool's default.
 
 CPU seconds of one `signoff sim` each in `make crossings`, ngspice and measurement together, as the records give them.
 The machine was shared with other runs, so equal runs can differ by up to a factor of 1.8.
@@ -317,6 +339,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make sequencer` | the sequencer's Icarus testbench and reset test, outside the sign-off |
 | `make records` | the model's records at the three corners (`doc/runs/model_records.txt`) |
 | `make offset` | the output offset at 0 pA over 30 mismatch samples at typical (`doc/runs/offset.txt`) |
+| `make stretch` | the first 1 ms of `chain` at typical with ngspice's time points, iterations and CPU time (`doc/runs/stretch.txt`) |
 | `make plots` | the datasheet's plots in `doc/img`, from the records and the typical `chain` run of `make`; installs matplotlib |
 
 The project needs ngspice 45 with `d_cosim` and Icarus Verilog (`ivlng`), KLayout, Magic and Netgen, OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`,
