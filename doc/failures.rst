@@ -178,8 +178,11 @@ time goes.
      - 45.9
      - 26.4
 
-Both were ``signoff sim signoff/fesca.toml chain_stretch --corner typical`` on a free core, the first at the
-100 kHz sequencer and deck timing, the second after the change to 50 kHz. Device evaluation takes 87 % of the
+Both were ``signoff sim signoff/fesca.toml chain_stretch --corner typical``, the first at the 100 kHz sequencer
+and deck timing, the second after the change to 50 kHz, while other runs shared the machine. ``make stretch`` on
+the idle machine at b8929d0 gave the same time points and iterations in 40.4 CPU seconds
+(``doc/runs/stretch.txt``), so CPU times of equal runs here differ by up to a third, and the counts are the figures
+to compare. Device evaluation takes 87 % of the
 CPU, and a clock cycle takes about 140 time points whatever its length, most of them in the few nanoseconds after
 each edge, where the clock pad's 150 ps tail is followed down to the charge tolerance. Halving the clock rate
 therefore nearly halves the cost of a window. A cap of 5 us or 10 us on the step instead of the 1 us print step
