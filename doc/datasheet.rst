@@ -359,7 +359,7 @@ Output offset
 Every reading carries an offset, which is the OTA's offset, the main gate's injected charge, the residual leakage
 over the window and the cancellation loop's settling charge. At 0 pA and typical the end-of-window output lies 0.94
 mV above ``vcm`` on average, with a sigma of 3.77 mV over the 30 fixed-seed mismatch samples (``make offset``,
-``doc/runs/offset.txt``, extracted core).
+``doc/runs/offset.txt``, extracted core, recorded at the 100 kHz frame with its 20 us acquire and not rerun).
 
 Residual leakage
 ----------------

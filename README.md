@@ -107,7 +107,8 @@ aimed at `noise` are not caught and stand as listed misses in `signoff/pending` 
 of `signoff run` on `signoff/fesca.toml` was `SIGNOFF OPEN fesca (not signed off): 1 passed; open: spec, faults`,
 with every row met but `rail_dip`, and on `signoff/fesca_core.toml` `SIGNOFF PASS fesca_core: 6 passed`.
 
-The design-review runs (`make review`, recorded in `doc/runs`) give the following. The inventory and the injector
+The design-review runs (`make review`, recorded in `doc/runs` at the 100 kHz frame and not rerun since) give the
+following. The inventory and the injector
 sweep split the core into its blocks, so they run on its schematic. The settling and tolerance runs use the
 extracted core.
 
@@ -248,7 +249,8 @@ corner.
 | `fast_wcs` | ff | 1.32 V | 70 C | wcs |
 
 The crossings come from `doc/runs/crossings.txt` and the three normal corners from `doc/runs/blocks.txt`, both made
-by `make crossings`. `fesca_ota`, `fesca_bias` and `fesca_ctrl` are schematics, and every bench that holds the core
+by `make crossings` before the clock moved to 50 kHz, so their leakage windows have the 20 us acquire and the 1 us
+step of that time, and they were not rerun. `fesca_ota`, `fesca_bias` and `fesca_ctrl` are schematics, and every bench that holds the core
 (`ota_loop`, `leakage`, `cancel_loop`) simulates its extracted netlist. The leakage window is the nominal sample alone. Every block works at every
 crossing, and no row is missed there.
 
