@@ -70,12 +70,14 @@ offset: rtl layout
 	{ echo "$$ signoff sim $(CONFIG) offset --corner typical --samples 30"; cat build/offset.log; \
 	  $(PYTHON) -m fesca_meas.offset build/offset/spec/offset/typical_sample_*/run.log; } > doc/runs/offset.txt
 
-# the first 1 ms of the chain at typical with ngspice's time points, iterations and CPU time
+# the first 1 ms of the chain at typical with ngspice's time points, iterations and CPU time.
+# The deck prints no figure, so signoff's status is not used and the log is checked instead.
 stretch: rtl layout
 	{ echo "$$ signoff sim $(CONFIG) chain_stretch --corner typical"; \
 	  $(SIGNOFF) sim $(CONFIG) chain_stretch --corner typical --out build/stretch >/dev/null 2>&1; \
 	  log=build/stretch/spec/chain_stretch/typical/run.log; \
 	  grep -q '^Transient timepoints' $$log || { echo "no run statistics in $$log" >&2; exit 1; }; \
+	  ! grep -qiE 'aborted|too small|^error' $$log || { echo "the run failed, see $$log" >&2; exit 1; }; \
 	  grep -E '^(Transient (timepoints|iterations|analysis time)|Accepted timepoints|Rejected timepoints|Matrix load time)' $$log; \
 	} > doc/runs/stretch.txt
 
