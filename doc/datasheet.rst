@@ -144,7 +144,7 @@ Operating conditions
      -
    * - ``clk`` (kHz)
      -
-     - 100
+     - 50
      -
    * - ADC sampling capacitance on ``vout`` (pF)
      -
@@ -402,6 +402,33 @@ Sequencer
 
 The sequencer is synthesised from ``rtl/fesca_seq.sv`` and routed by the kit's stock OpenROAD flow. It has
 15 flops in 83 cells on a 100 by 100 um core. At 50 kHz setup slack is large, and hold is met with 0.13 ns
-to spare at the fast corner. In
-power-down its rail is off. The ``supply`` bench runs its routed netlist as kit transistors, so the active
-current includes the sequencer's own.
+to spare at the fast corner. In power-down its rail ``vdd_seq`` is off. The rail is switched by a header in
+``fesca_ctrl`` and held through each clock edge by 14 pF of ``cap_cmim`` over the sequencer's rows. It dips by
+54, 43 and 73 mV at typical, slow and fast at the window's start, the frame's worst edge (``rail_dip`` bench,
+schematic of ``fesca_ctrl`` with the routed sequencer). The ``supply`` bench runs its routed netlist as kit
+transistors on that rail, so the active current includes the sequencer's own.
+
+Simulation
+----------
+
+The macro's views need these ngspice options, which every bench of the project sets:
+
+.. code-block:: none
+
+   .option abstol=1e-14 chgtol=1e-18 reltol=1e-4 vntol=1e-9 gmin=1e-16 method=gear xtrtol=7
+
+``vntol`` must stay under about 1e-9 V, because the truncation test on a node near ground has only ``chgtol``
+to allow, and 1 uV of Newton's scatter on a 2 pF sense source is already 2e-18 C. With 100 pA through power-down
+the sense node sits microvolts under ground, and at the default ``vntol`` ngspice stopped with "timestep too
+small" in the middle of a clock level. At the default ``abstol`` the board supply's 3 pA could not settle to its
+tolerance at a clock edge.
+
+Drive ``clk`` from a PWL source written out edge by edge rather than from a periodic PULSE source. In ngspice 45
+a pulse's breakpoint can land a rounding error before its edge, and the source then never schedules the end of
+the edge. The next step spans the whole edge, Newton diverges, and the kit's compiled device models restart every
+shorter step from the diverged iterate until the step is too small. The project's board clock is written out by
+``tb/board_clock.py``.
+
+At ngspice's defaults (no ``.option`` line) the routed sequencer behind its header stopped within 70 ns of the
+release of ``pd`` at every corner, and with only ``method=gear`` and ``reltol=1e-4`` at the first falling edge.
+

@@ -226,14 +226,70 @@ reduced to its smallest failing case. Findings 22 to 24 concern the second range
      - Time of each bench and its time-out in the README.
    * - 21
      - The routed sequencer behind the real header stops ngspice with "timestep too small" at a clock edge, so the
-       ``supply`` bench ties ``vdd_seq`` to ``vdd`` through a bench-only element.
+       ``supply`` bench tied ``vdd_seq`` to ``vdd`` through a bench-only element.
      - medium
-     - None in the design. Newton at a clock edge swings the rail until the kit's PSP model returns NaN (an lv NMOS
-       of a flop at -3.2e8 V on its drain), and ngspice restarts every shorter step from that iterate. The tie stays
-       in ``signoff/pending`` with this evidence (``doc/failures.rst``). Behind the real header the rail dips by
-       a fifth to a quarter of the supply at each edge, which is a design fault of the rail's decoupling.
-     - ``supply`` bench with the tie (rows ``iactive``, ``ipd``); ``rail_dip`` bench behind the real header (row
-       ``rail_dip``, open in ``signoff/pending``).
+     - The stops came from the board's clock and the tolerances (rows 25 and 26), not from the rail alone. With the
+       clock written as a PWL source, ``vntol`` and ``abstol`` set for the macro and 14 pF on the rail, the
+       ``supply`` bench runs without the tie.
+     - ``supply`` bench without the tie (rows ``iactive``, ``ipd``); ``rail_dip`` (row ``rail_dip``).
+   * - 25
+     - The whole macro stopped with "timestep too small" at fast at 62.0 us with 100 pA through power-down and
+       ``pd`` released on a rising edge, and at slow at 22.007 and 14.66 us before ``pd`` fell. The decks passed
+       only with moved stimuli.
+     - high
+     - Three causes, each found from the failing run's time points (``doc/failures.rst``). A periodic PULSE source
+       loses the breakpoint at the end of an edge when the time point before it lands a rounding error early, so
+       a step spans the edge and Newton diverges with no way back, and the board's clock is now a written-out PWL
+       source. Near ground the truncation test read Newton's scatter, cured with ``vntol`` at 1e-9 V, and the
+       board supply's current could not settle to 1.3 fA, cured with ``abstol`` at 1e-14 A. ``rail_dip`` takes the
+       board's clock again, and the datasheet gives the options.
+     - ``make phases`` (``doc/runs/phases.txt``): ``wake`` with ``pd`` released at eight phases and a runt point,
+       0 and 100 pA through power-down, three corners; the stops rerun on the fixed macro and at ngspice's
+       defaults (``doc/runs/stops.txt``).
+   * - 26
+     - ``vdd_seq`` dipped by 241, 207 and 295 mV at the clock edges behind the 1.4 kOhm header, with only 200 fF
+       of wiring.
+     - high
+     - 14 pF of ``cap_cmim`` on ``vdd_seq`` over the sequencer's rows, with the header kept at 20 um. Three times
+       the header's width with 7 pF gave 110 mV at fast and 10 pF 85 mV, so the capacitor sets the dip.
+     - Row ``rail_dip`` at three corners on the board's clock over the window's first edges: 54, 43 and 73 mV.
+   * - 28
+     - A reservoir on the rail had stopped ``supply`` at 62 us even with the tie.
+     - medium
+     - The 62 us cause was found first (row 25). The capacitor went in with a ``supply`` run that completes with no
+       tie.
+     - ``supply`` bench at typical without the tie.
+   * - 29
+     - ``rail_dip`` read only the wake edges, where at most four flops toggle, and the count's load at the window's
+       start and the 256 to 255 step draw more.
+     - high
+     - ``rail_dip`` runs to 179 us after ``pd`` falls and takes in the window's start, whose edge sets the lowest
+       rail at all three corners (162.004 us). The 256 to 255 step toggles nine count bits against seven at the
+       load, and the margin to 120 mV covers it as given in the README.
+     - Row ``rail_dip``; ``make railcharge`` (``doc/runs/rail_charge.txt``).
+   * - 30
+     - The first sweep plan had six points, missed the near side of each edge and the runt of the synchroniser's
+       clock gate, and repeated the run up to the release.
+     - medium
+     - Eight points, 10 ns before and after each edge, spread over six periods, the runt placed 3 ns before a
+       falling edge from the measured delay of ``pd`` to the clock gate's enable, and a different stop time for
+       every run.
+     - ``make phases``.
+   * - 31
+     - No whole-macro run charged or discharged the rail's decoupling, since the ``wake`` deck co-simulates the
+       sequencer.
+     - medium
+     - The routed sequencer behind the header from the release to the first window's start at the eight phases,
+       and with ``pd`` pulses of 20 and 100 us, each run giving the rail's lowest level, its level at
+       ``rstn_seq``'s rise and the isolated outputs.
+     - ``make phases`` (``rail_dip`` runs).
+   * - 32
+     - The ideal sense source keeps its 100 pA through power-down and holds ``vout``, ``iin`` and the sense node
+       microvolts under ground, where a real sense device carries almost nothing.
+     - medium
+     - The kit's NMOS as the sense device through power-down and wake. The CI ``wake`` bench keeps the current
+       starting at the release until the sweep's 100 pA runs pass at slow.
+     - ``make sense`` (``doc/runs/sense.txt``).
 
 Clock rate
 ~~~~~~~~~~

@@ -251,3 +251,54 @@ typical, slow and fast, which agrees with the first 60 us of the ``supply`` benc
 at the edges from 42 to 57 us). A dip of a fifth to a quarter of the supply is a design fault of the rail, which has
 only 200 fF of wiring behind a 1.4 kOhm header. The row ``rail_dip`` bounds it at 120 mV and stands in
 ``signoff/pending`` until ``vdd_seq`` gets its decoupling.
+
+Clock edges lost to the pulse source's rounding
+-----------------------------------------------
+
+``rail_dip`` on the board's clock, a periodic PULSE source with its first rising edge at 2 us, stopped at
+62.0 us at every corner with "timestep too small", a last step of 6.25e-20 s and ``xctrl.pdn`` as the node.
+The whole macro at fast, with 100 pA through power-down and ``pd`` released on the rising edge at 42 us, stopped
+at the same edge, which is its second synchroniser edge. The time points of the failing run show the cause. The
+last accepted point lies at 62 us less 1.36e-20 s, two rounding steps early. ngspice sets a pulse's next
+breakpoint as the present time plus the wait to the next corner, so the rising edge's breakpoint carried the
+rounding of the time point after the falling edge before it. At the early point the source computes its period
+as floor((t - 2 us)/20 us) = 2 instead of 3 and asks for a breakpoint at the start of the next pulse, that is at
+62 us again, which the simulator drops as within 100 rounding steps of the present time. The end of the rise at
+62.005 us is then never scheduled, and the next step is bounded only by the step limit, so it spans the whole
+5 ns edge. Newton diverges on that step, and every shorter retry starts from the diverged iterate, because the
+kit's devices are compiled Verilog-A models that ngspice always linearises at the last iterate, with no
+prediction from the accepted points. The step falls to an eighth of the smallest step.
+
+A second source on an unconnected node with a corner 0.5 ns into that rise, and a step bound of 10 ns in place
+of 0.05 us, each let the run through the edge. Trapezoidal integration, ``minbreak`` of 1e-12, 1e-21 and 1e-22
+s, and ``itl4`` of 4, 6 and 100 stopped at 62 us as before, and so did 7 pF of ``cap_cmim`` on the rail over a
+180 us run, while 2.4 pF over the old 70 us run went through by the step sequence alone. The board's clock is
+now a PWL source written out to 60 ms by ``tb/board_clock.py`` with the same edges. A PWL breakpoint is the
+present time plus the difference to the next corner, which is exact, so every corner is a time point. On it
+``rail_dip`` runs through its 180 us at all three corners, and at typical without the rail's capacitor too. A chip-level
+bench that drives the macro from a periodic PULSE source can meet the same stop at any edge.
+
+Truncation test against Newton's tolerance near ground
+------------------------------------------------------
+
+The ``wake`` deck with 100 pA through power-down stopped at slow at 14.656 us, in the middle of a clock level,
+with ``vboard#branch`` as the node. The step had fallen from 13 us over 2500 points. The sense current holds
+``iin``, ``vout``, the sense node and the ADC's hold capacitor 1.3, 0.73, 2.8 and 0.73 uV under ground. At a node
+near 0 V the truncation test on its charge has only ``chgtol`` (1e-18 C) to allow, while Newton stops at
+``vntol`` (1 uV by default), and 1 uV on the 2 pF of the sense source is 2e-18 C. The test therefore reads the
+iteration's own scatter as truncation error. With ``vntol`` at 1e-9 V the same deck ran through 45 us in 1704
+points, and at 1e-8 V in 2780 points. The tighter ``vntol`` took the first 1 ms of ``chain`` at typical from 28576
+to 29527 iterations, 3 % more, with the same time points to within 3, and the nominal leakage window at fast
+still read -0.1049 pA.
+
+Supply current under the model's scatter
+----------------------------------------
+
+With ``vntol`` at 1e-9 V the same deck stopped at slow at 22.0127 us, 7.7 ns after the end of a rising edge,
+again at ``vboard#branch``. In the last 40 points the step cycled between 1e-16 and 8e-14 s while the board
+supply's current sat at 3.3 pA and ``vdd``'s current moved by up to 9 pA between points about a mean of 57 pA.
+Newton must settle each branch current to ``reltol`` times its value plus ``abstol``, 1.3 fA for ``vboard``,
+which lies under the scatter of the summed device currents. Each of ``abstol`` 1e-14 A, ``chgtol`` 1e-17 C,
+``gmin`` 1e-15 S and trapezoidal integration alone let the deck run through 45 us, which marks a stop on a
+knife's edge. ``abstol`` is now 1e-14 A. The nominal leakage window at fast read -0.1049 pA at both ``abstol``
+values, where ten times tighter tolerances had moved it by 1.1 fA (``make tolerance``).

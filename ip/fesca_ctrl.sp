@@ -72,6 +72,12 @@ xrst2 rstnb rstn_seq vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 * leaks 2 pA at typical and 0.23 nA at fast.
 xhead vdd_seq pdo vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4
 
+* sequencer rail reservoir
+* 14 pF of cap_cmim over the sequencer's rows feeds each clock edge's charge, which the header
+* alone cannot. The count's load at the window's start is the worst edge and dips the rail by
+* 73 mV at fast, against 110 mV with 7 pF and a header three times as wide.
+xdecap vdd_seq vss cap_cmim w=96u l=96u
+
 * isolation, forced while rstn_seq=0
 * The seq_* inputs float while vdd_seq is off, so each one sits in series with an off device
 * of the forcing input to avoid a crowbar path.

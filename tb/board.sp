@@ -28,8 +28,7 @@ vvcm vcm_s vss 0.3
 xrvcm vcm_s vcm vss rhigh w=0.5u l=3.5u
 .ends board_refs
 
-* 50 kHz clock with 5 ns edges, first rising edge at 2 us
-.subckt board_clock clk vss
-vclk clk_s vss pulse(0 {vdd} 2u 5n 5n 9.995u 20u)
-xpad clk_s clk vss board_pad
-.ends board_clock
+* 50 kHz clock with 5 ns edges, first rising edge at 2 us, as a PWL written out by tb/board_clock.py
+* A periodic PULSE source loses the breakpoint at the end of an edge when the time point before it
+* lands a rounding error early, and the next step then spans the whole edge (doc/failures.rst).
+.include build/board_clock.sp

@@ -62,7 +62,7 @@ vvout vout 0 0.86
 vadc adc_in 0 0.86
 
 .save v(pd) v(rstn_seq) v(mrst) v(mrstb) v(rrst) v(rrstb) v(inj) v(injb) v(ready) v(pdo) v(pdob)
-+ i(vvout) i(vblock)
++ i(vvout) i(vblock) v(xdut.cken)
 .csparam tdown0={trel-10u} tdown1={trel-1u} tup0={tseq-10u} tup1={tseq-1u}
 .csparam tback0={tend-10u} tback1={tend-1u} tstop={tend} vddc={vdd}
 .csparam tstill0={trel-10.5u} tstill1={trel-6.5u}
@@ -72,6 +72,7 @@ tran 0.1u $&tstop
 * release to rstn_seq, both at half the supply
 let half = vddc/2
 meas tran release trig v(pd) val=$&half fall=1 targ v(rstn_seq) val=$&half rise=1
+meas tran gate_delay trig v(pd) val=$&half fall=1 targ v(xdut.cken) val=$&half rise=1
 
 * worst low level and worst distance of a high level from vdd, over every driver and state.
 * Both are taken from the vectors, because meas keeps only 7 digits of a level near vdd.
@@ -135,11 +136,13 @@ let high_worst_uv = drop*1e6
 let pulldown_on_ua = -pull_on*1e6
 let pulldown_off_fa = -pull_off*1e15
 let ipd_na = block_pd*1e9
+let gate_delay_ns = gate_delay*1e9
 echo "release_us = $&release_us"
 echo "low_worst_uv = $&low_worst_uv"
 echo "high_worst_uv = $&high_worst_uv"
 echo "pulldown_on_ua = $&pulldown_on_ua"
 echo "pulldown_off_fa = $&pulldown_off_fa"
 echo "ipd_na = $&ipd_na"
+echo "pd_to_clock_gate_ns = $&gate_delay_ns"
 .endc
 .end

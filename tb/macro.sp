@@ -2,10 +2,10 @@
 .include ip/fesca.sp
 .include tb/board.sp
 
-* pd falls at 28 us while clk is high, which is the synchroniser's first edge, so rstn_seq rises
-* at the next rising edge (42 us). Wake and acquire take 5 and 2 cycles of 20 us, so the first
-* window opens at t0. A frame is 505 cycles.
-.param t0=182u frame=10.1m
+* pd falls at trel (28 us) while clk is high, which is the synchroniser's first edge, so rstn_seq
+* rises at the next rising edge (42 us). Wake and acquire take 5 and 2 cycles of 20 us, so the
+* first window opens at t0 for that release. A frame is 505 cycles.
+.param trel=28u t0=182u frame=10.1m
 
 vsup vdd 0 {vdd}
 vboard vdda 0 {vdd}
@@ -14,7 +14,7 @@ xdut vdd 0 iin vcm ibias clk pd cancel_en vout ready fesca
 xsense iin snode 0 board_sense
 xrefs vcm ibias 0 board_refs
 xclk clk 0 board_clock
-vpd pd_s 0 pwl(0 {vdd} 28u {vdd} 28.005u 0)
+vpd pd_s 0 pwl(0 {vdd} {trel} {vdd} {trel+5n} 0)
 xppd pd_s pd 0 board_pad
 xpcen cen_s cancel_en 0 board_pad
 xadc vout ready hold vdda 0 board_adc

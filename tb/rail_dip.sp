@@ -2,11 +2,13 @@ fesca rail_dip: dip of vdd_seq at the clock edges, routed sequencer behind the h
 .include tb/board.sp
 .include build/flow/fesca_seq.sp
 
-* The supply bench ties vdd_seq to vdd, so the rail's dip at the clock edges is measured here,
-* behind the header alone and without the analog blocks. pd falls at trel while clk is low, so
-* rstn_seq rises at the second rising edge (22.5 us) and the count runs from the edge at 42.5 us.
-* The rail is read from trest, before the falling edge at 12.5 us, to tstop, over six edges.
-.param trel=1u trest=11.9u tstop=70u
+* The supply bench covers the whole top, so the rail is taken here behind the header alone and
+* without the analog blocks. pd falls at trel while clk is low, so rstn_seq rises at the second
+* rising edge (22 us) and the first window opens at 162 us with the count's load. The rail is read
+* from trest, before the falling edge at 12 us, to tend, which takes in the window's first edges.
+* A second pd pulse from tback for tpulse, and the sweep's later stops, come in through tback,
+* tpulse, tend and tlate.
+.param trel=1u trest={trel+10.9u} tend={trel+179u} tlate=0 tback=1 tpulse=20u pulse=0
 
 vsup vdd 0 {vdd}
 xctrl clk pd rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready
@@ -33,29 +35,36 @@ xw_seq_inj seq_inj 0 cparasitic c=3f
 xw_seq_ready seq_ready 0 cparasitic c=3f
 
 * pads
-* The board's clock, half a microsecond later. With its first edge at 2 us, ngspice stopped at
-* the edge at 62 us with steps of about 1e-19 s at every corner and at step bounds of 0.1, 0.09
-* and 0.05 us, and ran through with that edge moved by 0.5 us or 3 ns.
-vclk clk_s 0 pulse(0 {vdd} 2.5u 5n 5n 9.995u 20u)
-xpclk clk_s clk 0 board_pad
-vpd pd_s 0 pwl(0 {vdd} {trel} {vdd} {trel+5n} 0)
+xclk clk 0 board_clock
+vpd pd_s pd_back pwl(0 {vdd} {trel} {vdd} {trel+5n} 0)
+vback pd_back 0 pwl(0 0 {tback} 0 {tback+5n} {pulse*vdd} {tback+tpulse} {pulse*vdd} {tback+tpulse+5n} 0)
 xppd pd_s pd 0 board_pad
 vcen cen_s 0 {vdd}
 xpcen cen_s cancel_en 0 board_pad
 
-.save v(vdd_seq) v(rstn_seq)
-.csparam trest={trest} tstop={tstop}
+.save v(vdd_seq) v(rstn_seq) v(mrst) v(rrst) v(inj) v(ready)
+.csparam trest={trest} tstop={tend+tlate}
 .control
 * the supply bench's step bound
 tran 1u $&tstop 0 0.05u
 meas tran vrest find v(vdd_seq) at=$&trest
 meas tran vmin min v(vdd_seq) from=$&trest to=$&tstop
-meas tran trst when v(rstn_seq)=0.6 rise=1
+meas tran trst when v(rstn_seq)=0.6 rise=last
+meas tran vrst find v(vdd_seq) when v(rstn_seq)=0.6 rise=last
+meas tran mrst_low min v(mrst) from=0 to=trst
+meas tran rrst_low min v(rrst) from=0 to=trst
+meas tran inj_high max v(inj) from=0 to=trst
+meas tran ready_high max v(ready) from=0 to=trst
 let dip = (vrest - vmin)*1e3
 let rst = trst*1e6
 echo "rail_dip_mv = $&dip"
 echo "vdd_seq_min_v = $&vmin"
 echo "vdd_seq_rest_v = $&vrest"
+echo "vdd_seq_at_rstn_v = $&vrst"
 echo "rstn_seq_rise_us = $&rst"
+echo "mrst_low_v = $&mrst_low"
+echo "rrst_low_v = $&rrst_low"
+echo "inj_high_v = $&inj_high"
+echo "ready_high_v = $&ready_high"
 .endc
 .end

@@ -1,13 +1,14 @@
 fesca wake: power-down release, then two windows at 100 pA
 .include tb/macro.sp
 
-* The sense current starts when pd falls. With it flowing through power-down, ngspice stopped
-* with "timestep too small" at a clock edge before pd fell at slow (doc/failures.rst).
-isense snode 0 pwl(0 0 28u 0 28.001u 100p)
+* The sense current is ipd through power-down and isen from the release. The last window closes
+* before tstop wherever pd falls in the clock period, which the phase sweep moves.
+.param ipd=0 isen=100p windows=2 tlate=0
+isense snode 0 pwl(0 {ipd} {trel} {ipd} {trel+1n} {isen})
 vcen cen_s 0 {vdd}
 
 .save v(vout) v(ready) v(vdd) v(pd) v(xdut.mrst)
-.csparam tstop={t0+frame+10.05m}
+.csparam tstop={trel+154u+(windows-1)*frame+10.05m+tlate}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -194,14 +194,23 @@ routed netlist as kit subcircuits with the extracted net capacitances (`build/fl
 `supply` bench runs in place of `d_cosim`. The `flow` bench reads the route log and DRC report and times the final
 database with OpenSTA, one corner per session.
 
-In the `supply` bench a bench-only 1 Ohm element ties `vdd_seq` to `vdd` while the rail is on, and the step is held
-to 0.05 us. Behind the header alone, Newton at a clock edge can swing the rail until the kit's PSP model returns
-NaN, and ngspice then stops with "timestep too small" (`doc/failures.rst`). The tie stands in `signoff/pending`.
-`tb/rail_dip.sp` runs `fesca_ctrl` and the routed sequencer without the analog blocks, behind the real header, and
-measures the rail's dip over six clock edges. The dip is 241, 207 and 295 mV at typical, slow and fast
-(the CI run at 2f65814), a fifth to a quarter of the supply,
-against the project's own bound of 120 mV in the row `rail_dip`, which stands in `signoff/pending` until the rail
-gets its decoupling.
+The rail `vdd_seq` is switched by a 20 um header and held through each clock edge by 14 pF of `cap_cmim` in
+`fesca_ctrl`, which may sit over the sequencer's rows. `tb/rail_dip.sp` runs `fesca_ctrl` and the routed sequencer
+without the analog blocks from the release of `pd` past the first window's start, and the `supply` bench runs the
+whole top with the routed sequencer on the same rail. The lowest rail comes at the window's start, where the count
+loads seven of its nine bits, and the dip there is the `rail_dip` row. The 256 to 255 step toggles all nine bits
+and the borrow, which the rail's margin to its bound covers.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| dip at the window's start (mV, bound 120) | 54 | 43 | 73 |
+| margin to the bound | 2.2 | 2.8 | 1.6 |
+| rail at `rstn_seq`'s rise (V) | 1.188 | 1.071 | 1.301 |
+
+These are `signoff sim signoff/fesca.toml rail_dip --corner C` on this design, before the options took `abstol` at
+1e-14 A. The header's width sets little: three times the width with 7 pF gave 110 mV at fast and 10 pF gave 85
+mV. Each edge draws up to about 1 pC at fast, so the header alone, which is 1.4 kOhm at slow, cannot feed it
+over a 5 ns edge.
 
 The routed sequencer's figures below come from `make flow` and the `flow` bench in the same CI run.
 
@@ -342,6 +351,9 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make records` | the model's records at the three corners (`doc/runs/model_records.txt`) |
 | `make offset` | the output offset at 0 pA over 30 mismatch samples at typical (`doc/runs/offset.txt`) |
 | `make stretch` | the first 1 ms of `chain` at typical with ngspice's time points, iterations and CPU time (`doc/runs/stretch.txt`) |
+| `make phases` | `pd` released at eight phases of the clock and a runt point on the `wake` and `rail_dip` benches at three corners, and `pd` pulses on `rail_dip` (`doc/runs/phases.txt`) |
+| `make railcharge` | the charge of every clock edge of the routed sequencer over a frame at 2 MHz on an ideal rail (`doc/runs/rail_charge.txt`) |
+| `make sense` | the `wake` bench with the kit's NMOS as the sense device at three corners (`doc/runs/sense.txt`) |
 | `make plots` | the datasheet's plots in `doc/img`, from the records and the typical `chain` run of `make`; installs matplotlib |
 
 The project needs ngspice 45 with `d_cosim` and Icarus Verilog (`ivlng`), KLayout, Magic and Netgen, OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`,
