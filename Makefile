@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
 BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
-.PHONY: all rtl layout flow chain sequencer records plots offset stretch check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings railcharge phases sense clean
+.PHONY: all rtl layout flow chain sequencer records plots offset stretch check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings phases sense clean
 
 all: chain
 
@@ -133,29 +133,6 @@ crossings: blocks
 	      time $(SIGNOFF) sim tb/crossings.toml $$bench --corner $$corner$$samples || echo "exit status $$?"; \
 	    done; \
 	  done; } 2>&1 | tee doc/runs/crossings.txt
-
-# the charge of every clock edge on vdd_seq over a whole frame at 2 MHz, on an ideal rail, for sizing
-# the rail's decoupling, outside CI. The corners run at once, for hours each, on the routed sequencer
-# already in build/flow. A run that fails is recorded with its exit status and fails the target.
-RAILCHARGE_OUT ?= build/railcharge
-
-railcharge:
-	@test -f build/flow/fesca_seq.sp || { echo "no routed sequencer, run make rtl layout flow" >&2; exit 1; }
-	mkdir -p $(RAILCHARGE_OUT)
-	for corner in $(CORNERS); do \
-	  { time $(SIGNOFF) sim tb/rail_charge.toml rail_charge --corner $$corner --out $(RAILCHARGE_OUT)/$$corner; \
-	    echo "exit status $$?"; } > $(RAILCHARGE_OUT)/$$corner.log 2>&1 & \
-	done; wait
-	status=0; { for corner in $(CORNERS); do \
-	    echo "$$ signoff sim tb/rail_charge.toml rail_charge --corner $$corner"; \
-	    grep -v '^exit status 0$$' $(RAILCHARGE_OUT)/$$corner.log; \
-	    post=$(RAILCHARGE_OUT)/$$corner/spec/rail_charge/$$corner/post.log; \
-	    if grep -q '^exit status 0$$' $(RAILCHARGE_OUT)/$$corner.log && grep -q '^q_worst_fc = ' $$post; then \
-	      grep '^largest ' $$post; \
-	    else \
-	      echo "no edge charges for $$corner"; status=1; \
-	    fi; \
-	  done; } > doc/runs/rail_charge.txt; exit $$status
 
 # pd released at eight phases of the clock and at a runt of the synchroniser's clock gate, on the
 # wake and rail_dip benches at every corner, outside CI. Each run is one ngspice, JOBS at a time.

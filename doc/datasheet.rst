@@ -225,6 +225,12 @@ if ``clk`` is high then. After 5 wake cycles with both gates closed, 2 acquire c
 starts, 150 to 170 us after ``pd`` falls. At slow the first window at 100 pA lands within 0.0039 % of
 full scale of a settled one (see the table of results).
 
+A real leaking domain stops conducting in power-down, because ``iin`` is held at ground. With the kit's lv NMOS
+of 0.5/4 um as the sense device, biased to 100 pA at 0.3 V on its drain, its current fell to 0.013, 0.0012 and
+0.22 pA at typical, slow and fast in the last 10 us of power-down, with its drain 4.2, 0.4 and 70 uV above
+ground. The first window then read 0.0029, 0.0039 and 0.0000 % of full scale from the second, as with the ideal
+source (``make sense``, ``doc/runs/sense.txt``, extracted core with the other blocks as schematics).
+
 .. image:: img/wake.png
    :alt: vout and ready from power-up through the first two windows
 
@@ -335,11 +341,10 @@ with 0 unknown outputs, and its routed layout has no routing or antenna violatio
 the extracted core in ``signoff/fesca_core.toml`` give the same -1.013 pA, and the core has no DRC error and
 matches LVS.
 
-Three conditions of these figures are open. The ``supply`` bench ties the sequencer rail to ``vdd`` through a
-bench-only 1 Ohm element while the rail is on, because ngspice stops at the clock edges otherwise. Measured apart
-behind the real header (``tb/rail_dip.sp``), the rail dips by 241, 207 and 295 mV at each clock edge at typical,
-slow and fast, which the project's own bound of 120 mV does not allow until the rail gets its decoupling. The
-stretch goal of 1 pA residual leakage is missed by 0.013 pA.
+The ``supply`` bench runs the routed sequencer on its rail behind the real header, with no tie, and the rail
+dips by at most 73 mV at the window's start (see Sequencer). Two conditions of these figures are open. The
+stretch goal of 1 pA residual leakage is missed by 0.013 pA, and a ``wake`` run at slow with an ideal 100 pA
+held through power-down stops in the simulator when ``pd`` is still high at 52 us (see Simulation).
 
 Transfer curve
 --------------
@@ -429,6 +434,21 @@ the edge. The next step spans the whole edge, Newton diverges, and the kit's com
 shorter step from the diverged iterate until the step is too small. The project's board clock is written out by
 ``tb/board_clock.py``.
 
-At ngspice's defaults (no ``.option`` line) the routed sequencer behind its header stopped within 70 ns of the
-release of ``pd`` at every corner, and with only ``method=gear`` and ``reltol=1e-4`` at the first falling edge.
+``make phases`` released ``pd`` at eight points of the clock period (on each edge, 10 ns before and after each
+edge and in the middle of each level, spread over six periods) and 3 ns before the synchroniser's clock gate
+sees a falling edge, with the sense current off and at 100 pA through power-down, at typical, slow and fast, on
+c6fc817 (``doc/runs/phases.txt``, extracted core with the other blocks as schematics). Of the 54 ``wake`` runs,
+49 gave a wake time of 151 to 171 us and a first window within 0.0036 % of full scale of a settled one. The five
+others are the runs at slow with the ideal 100 pA through power-down whose ``pd`` was still high at 52 us, which
+stopped there with "timestep too small". That case is open, and a real sense device, whose current stops in
+power-down, runs through (see Wake-up). The routed sequencer behind its header, released at the same eight points
+and after ``pd`` pulses of 20 and 100 us, held ``mrst``, ``rrst``, ``inj`` and ``ready`` at their power-down levels
+until ``rstn_seq`` rose in all 30 runs, and its rail stood at 1.188, 1.071 and 1.301 V then. During the 100 us
+pulse the rail decays through the sequencer's leakage, to 0.96 V at typical and to 5 mV at fast.
+
+At ngspice's defaults (no ``.option`` line) the macro as delivered, with its sequencer co-simulated, ran the
+``wake`` bench with 100 pA through power-down at slow, and with ``pd`` released on a rising edge at fast, and its
+window steps moved by at most 24 uV, under 0.005 % of full scale. The routed sequencer behind its header, which
+only the ``supply`` and ``rail_dip`` benches use, stopped within 70 ns of the release of ``pd`` at every corner,
+and with only ``method=gear`` and ``reltol=1e-4`` at the first falling edge (``doc/runs/stops.txt``).
 

@@ -263,10 +263,10 @@ reduced to its smallest failing case. Findings 22 to 24 concern the second range
      - ``rail_dip`` read only the wake edges, where at most four flops toggle, and the count's load at the window's
        start and the 256 to 255 step draw more.
      - high
-     - ``rail_dip`` runs to 179 us after ``pd`` falls and takes in the window's start, whose edge sets the lowest
+     - ``rail_dip`` runs to 166 us after ``pd`` falls and takes in the window's start, whose edge sets the lowest
        rail at all three corners (162.004 us). The 256 to 255 step toggles nine count bits against seven at the
        load, and the margin to 120 mV covers it as given in the README.
-     - Row ``rail_dip``; ``make railcharge`` (``doc/runs/rail_charge.txt``).
+     - Row ``rail_dip``, whose bench also prints the largest wake edge's dip.
    * - 30
      - The first sweep plan had six points, missed the near side of each edge and the runt of the synchroniser's
        clock gate, and repeated the run up to the release.

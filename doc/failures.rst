@@ -302,3 +302,19 @@ which lies under the scatter of the summed device currents. Each of ``abstol`` 1
 ``gmin`` 1e-15 S and trapezoidal integration alone let the deck run through 45 us, which marks a stop on a
 knife's edge. ``abstol`` is now 1e-14 A. The nominal leakage window at fast read -0.1049 pA at both ``abstol``
 values, where ten times tighter tolerances had moved it by 1.1 fA (``make tolerance``).
+
+Ideal sense current through power-down at slow
+----------------------------------------------
+
+In the phase sweep (``make phases``) the five ``wake`` runs at slow with 100 pA through power-down whose ``pd``
+falls after 52 us (at 62.01, 71.99, 92, 97 and 107 us) stopped with "timestep too small" at 52.0448 us, 40 ns
+after the falling edge at 52 us, at ``vboard#branch``, while every run released before that edge ran through.
+Up to that edge the five runs are the same run, whatever their stop times. In the last
+30 points of one of them the step cycled between 2e-14 and 5e-12 s, and the nodes that moved most were the
+floating midpoints of the two NOR isolation gates in ``fesca_ctrl``, which sit at 1.214 V, above the 1.08 V
+supply, and moved by 15 nV. ``iin``, ``vout``, the sense node and the ADC's hold capacitor stayed 1.3, 0.73,
+2.8 and 0.73 uV under ground. The earlier stop of this kind at 22.0127 us ran through under each of four small
+changes of the tolerances, so the cause is not settled. A real sense device does not hold these nodes under
+ground: with the kit's NMOS as the sense device its current stops in power-down, its drain sits 0.4 uV above
+ground at slow, and the run goes through (``make sense``). The ``wake`` bench therefore keeps the sense current
+starting at the release, and the stop stands in ``signoff/pending``.

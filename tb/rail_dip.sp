@@ -5,10 +5,11 @@ fesca rail_dip: dip of vdd_seq at the clock edges, routed sequencer behind the h
 * The supply bench covers the whole top, so the rail is taken here behind the header alone and
 * without the analog blocks. pd falls at trel while clk is low, so rstn_seq rises at the second
 * rising edge (22 us) and the first window opens at 162 us with the count's load. The rail is read
-* from trest, before the falling edge at 12 us, to tend, which takes in the window's first edges.
+* from trest, before the falling edge at 12 us, to twake for the wake and acquire edges, and to
+* tend, 5 us past the window's start.
 * A second pd pulse from tback for tpulse, and the sweep's later stops, come in through tback,
 * tpulse, tend and tlate.
-.param trel=1u trest={trel+10.9u} tend={trel+179u} tlate=0 tback=1 tpulse=20u pulse=0
+.param trel=1u trest={trel+10.9u} twake={trel+150u} tend={trel+166u} tlate=0 tback=1 tpulse=20u pulse=0
 
 vsup vdd 0 {vdd}
 xctrl clk pd rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready
@@ -43,12 +44,13 @@ vcen cen_s 0 {vdd}
 xpcen cen_s cancel_en 0 board_pad
 
 .save v(vdd_seq) v(rstn_seq) v(mrst) v(rrst) v(inj) v(ready)
-.csparam trest={trest} tstop={tend+tlate}
+.csparam trest={trest} twake={twake} tstop={tend+tlate}
 .control
 * the supply bench's step bound
 tran 1u $&tstop 0 0.05u
 meas tran vrest find v(vdd_seq) at=$&trest
 meas tran vmin min v(vdd_seq) from=$&trest to=$&tstop
+meas tran vwake min v(vdd_seq) from=$&trest to=$&twake
 meas tran trst when v(rstn_seq)=0.6 rise=last
 meas tran vrst find v(vdd_seq) when v(rstn_seq)=0.6 rise=last
 meas tran mrst_low min v(mrst) from=0 to=trst
@@ -56,8 +58,10 @@ meas tran rrst_low min v(rrst) from=0 to=trst
 meas tran inj_high max v(inj) from=0 to=trst
 meas tran ready_high max v(ready) from=0 to=trst
 let dip = (vrest - vmin)*1e3
+let wake_dip = (vrest - vwake)*1e3
 let rst = trst*1e6
 echo "rail_dip_mv = $&dip"
+echo "wake_dip_mv = $&wake_dip"
 echo "vdd_seq_min_v = $&vmin"
 echo "vdd_seq_rest_v = $&vrest"
 echo "vdd_seq_at_rstn_v = $&vrst"

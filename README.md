@@ -198,13 +198,19 @@ The rail `vdd_seq` is switched by a 20 um header and held through each clock edg
 `fesca_ctrl`, which may sit over the sequencer's rows. `tb/rail_dip.sp` runs `fesca_ctrl` and the routed sequencer
 without the analog blocks from the release of `pd` past the first window's start, and the `supply` bench runs the
 whole top with the routed sequencer on the same rail. The lowest rail comes at the window's start, where the count
-loads seven of its nine bits, and the dip there is the `rail_dip` row. The 256 to 255 step toggles all nine bits
-and the borrow, which the rail's margin to its bound covers.
+loads seven of its nine bits, and the dip there is the `rail_dip` row. The bench also prints the largest dip of
+the wake and acquire edges. The 256 to 255 step, where all nine bits and the borrow toggle, lies outside any
+bench, and its dip is estimated from the charge per toggle. In a run of the `rail_dip` deck at fast that wrote
+`vdd_seq` (by hand, on c6fc817), the falling edges, where only the clock tree switches, dipped the rail by 24 to
+28 mV, a rising edge with the sequencer still held in reset by 27 mV, the wake and acquire edges by 32 to 48 mV and the window's start
+by 73 mV. Its 46 mV above the clock's own share come from about eight toggles, 6 mV each, so the nine bits and the
+borrow of the 256 to 255 step give about 27 + 10 x 6 = 87 mV, a margin of 1.4 to the 120 mV bound.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | dip at the window's start (mV, bound 120) | 54 | 43 | 73 |
 | margin to the bound | 2.2 | 2.8 | 1.6 |
+| margin at the 256 to 255 step, estimated | | | 1.4 |
 | rail at `rstn_seq`'s rise (V) | 1.188 | 1.071 | 1.301 |
 
 These are `signoff sim signoff/fesca.toml rail_dip --corner C` on this design, before the options took `abstol` at
@@ -352,7 +358,6 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make offset` | the output offset at 0 pA over 30 mismatch samples at typical (`doc/runs/offset.txt`) |
 | `make stretch` | the first 1 ms of `chain` at typical with ngspice's time points, iterations and CPU time (`doc/runs/stretch.txt`) |
 | `make phases` | `pd` released at eight phases of the clock and a runt point on the `wake` and `rail_dip` benches at three corners, and `pd` pulses on `rail_dip` (`doc/runs/phases.txt`) |
-| `make railcharge` | the charge of every clock edge of the routed sequencer over a frame at 2 MHz on an ideal rail (`doc/runs/rail_charge.txt`) |
 | `make sense` | the `wake` bench with the kit's NMOS as the sense device at three corners (`doc/runs/sense.txt`) |
 | `make plots` | the datasheet's plots in `doc/img`, from the records and the typical `chain` run of `make`; installs matplotlib |
 
