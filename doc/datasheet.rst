@@ -242,7 +242,7 @@ Results
 -------
 
 Unless named otherwise, every figure comes from ``signoff run signoff/fesca.toml`` in the CI run of commit
-2f65814. The benches hold the extracted netlist of the drawn core with the OTA, bias and control blocks as
+a1011e2. The benches hold the extracted netlist of the drawn core with the OTA, bias and control blocks as
 schematics, and every analog block is transistors. The residual leakage row is the specification's at fast,
 1.32 V and 70 C, the supply rows at typical and the wake-up rows at slow, 1.08 V and 0 C.
 
@@ -264,9 +264,9 @@ schematics, and every analog block is transistors. The residual leakage row is t
      - extracted core, ``chain``
    * - INL over 0 to 100 pA, endpoint line (% of full scale)
      - at most 0.5
-     - 0.0025
-     - 0.0021
-     - 0.0054
+     - 0.0026
+     - 0.0019
+     - 0.0053
      - extracted core, ``chain``
    * - Residual input-referred leakage, mean and 3 sigma of 30 mismatch samples (pA)
      - -3 to 3 (stretch -1 to 1)
@@ -294,7 +294,7 @@ schematics, and every analog block is transistors. The residual leakage row is t
      - extracted core and routed sequencer, ``supply``
    * - Supply current, power-down (nA)
      - at most 5
-     - 0.785
+     - 0.779
      -
      -
      - extracted core and routed sequencer, ``supply``
@@ -324,7 +324,7 @@ schematics, and every analog block is transistors. The residual leakage row is t
      - extracted core, ``cancel_loop``
    * - Model against transistors, end-of-window output at 50 pA (mV)
      - at most 2
-     - 0.078
+     - 0.080
      - 0.004
      - 0.334
      - model and extracted core, ``model``
@@ -409,8 +409,9 @@ The sequencer is synthesised from ``rtl/fesca_seq.sv`` and routed by the kit's s
 15 flops in 83 cells on a 100 by 100 um core. At 50 kHz setup slack is large, and hold is met with 0.13 ns
 to spare at the fast corner. In power-down its rail ``vdd_seq`` is off. The rail is switched by a header in
 ``fesca_ctrl`` and held through each clock edge by 14 pF of ``cap_cmim`` over the sequencer's rows. It dips by
-54, 43 and 73 mV at typical, slow and fast at the window's start, the frame's worst edge (``rail_dip`` bench,
-schematic of ``fesca_ctrl`` with the routed sequencer). The ``supply`` bench runs its routed netlist as kit
+54, 43 and 73 mV at typical, slow and fast at the window's start, where the count loads (``rail_dip`` bench in
+the CI run of a1011e2, schematic of ``fesca_ctrl`` with the routed sequencer). The 256 to 255 step, which no
+bench reaches, is estimated at about 87 mV at fast from the charge per toggle. The ``supply`` bench runs its routed netlist as kit
 transistors on that rail, so the active current includes the sequencer's own.
 
 Simulation
@@ -422,11 +423,12 @@ The macro's views need these ngspice options, which every bench of the project s
 
    .option abstol=1e-14 chgtol=1e-18 reltol=1e-4 vntol=1e-9 gmin=1e-16 method=gear xtrtol=7
 
-``vntol`` must stay under about 1e-9 V, because the truncation test on a node near ground has only ``chgtol``
-to allow, and 1 uV of Newton's scatter on a 2 pF sense source is already 2e-18 C. With 100 pA through power-down
-the sense node sits microvolts under ground, and at the default ``vntol`` ngspice stopped with "timestep too
-small" in the middle of a clock level. At the default ``abstol`` the board supply's 3 pA could not settle to its
-tolerance at a clock edge.
+With ``chgtol`` at 1e-18 C, as every bench of the project sets it, ``vntol`` must be about 1e-9 V, because the
+truncation test on a node near ground has only ``chgtol`` to allow, and 1 uV of Newton's scatter on a 2 pF sense
+source is already 2e-18 C. With 100 pA through power-down the sense node sits microvolts under ground, and at
+``vntol`` 1 uV ngspice stopped with "timestep too small" in the middle of a clock level. At ``abstol`` 1e-15 A the
+board supply's 3 pA could not settle to its tolerance at a clock edge, and 1e-14 A leaves the leakage figures
+unchanged.
 
 Drive ``clk`` from a PWL source written out edge by edge rather than from a periodic PULSE source. In ngspice 45
 a pulse's breakpoint can land a rounding error before its edge, and the source then never schedules the end of

@@ -252,7 +252,7 @@ reduced to its smallest failing case. Findings 22 to 24 concern the second range
      - high
      - 14 pF of ``cap_cmim`` on ``vdd_seq`` over the sequencer's rows, with the header kept at 20 um. Three times
        the header's width with 7 pF gave 110 mV at fast and 10 pF 85 mV, so the capacitor sets the dip.
-     - Row ``rail_dip`` at three corners on the board's clock over the window's first edges: 54, 43 and 73 mV.
+     - Row ``rail_dip`` at three corners on the board's clock, past the window's start: 54, 43 and 73 mV.
    * - 28
      - A reservoir on the rail had stopped ``supply`` at 62 us even with the tie.
      - medium

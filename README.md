@@ -62,50 +62,50 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 ## Results
 
 Every figure below was made by `signoff run` on `signoff/fesca.toml` and `signoff/fesca_core.toml` when `.ci/run`
-ran on a fresh clone of commit 2f65814 pinned to two cores, and is copied from the `spec/table.md` that each run
+ran on a fresh clone of commit a1011e2 pinned to two cores, and is copied from the `spec/table.md` that each run
 leaves. Every analog bench holds the extracted netlist of the drawn core, while `fesca_ota`, `fesca_bias` and
 `fesca_ctrl` are schematics, and the `supply` and `rail_dip` benches run the routed sequencer as kit transistors.
 The sign-off tool labels every analog row of a `models` configuration "on the schematic", which here means the mix
 just described. Rows the specification states at one corner run there alone, and the residual rows are the mean
 plus three sigma of 30 fixed-seed mismatch samples. The model row compares the Python model with the transistors,
 the logic rows come from Icarus and the flow rows from OpenROAD. The stretch rows on residual leakage are printed
-and gate nothing. The last row, the dip of the sequencer rail, is the project's own and is open. Its words are
-those of the configuration after the run, which named its bound more loosely.
+and gate nothing. The last row, the dip of the sequencer rail, is the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49883 | V | typical | 0.49883 | 0.49883 | met |
+| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49882 | V | typical | 0.49882 | 0.49882 | met |
 | Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.45341 | V | slow | 0.45341 | 0.55336 | met |
-| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0025 | %FS | typical | 0.0025 | 0.0025 | met |
-| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0054 | %FS | fast | 0.0021 | 0.0054 | met |
-| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83599 | met |
-| Residual input-referred leakage, stretch goal | at least -1, at most 1 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83599 | missed (stretch) |
-| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 25.317 |  | fast | 25.317 | 25.317 | met |
+| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0026 | %FS | typical | 0.0026 | 0.0026 | met |
+| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0053 | %FS | fast | 0.0019 | 0.0053 | met |
+| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83598 | met |
+| Residual input-referred leakage, stretch goal | at least -1, at most 1 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83598 | missed (stretch) |
+| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 25.315 |  | fast | 25.315 | 25.315 | met |
 | Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1172 | pA | slow | 0.1014 | 0.1172 | met |
-| Supply current, active | at most 0.8 | 0.65909 | uA | typical | 0.65909 | 0.65909 | met |
-| Supply current, power-down | at most 5 | 0.78508 | nA | typical | 0.78508 | 0.78508 | met |
+| Supply current, active | at most 0.8 | 0.65867 | uA | typical | 0.65867 | 0.65867 | met |
+| Supply current, power-down | at most 5 | 0.77918 | nA | typical | 0.77918 | 0.77918 | met |
 | Power-down release to first window start | at most 200 | 154 | us | slow | 154 | 154 | met |
 | First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0039 | %FS | slow | 0.0039 | 0.0039 | met |
 | Integrator loop phase margin, worse of reset and integrate phases | at least 45 | 68.85 | deg | fast | 68.85 | 95.51 | met |
 | Cancellation loop phase margin | at least 45 | 92.26 | deg | fast | 92.26 | 96.44 | met |
-| Model against transistors, end-of-window output at 50 pA | at most 2 | 0.3342 | mV | fast | 0.0042 | 0.3342 | met |
+| Model against transistors, end-of-window output at 50 pA | at most 2 | 0.3342 | mV | fast | 0.0038 | 0.3342 | met |
 | Sequencer bench mismatches against its reference model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Clock cycles whose outputs the sequencer bench compared | at least 1000 | 5490 |  | typical | 5490 | 5490 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Routing, antenna and DRC violations of the routed sequencer | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 999.71 | ns | typical | 999.71 | 999.71 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1311 | ns | typical | 0.1311 | 0.1311 | met |
-| Dip of the sequencer rail vdd_seq at the clock edges behind the header, bound at a tenth of the 1.2 V supply | at most 120 | 295.33 | mV | fast | 206.87 | 295.33 | missed |
-| Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83599 | met |
-| Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83599 | missed (stretch) |
+| Dip of the sequencer rail vdd_seq at the clock edges behind the header, bound at a tenth of the 1.2 V supply | at most 120 | 72.869 | mV | fast | 42.999 | 72.869 | met |
+| Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83598 | met |
+| Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83598 | missed (stretch) |
 
 `fesca_core` has no DRC error in the kit's deck, and LVS matches. Four planted faults are caught: the OTA's Miller
 capacitor at a tenth of its length (`ota_miller_cap`) fails `ota_stability`, the OTA input pair at the kit's minimum
 length (`ota_input_length`) fails `noise`, the integrate count off by one (`seq_integrate_count`) fails
 `logic_failures`, and one replica finger drawn too narrow (`layout_replica_finger`) fails LVS. Three more OTA slips
 aimed at `noise` are not caught and stand as listed misses in `signoff/pending` (`doc/failures.rst`). The last line
-of `signoff run` on `signoff/fesca.toml` was `SIGNOFF OPEN fesca (not signed off): 1 passed; open: spec, faults`,
-with every row met but `rail_dip`, and on `signoff/fesca_core.toml` `SIGNOFF PASS fesca_core: 6 passed`.
+of `signoff run` on `signoff/fesca.toml` was `SIGNOFF OPEN fesca (not signed off): 1 passed; open: faults`, with
+every row met, and on `signoff/fesca_core.toml` `SIGNOFF PASS fesca_core: 5 passed`. The clone had no lock folder
+beside it, so the lock check was not applicable in that run.
 
 The design-review runs (`make review`, recorded in `doc/runs` at the 100 kHz frame and not rerun since) give the
 following. The inventory and the injector
@@ -213,8 +213,8 @@ borrow of the 256 to 255 step give about 27 + 10 x 6 = 87 mV, a margin of 1.4 to
 | margin at the 256 to 255 step, estimated | | | 1.4 |
 | rail at `rstn_seq`'s rise (V) | 1.188 | 1.071 | 1.301 |
 
-These are `signoff sim signoff/fesca.toml rail_dip --corner C` on this design, before the options took `abstol` at
-1e-14 A. The header's width sets little: three times the width with 7 pF gave 110 mV at fast and 10 pF gave 85
+These are the `rail_dip` runs of the CI run of a1011e2, where the largest wake or acquire edge dipped the rail by
+35, 27 and 48 mV. The header's width sets little: three times the width with 7 pF gave 110 mV at fast and 10 pF gave 85
 mV. Each edge draws up to about 1 pC at fast, so the header alone, which is 1.4 kOhm at slow, cannot feed it
 over a 5 ns edge.
 
@@ -296,39 +296,36 @@ The power-down row holds at typical alone, where the block draws 0.067 nA.
 
 ## Simulation time
 
-Seconds of each run in the CI run at 2f65814, which was pinned to two cores (`taskset -c 0,1 bash .ci/run` on a
+Seconds of each run in the CI run of a1011e2, which was pinned to two cores (`taskset -c 0,1 bash .ci/run` on a
 fresh clone, nothing else running on the machine). The sign-off tool ran two runs at a time, each with one thread,
-so a run's wall time is its CPU time. The times are taken from the times its files were written, with each run
-starting when the one before it on its core ended. The 30 mismatch samples of each `leakage` set are summed, and
-the `model` bench counts its four block and window runs. `flow` and `sequencer` read or simulate in about a second
-each.
+so a run's wall time is its CPU time. The times are taken from the times its files were written. The 30 mismatch
+samples of each `leakage` set are summed, and the `model` bench counts its four block and window runs. `flow` and
+`sequencer` read or simulate in about a second each.
 
 | Bench | Time-out (min) | Typical | Slow | Fast |
 |---|---|---|---|---|
-| `chain` | 75 | 1270 | 1261 | 1270 |
-| `wake` | 40 | | 514 | |
-| `supply`, with the routed sequencer | 45 | 797 | | |
-| `rail_dip`, with the routed sequencer | 15 | 150 | 134 | 107 |
-| `cancel` | 40 | | | 8 |
-| `leakage`, `signoff/fesca.toml` (30 samples) | 30 | | | 125 |
-| `leakage`, `signoff/fesca_core.toml` (30 samples) | 30 | | | 49 |
-| `model` | 20 | 74 | 71 | 58 |
-| `noise` | | 5 | 5 | 4 |
-| `ota_loop` | | 5 | 6 | 5 |
-| `cancel_loop` | | 5 | 4 | 4 |
+| `chain` | 75 | 1094 | 1092 | 1066 |
+| `wake` | 40 | | 467 | |
+| `supply`, with the routed sequencer | 45 | 621 | | |
+| `rail_dip`, with the routed sequencer | 25 | 302 | 363 | 270 |
+| `cancel` | 40 | | | 6 |
+| `leakage`, `signoff/fesca.toml` (30 samples) | 30 | | | 82 |
+| `leakage`, `signoff/fesca_core.toml` (30 samples) | 30 | | | 77 |
+| `model` | 20 | 56 | 58 | 65 |
+| `noise`, `ota_loop`, `cancel_loop` | | 5 or less | 5 or less | 5 or less |
 
-The sequencer's flow took 64 s of wall time before the sign-off, the seven planted faults 41 s and DRC, LVS and
-extraction of the core 17 s. The whole `.ci/run` took 52.2 minutes of wall time on the two cores and 102 CPU
-minutes (6131 s of user and system time), against a budget of 140 CPU minutes. At the 100 kHz clock the same
-`.ci/run` had taken 126 minutes and 249 CPU minutes there. On 8 cores the longest run, one `chain`, sets the
-wall time, which is estimated at about 25 minutes and was not measured for this commit.
+The whole `.ci/run` took 50.7 minutes of wall time on the two cores (3039 s). Its runs add up to 5657 CPU seconds
+(5580 in `signoff/fesca.toml`, 77 in `signoff/fesca_core.toml`), and with the sequencer's flow (69 s) and the
+layout about 96 CPU minutes. Against the run at 0560198 (42 minutes), `rail_dip` now runs from the release past
+the window's start on the PWL clock, about 550 CPU seconds more over the three corners, while `supply` ends 200 us
+earlier and takes power-down from the operating point, about 180 seconds less, and `vntol` costs about 3 % more
+Newton iterations. The 8-core wall time was not measured; the longest run, one `chain`, sets it at about 20
+minutes.
 
-The three `chain` runs are 60 % of the CPU. A clock cycle takes about 140 time steps whatever its length, most of
+The three `chain` runs are 58 % of the CPU. A clock cycle takes about 140 time steps whatever its length, most of
 them in the few nanoseconds after each clock edge, and device evaluation takes 87 % of the CPU
-(`doc/failures.rst`, `make stretch`). The 50 kHz clock halved the cycles of every window, `cancel` runs two
-windows of the clockless leakage-window deck instead of two sequencer frames, and that deck caps its step at 10 us
-instead of the 1 us print step, which took the two 30-sample sets from 1225 to 174 CPU seconds. Every time-out is at
-least three times its run's time here, and a blank one is the sign-off tool's default.
+(`doc/failures.rst`, `make stretch`). Every time-out is at least three times its run's time here, and a blank one
+is the sign-off tool's default. `make phases` (93 runs) took about 100 minutes on five cores beside a CI run.
 
 CPU seconds of one `signoff sim` each in `make crossings`, ngspice and measurement together, as the records give them.
 The machine was shared with other runs, so equal runs can differ by up to a factor of 1.8.
