@@ -12,8 +12,9 @@ egate domain_g 0 find_g 0 1
 * A dc sweep before the transient would spend the sequencer's co-simulation, which ngspice cannot
 * run twice, so an identical device is servoed to 100 pA at 0.3 V in the transient's operating point.
 * The servo is bounded to 0.5 V either side, because unbounded its operating point put the gate at -3 kV.
-* Its output reaches the gate through 1 us of RC, and 1 nF on the drain keeps the loop stable behind
-* it. Without the RC, tolerance noise on the gate stopped the run with "timestep too small" at a clock edge.
+* Its output reaches the gate through 1 us of RC, so the gate takes a filtered level and not the
+* gain-2000 stage's iteration scatter, and 1 nF on the drain keeps the loop stable behind the RC.
+* The sense device draws from time 0 and no stimulus of the macro's bench is changed.
 vfind_ref find_ref 0 0.3
 ifind 0 find_d 100p
 xfind find_d find_g 0 0 sg13_lv_nmos w=0.5u l=4u
