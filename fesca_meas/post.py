@@ -18,6 +18,8 @@ from .waves import WaveError, crossings, read_table
 VCM = 0.3
 WINDOW = 10e-3
 SENSE_FULL_SCALE = 100e-12
+SENSE_FULL_SCALE_HI = 10e-9
+FULL_SCALE_STEP = 0.5
 RESOLUTION = 0.05e-12
 
 
@@ -27,17 +29,35 @@ def threshold(table):
     return 0.5 * float(max(levels))
 
 
-def chain(folder):
-    table = read_table(folder / "chain.dat", ["time", "v(vout)", "v(ready)", "v(vdd)"])
+def steps_of(folder, name, count):
+    """Steps of the first count windows of a whole-macro run."""
+    table = read_table(folder / f"{name}.dat", ["time", "v(vout)", "v(ready)", "v(vdd)"])
     steps = integrator.window_steps(table["time"], table["v(vout)"], table["v(ready)"], threshold(table), VCM)
-    currents = [0.0, 25e-12, 50e-12, 75e-12, 100e-12]
-    if len(steps) < len(currents):
-        raise WaveError(f"{len(steps)} windows ended, {len(currents)} expected")
-    steps = steps[: len(currents)]
+    if len(steps) < count:
+        raise WaveError(f"{len(steps)} windows ended, {count} expected")
+    return steps[:count]
+
+
+def chain(folder, name="chain", full_scale=SENSE_FULL_SCALE):
+    currents = [full_scale * k / 4 for k in range(5)]
+    steps = steps_of(folder, name, len(currents))
     for current, step in zip(currents, steps):
         print(f"step_{current * 1e12:.0f}pa_v = {step:.6f}")
     print(f"step_fs_v = {steps[-1]:.6f}")
     print(f"inl_pct = {integrator.endpoint_inl(currents, steps):.4f}")
+
+
+def range_change(folder):
+    """Errors of the first window after each change of range, in % of the 0.5 V full scale."""
+    reference, changed_up, settled_up, changed_down = steps_of(folder, "range_change", 4)
+    up = abs(changed_up - settled_up) / FULL_SCALE_STEP * 100
+    down = abs(changed_down - reference) / FULL_SCALE_STEP * 100
+    for name, step in (("reference", reference), ("changed_up", changed_up),
+                       ("settled_up", settled_up), ("changed_down", changed_down)):
+        print(f"{name}_step_v = {step:.6f}")
+    print(f"up_error_pct = {up:.4f}")
+    print(f"down_error_pct = {down:.4f}")
+    print(f"error_pct = {max(up, down):.4f}")
 
 
 def window_start(table, gate="v(xdut.mrst)"):
@@ -124,10 +144,13 @@ def wake(folder):
 
 BENCHES = {
     "chain": chain,
+    "chain_hi": lambda folder: chain(folder, "chain_hi", SENSE_FULL_SCALE_HI),
+    "range_change": range_change,
     "leakage": leakage,
     "cancel": cancel,
     "noise": noise_bench,
     "ota_loop": lambda folder: tian(folder, ["reset", "integrate_low", "integrate_high"]),
+    "ota_loop_hi": lambda folder: tian(folder, ["reset", "integrate_low", "integrate_high"]),
     "cancel_loop": lambda folder: tian(folder, ["cancel_low", "cancel_high"]),
     "wake": wake,
 }

@@ -17,11 +17,11 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max 2000 [get_ports rst_n]
 set_input_delay -clock clk -min 0 [get_ports rst_n]
 
-# cancel_en is asynchronous and passes two flops before it is used, so only its
-# arrival is bounded and hold is not checked
-set_input_delay -clock clk 0 [get_ports cancel_en]
-set_max_delay 1000 -ignore_clock_latency -from [get_ports cancel_en]
-set_false_path -hold -from [get_ports cancel_en]
+# cancel_en and range are asynchronous and pass two flops before they are used, so
+# only their arrival is bounded and hold is not checked
+set_input_delay -clock clk 0 [get_ports {cancel_en range}]
+set_max_delay 1000 -ignore_clock_latency -from [get_ports {cancel_en range}]
+set_false_path -hold -from [get_ports {cancel_en range}]
 
 # the outputs feed isolation gates and switch drivers, not a register on clk
 set_output_delay -clock clk -max 2000 [all_outputs]

@@ -4,7 +4,8 @@ import os
 import re
 import sys
 
-PORTS = ["clk", "rst_n", "cancel_en", "main_rst", "rep_rst", "inj_en", "ready", "VDD", "VSS"]
+PORTS = ["clk", "rst_n", "cancel_en", "range", "main_rst", "rep_rst", "inj_en", "ready", "range_hi",
+         "VDD", "VSS"]
 
 
 def join_continuations(text):

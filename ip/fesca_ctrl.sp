@@ -39,8 +39,8 @@ xsinv q s3 vdd vss fesca_ctrl_inv
 xsfb s3 s1 ckb ck vdd vss fesca_ctrl_tgate
 .ends fesca_ctrl_dffr
 
-.subckt fesca_ctrl clk pd rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready
-+ mrst mrstb rrst rrstb inj injb pdo pdob vout ready vdd vss
+.subckt fesca_ctrl clk pd rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready seq_range
++ mrst mrstb rrst rrstb inj injb rng rngb pdo pdob vout ready vdd vss
 
 * power-down buffers
 * pdo drives the header gate, the pull-down, four clear inputs and fesca_bias
@@ -85,6 +85,8 @@ xisom seq_mrst rstnb mrst_n vdd vss fesca_ctrl_nor2
 xisor seq_rrst rstnb rrst_n vdd vss fesca_ctrl_nor2
 xisoi seq_inj rstn_seq inj_n vdd vss fesca_ctrl_nand2
 xisoy seq_ready rstn_seq ready_n vdd vss fesca_ctrl_nand2
+* the range select is forced to the first range, so power-down forces it
+xisog seq_range rstn_seq rng_n vdd vss fesca_ctrl_nand2
 
 * switch drivers
 * each load is a transmission-gate input of a few fF plus wire
@@ -94,6 +96,9 @@ xdr1 rrst_n rrst vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 xdr2 rrst rrstb vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 xdi1 inj_n inj vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 xdi2 inj injb vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
+* the range switches, three gates of the T-switch on each
+xdg1 rng_n rng vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
+xdg2 rng rngb vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 
 * ready driver, about 20 fF of sampling gate plus the pin
 xdy1 ready_n ready vdd vss fesca_ctrl_inv wn=1u wp=2u

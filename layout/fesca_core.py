@@ -9,7 +9,7 @@ NM = 1000  # database units per um
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
-    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0), "tgo": (44, 0),
 }
 LABEL = {"m3": (30, 25), "m4": (50, 25)}
 
@@ -90,13 +90,14 @@ class Row:
     def gap(self, um):
         self.x += round(um * NM)
 
-    def device(self, w, l, ng, left, gate, right, side=None):
+    def device(self, w, l, ng, left, gate, right, side=None, thick=False, down=False):
         """One PCell at the row's cursor: `left` on the even strips, `right` on the odd ones.
 
         A terminal on the rail goes up in Metal1, another drops to the channel, and `side` names a
         multi-finger terminal that leaves by a Metal1 comb over the device and a drop right of it.
+        `thick` draws the thick-oxide NMOS, and `down` drops a gate on the rail to the channel.
         """
-        model = "nmos" if self.kind == "n" else "pmos"
+        model = ("nmos" if self.kind == "n" else "pmos") + ("HV" if thick else "")
         x0, y0 = self.x, self.y
         cell = pcell(model, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)}, x0, y0)
         act = shapes_of(cell, "activ", x0, y0)[0]
@@ -137,7 +138,7 @@ class Row:
                     for c in centres:
                         self.drops.append((net, c, ym))
         # gate: contact head under the diffusion (or over it, for a gate on the rail)
-        up = gate == self.rail
+        up = gate == self.rail and not down
         g0, g1 = gates[0], gates[-1]
         if up:
             hy = (top_y + 315, top_y + 615)
@@ -207,6 +208,12 @@ def island(row, net, devices):
     box("nwell", first.left - 240, row.y - 310, last.right + 240, max(top_y + 310, last.top + 240))
 
 
+def thick_oxide(row, x1, x2):
+    """One ThickGateOx box over the thick devices between x1 and x2 and their gate heads; its top
+    stays 0.28 um under the rail's ties (TGO.b)."""
+    box("tgo", x1 - 270, row.y - 700, x2 + 270, row.y + TIE["n"][0] - 280)
+
+
 def psd_cover(row, x1, x2):
     """One pSD box over the PMOS devices between x1 and x2."""
     boxes = [b for b in row.psd if b.left >= x1 - 200 and b.right <= x2 + 200]
@@ -233,6 +240,22 @@ def tgate_group(row, on_a, on_b):
     row.device(0.15, 0.5, 1, rail, rail, rail)
 
 
+def range_pair(row):
+    """The iin range switch xrin and its vrep dummy xrdum, side by side in the same orientation at
+    the centre of the sink group, between thick dummies, so that the iin and vrep strips have equal
+    area and equal neighbours. The dummy's gate drops to the channel like the switch's."""
+    x1 = row.x
+    rail = row.rail
+    row.device(1, 0.45, 1, rail, rail, rail, thick=True)
+    row.gap(GAP)
+    row.device(1, 0.45, 1, "iin", "rng", "rx", thick=True)
+    row.gap(GAP)
+    row.device(1, 0.45, 1, "vrep", rail, "vcm", thick=True, down=True)
+    row.gap(GAP)
+    row.device(1, 0.45, 1, rail, rail, rail, thick=True)
+    thick_oxide(row, x1, row.x)
+
+
 def n1(row):
     row.device(1, 2, 1, "dummyd", "dummyd", "vss")       # xdummyload
     row.gap(WIDE)
@@ -254,11 +277,25 @@ def n1(row):
     row.gap(WIDE)
     row.device(0.5, 0.5, 1, "drive", "inj", "vgn")       # xconnect
     row.gap(WIDE)
-    for node in ("iin", "vrep", "vrep", "iin"):          # sink halves xsinkiin (A), xsinkrep (B)
+    for node in ("iin", "vrep"):                         # sink halves xsinkiin (A), xsinkrep (B)
+        row.device(0.25, 4, 1, "vgn", "vss", node)
+        row.gap(GAP)
+    row.gap(WIDE - GAP)
+    range_pair(row)
+    row.gap(WIDE)
+    for node in ("vrep", "iin"):
         row.device(0.25, 4, 1, "vgn", "vss", node)
         row.gap(GAP)
     row.gap(GAP)
     tgate_group(row, "mrst", "rrst")
+    row.gap(WIDE)
+    row.device(2, 0.13, 2, "vout", "rng", "ry", side="vout")   # xryn
+    row.gap(WIDE)
+    x1 = row.x
+    row.device(0.3, 0.45, 1, "rx", "rngb", "vcm", thick=True)   # xrxc
+    row.gap(GAP)
+    row.device(0.3, 0.45, 1, "vcm", "rngb", "ry", thick=True)   # xryc
+    thick_oxide(row, x1, row.x)
     row.rail_ties(0, row.x)
 
 
@@ -290,6 +327,8 @@ def p3(row):
         row.gap(GAP)
     row.gap(GAP)
     tgate_group(row, "mrstb", "rrstb")
+    row.gap(WIDE)
+    row.device(4, 0.13, 8, "vout", "rngb", "ry", side="vout")   # xryp, eight 0.5u fingers
     pmos_well(row, x1, row.x)
     psd_cover(row, x1, row.x)
 
@@ -324,9 +363,9 @@ def p1(row):
 # vout, iin and vrep lie between vss shields, so that vout couples to neither of the others.
 
 SENSITIVE = ["vout", "iin", "vrep"]
-TRACK_ORDER = ["vout", "vss#1", "iin", "vss#2", "vrep", "vss#3", "vss", "vgn", "vcm", "vgp", "ib", "rail",
-               "nbias", "drive", "tail", "mirror", "sense", "sensesw", "dummyd", "dummys", "vrep_sense", "inj",
-               "injb", "mrst", "rrst", "mrstb", "rrstb"]
+TRACK_ORDER = ["vout", "vss#1", "iin", "vss#2", "vrep", "vss#3", "vss", "rx", "ry", "vgn", "vcm", "vgp", "ib",
+               "rail", "nbias", "drive", "tail", "mirror", "sense", "sensesw", "dummyd", "dummys", "vrep_sense",
+               "inj", "injb", "rng", "rngb", "mrst", "rrst", "mrstb", "rrstb"]
 
 
 def net(track):
@@ -366,7 +405,10 @@ for k, r in enumerate(rows):
     for t in tracks[k]:
         reach.setdefault(net(t), set()).add(f"channel{k}")
     reach.setdefault(r.rail, set()).add(f"rail{k}")
-spined = [n for n in dict.fromkeys(map(net, TRACK_ORDER)) if n in reach and len(reach[n]) > 1 and n not in LAST]
+# rx and ry reach Cr, so they take the last spines before these five
+RANGE = ["rx", "ry"]
+spined = [n for n in dict.fromkeys(map(net, TRACK_ORDER)) if n in reach and len(reach[n]) > 1
+          and n not in LAST + RANGE] + RANGE
 spine_x = {n: right + k * TRACK for k, n in enumerate(spined)}
 x = right + len(spined) * TRACK + 400
 for n in LAST:
@@ -396,28 +438,38 @@ for k, r in enumerate(rows):
     stack(spine_x[r.rail], ry, 1, 4)
     spine_y[r.rail].append(ry)
 
-# capacitors right of the spines: Crep at the bottom, Cf over it. The top plate (TopMetal1) is the
-# first node; each net reaches its plate on Metal5 from its spine.
+# capacitors right of the spines: Crep at the bottom, Cf over it, and Cr as two equal squares
+# right of them. The top plate (TopMetal1) is the first node; each net reaches its plate on Metal5
+# from its spine.
 cap_x = spine_x[LAST[-1]] + 4000
 crep_y = min(tracks[0].values())
 cf_y = crep_y + 9950 + 6000
+CR = 51600        # side of each Cr square, 4.00 pF
+CR_PITCH = 53400  # keeps the TopMetal1 plates 1.74 um apart (TM1.b)
+cr_x = cap_x + 36460 + 2500
 pcell("cmim", {"w": "9.95u", "l": "9.95u"}, cap_x, crep_y)     # xcrep vrep vss
 pcell("cmim", {"w": "36.46u", "l": "36.46u"}, cap_x, cf_y)     # xcf iin vout
-# net: (height of its Metal5 jog, plate). Each jog to Cf runs over the ends of the spines that it
-# crosses, so that vout crosses no vrep.
+for k in range(2):                                             # xcr1 and xcr2 rx ry
+    pcell("cmim", {"w": "51.6u", "l": "51.6u"}, cr_x + k * CR_PITCH, crep_y)
+# Cr's plates joined
+box("m5", cr_x + CR, crep_y - 600, cr_x + CR_PITCH, crep_y + CR + 600)
+box("tm1", cr_x + CR - 1000, crep_y + CR // 2 - 2000, cr_x + CR_PITCH + 1000, crep_y + CR // 2 + 2000)
+# net: (height of its Metal5 jog, plate, plate's left edge). Each jog to Cf runs over the ends of
+# the spines that it crosses, so that vout crosses no vrep. rx and ry pass between Crep and Cf.
 over = max(y for n in ("vrep", "vss") for y in spine_y[n]) + 1500
-pins = {"vrep": (crep_y + 3000, "top"), "vss": (crep_y + 7500, "bottom"), "vout": (max(cf_y + 3000, over), "bottom")}
-pins["iin"] = (max(cf_y + 20000, pins["vout"][0] + 8000, max(spine_y["iin"]) + 1500), "top")
+pins = {"vrep": (crep_y + 3000, "top", cap_x), "vss": (crep_y + 7500, "bottom", cap_x),
+        "vout": (max(cf_y + 3000, over), "bottom", cap_x),
+        "ry": (crep_y + 11400, "bottom", cr_x), "rx": (crep_y + 12850, "top", cr_x)}
+pins["iin"] = (max(cf_y + 20000, pins["vout"][0] + 8000, max(spine_y["iin"]) + 1500), "top", cap_x)
 assert pins["iin"][0] < cf_y + 36460 - 2000, "the jogs do not fit beside Cf"
-px = cap_x
-for n, (jy, plate) in pins.items():
+for n, (jy, plate, px) in pins.items():
     sx = spine_x[n]
     spine_y[n].append(jy)
     stack(sx, jy, 4, 5)
     if plate == "bottom":
         hwire("m5", jy, sx - 300, px - 600 + 10)
         continue
-    ix = px - 1900   # TopVia1 island left of the plate
+    ix = cap_x - 1900   # TopVia1 island left of the plates
     box("m5", sx - 300, jy - 100, ix, jy + 100)
     square("m5", ix, jy, 310)
     square("topvia1", ix, jy, 210)
@@ -427,7 +479,7 @@ for n, ys in spine_y.items():
     vwire("m4", spine_x[n], min(ys) - END, max(ys) + END)
 
 # port labels on metal, in the top cell
-PORTS = "iin vout vcm ib mrst mrstb rrst rrstb inj injb vrep vrep_sense vdd vss".split()
+PORTS = "iin vout vcm ib mrst mrstb rrst rrstb inj injb rng rngb vrep vrep_sense vdd vss".split()
 for n in PORTS:
     if n in spine_x:
         ys = spine_y[n]

@@ -1,5 +1,6 @@
 """The model bench: block runs at one corner fill the model, which is then held
-against the transistors' own 10 ms window at 50 pA.
+against the transistors' own 10 ms window at 50 pA, and in the second range
+against their own 0.5 ms window at 5 nA.
 
 Run by the sign-off tool as a command bench, in $SIGNOFF_DIR, with the corner's
 header and netlist in $SIGNOFF_HEADER and $SIGNOFF_NETLIST. `--records` adds
@@ -20,11 +21,13 @@ import numpy as np
 from fesca_meas import noise
 from fesca_meas.waves import WaveError, read_table
 
-from .fesca_model import Fesca, Injection, Leakage, ModelError, Table
+from .fesca_model import Fesca, Injection, Levels, ModelError, Range, Table
 
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW = 10e-3
 SENSE = 50e-12
+WINDOW_HI = 0.5e-3
+SENSE_HI = 5e-9
 EDGE = 1e-9
 RECORD_TEMPERATURES = "( 0 10 20 27 30 40 50 60 70 )"
 RECORD_SUPPLIES = "( 1.08 1.14 1.2 1.26 1.32 )"
@@ -85,8 +88,8 @@ def field(entry, key):
     return entry[key]
 
 
-def operating_points(points):
-    """Leakage, balance and loop tables from the held operating points."""
+def held_grid(points):
+    """Held levels of vout, and a table maker over the temperature and supply grid."""
     temps = sorted({field(p, "temp") for p in points})
     supplies = sorted({field(p, "vdd") for p in points})
     per_cell = len(points) // (len(temps) * len(supplies))
@@ -98,16 +101,36 @@ def operating_points(points):
 
     def table(value):
         return Table(tuple(temps), tuple(supplies),
-                     np.array([[value(grid[(t, v)]) for v in supplies] for t in temps]))
+                     np.array([[value(grid[(t, v)], t, v) for v in supplies] for t in temps]))
+
+    levels = tuple(float(np.mean([field(cell[k], "vout") for cell in grid.values()])) for k in range(per_cell))
+    return levels, table
+
+
+def operating_points(points):
+    """Leakage, balance and loop tables from the held operating points."""
+    levels, table = held_grid(points)
+    leakage = Levels(levels, tuple(table(lambda cell, t, v, k=k: field(cell[k], "residual_pa") * 1e-12)
+                                   for k in range(len(levels))))
 
     # the loop and the balance are taken with vout at its lowest held level
-    levels = tuple(float(np.mean([field(cell[k], "vout") for cell in grid.values()])) for k in range(per_cell))
-    leakage = Leakage(levels, tuple(table(lambda cell, k=k: field(cell[k], "residual_pa") * 1e-12)
-                                    for k in range(per_cell)))
-    balance = table(lambda cell: field(cell[0], "vrep") - field(cell[0], "iin"))
-    conductance = table(lambda cell: field(cell[0], "loop_g_s"))
-    capacitance = table(lambda cell: field(cell[0], "vrep_c_f"))
+    balance = table(lambda cell, t, v: field(cell[0], "vrep") - field(cell[0], "iin"))
+    conductance = table(lambda cell, t, v: field(cell[0], "loop_g_s"))
+    capacitance = table(lambda cell, t, v: field(cell[0], "vrep_c_f"))
     return leakage, balance, conductance, capacitance
+
+
+def range_points(points, residual):
+    """Own leakage of the second range and resistance of its path from the held operating points."""
+    levels, table = held_grid(points)
+
+    def own(cell, t, v, k):
+        return field(cell[k], "leakage_pa") * 1e-12 - residual.at(t, v, field(cell[k], "vout"))
+
+    leakage = Levels(levels, tuple(table(lambda cell, t, v, k=k: own(cell, t, v, k)) for k in range(len(levels))))
+    resistance = Levels(levels, tuple(table(lambda cell, t, v, k=k: field(cell[k], "range_r_ohm"))
+                                      for k in range(len(levels))))
+    return leakage, resistance
 
 
 def start_of_window(shorts):
@@ -141,7 +164,20 @@ def window_noise(folder):
     return tuple(levels), tuple(variances)
 
 
-def fill(folder, header, netlist, record=False):
+def second_range(shorts, cf, leakage, resistance, temp, vdd):
+    """Cr and the lag of vout from the second range's slope run."""
+    if len(shorts) != 1:
+        raise BlockError("the second range needs one slope run")
+    short = shorts[0]
+    sense = field(short, "sense_a")
+    cr = field(short, "total_f") - cf
+
+    # the delay of Cr's charge raises the ramp, so it is added back to leave the OTA's own lag
+    delay = Range(cr, leakage, resistance, 0.0).delay(cf, sense, temp, vdd, field(short, "vout_v"))
+    return Range(cr, leakage, resistance, (field(short, "lag_v") + delay) / sense)
+
+
+def fill(folder, header, netlist, temp, vdd, record=False):
     """Every block run of the model at this corner, and the model they fill."""
     replace = {}
     if record:
@@ -152,7 +188,13 @@ def fill(folder, header, netlist, record=False):
     cf, offset, injection, start_error = start_of_window(records(simulate("model_short", folder, header, netlist), "short"))
     simulate("noise", folder, header, netlist)
     levels, variances = window_noise(folder)
-    return Fesca(cf, offset, injection, leakage, balance, conductance, capacitance, start_error, levels, variances)
+
+    # second range
+    own, resistance = range_points(records(simulate("model_op_hi", folder, header, netlist), "range"), leakage)
+    shorts = records(simulate("model_short_hi", folder, header, netlist), "short_hi")
+    second = second_range(shorts, cf, own, resistance, temp, vdd)
+    return Fesca(cf, offset, injection, leakage, balance, conductance, capacitance, start_error, levels, variances,
+                 second)
 
 
 def print_records(model, folder, temp, vdd, vcm):
@@ -185,7 +227,7 @@ def main(argv=None):
         print(f"model: the sign-off environment is incomplete ({error})", file=sys.stderr)
         return 1
     try:
-        model = fill(folder, header, netlist, args.records)
+        model = fill(folder, header, netlist, temp, vdd, args.records)
         window = records(simulate("model_window", folder, header, netlist), "window")[0]
         vcm = field(window, "vcm_v")
         transistors = field(window, "vout_v")
@@ -202,6 +244,20 @@ def main(argv=None):
         print(f"model_vout_v = {predicted:.6f}")
         print(f"transistor_vout_v = {transistors:.6f}")
         print(f"error_mv = {abs(predicted - transistors) * 1e3:.4f}")
+
+        window_hi = records(simulate("model_window_hi", folder, header, netlist), "window_hi")[0]
+        vcm_hi = field(window_hi, "vcm_v")
+        transistors_hi = field(window_hi, "vout_v")
+        predicted_hi = model.end_of_window_hi(SENSE_HI, WINDOW_HI, temp, vdd, vcm_hi, EDGE)
+        second = model.second
+        print(f"cr_pf = {second.cr * 1e12:.5f}")
+        print(f"range_pa = {second.leakage.at(temp, vdd, vcm_hi + model.offset) * 1e12:.5f}")
+        print(f"range_r_kohm = {second.resistance.at(temp, vdd, predicted_hi) * 1e-3:.3f}")
+        print(f"delay_mv = {second.delay(model.cf, SENSE_HI, temp, vdd, predicted_hi) * 1e3:.4f}")
+        print(f"lag_mv = {SENSE_HI * second.lag * 1e3:.4f}")
+        print(f"model_hi_vout_v = {predicted_hi:.6f}")
+        print(f"transistor_hi_vout_v = {transistors_hi:.6f}")
+        print(f"error_hi_mv = {abs(predicted_hi - transistors_hi) * 1e3:.4f}")
         if args.records:
             print_records(model, folder, temp, vdd, vcm)
     except (BlockError, ModelError, WaveError) as error:

@@ -12,6 +12,18 @@ settles from its level at the window start to its balance:
 
 The spread of one reading is kT/Cf from the reset and the OTA's noise over the
 window, which comes from .noise.
+
+In the second range Cr lies beside Cf behind the iin switch and the y gate:
+
+    vout(T) = vcm + Vos + Qinj / (Cf + Cr) + (1 / (Cf + Cr)) * integral of (Isense + Ires(vout) + Irange(vout)) dt
+              - Qsettle / (Cf + Cr) + (Cr / (Cf + Cr))^2 * Isense * R(vout) - Isense * Rlag
+
+Irange is the range path's own current into iin, which the cancellation does not
+see. R is the series resistance of the iin switch and the y gate, which delays
+Cr's share of the charge. Rlag covers the fall of iin while the OTA follows the
+ramp of vout, together with the charge that this fall draws from the sense node.
+The fall is left out of the first range, where it is about 20 uV at 50 pA, but
+at 5 nA on Cf + Cr it is tenths of a millivolt.
 """
 
 import math
@@ -70,15 +82,15 @@ class Table:
 
 
 @dataclass(frozen=True)
-class Leakage:
-    """Residual leakage over temperature and supply at each held vout, linear in vout."""
+class Levels:
+    """A figure over temperature and supply at each held vout, linear in vout."""
 
     levels: tuple
     tables: tuple
 
     def __post_init__(self):
         if len(self.levels) != len(self.tables) or len(self.levels) < 2:
-            raise ModelError("leakage needs a table at two or more vout levels")
+            raise ModelError("a figure against vout needs a table at two or more levels")
         if np.any(np.diff(self.levels) <= 0):
             raise ModelError("vout levels must rise")
 
@@ -103,17 +115,38 @@ class Injection:
 
 
 @dataclass(frozen=True)
+class Range:
+    """Cr and the errors of its switches."""
+
+    cr: float
+    leakage: Levels
+    resistance: Levels
+    lag: float
+
+    def __post_init__(self):
+        if not self.cr > 0:
+            raise ModelError("Cr must be positive")
+        if not math.isfinite(self.lag):
+            raise ModelError("the lag of the second range must be finite")
+
+    def delay(self, cf, sense, temp, vdd, vout):
+        """Rise of vout from the charge that R holds back from Cr."""
+        return (self.cr / (cf + self.cr)) ** 2 * sense * self.resistance.at(temp, vdd, vout)
+
+
+@dataclass(frozen=True)
 class Fesca:
     cf: float
     offset: float
     injection: Injection
-    leakage: Leakage
+    leakage: Levels
     balance: Table
     loop_conductance: Table
     vrep_capacitance: Table
     start_error: float
     noise_levels: tuple
     noise_variances: tuple
+    second: Range | None = None
 
     def __post_init__(self):
         if not self.cf > 0:
@@ -130,16 +163,37 @@ class Fesca:
         tau = capacitance / conductance
         return capacitance * (self.balance.at(temp, vdd) - self.start_error) * (1 - math.exp(-window / tau))
 
+    @staticmethod
+    def _integrate(start, current, capacitance, window, steps):
+        vout = start
+        dt = window / steps
+        for _ in range(steps):
+            # midpoint step: the leakage follows vout through the window
+            middle = vout + 0.5 * dt * current(vout) / capacitance
+            vout += dt * current(middle) / capacitance
+        return vout
+
     def end_of_window(self, sense, window, temp, vdd, vcm, edge, steps=400):
         """vout at the end of a window of the given length and sense current."""
         start = vcm + self.offset
         vout = start + self.injection.at(edge, start) / self.cf
-        dt = window / steps
-        for _ in range(steps):
-            # midpoint step: the leakage follows vout through the window
-            middle = vout + 0.5 * dt * (sense + self.leakage.at(temp, vdd, vout)) / self.cf
-            vout += dt * (sense + self.leakage.at(temp, vdd, middle)) / self.cf
+        vout = self._integrate(vout, lambda v: sense + self.leakage.at(temp, vdd, v), self.cf, window, steps)
         return vout - self.settling_charge(window, temp, vdd) / self.cf
+
+    def end_of_window_hi(self, sense, window, temp, vdd, vcm, edge, steps=400):
+        """vout at the end of a second-range window."""
+        if self.second is None:
+            raise ModelError("the model has no second range")
+        total = self.cf + self.second.cr
+        start = vcm + self.offset
+        vout = start + self.injection.at(edge, start) / total
+
+        def current(v):
+            return sense + self.leakage.at(temp, vdd, v) + self.second.leakage.at(temp, vdd, v)
+
+        vout = self._integrate(vout, current, total, window, steps)
+        return (vout - self.settling_charge(window, temp, vdd) / total
+                + self.second.delay(self.cf, sense, temp, vdd, vout) - sense * self.second.lag)
 
     def reset_noise(self, temp):
         """kT/Cf left on the output when the main gate opens, V^2."""

@@ -4,21 +4,27 @@ module fesca_seq (
     input  logic clk,
     input  logic rst_n,
     input  logic cancel_en,
+    input  logic range,
     output logic main_rst,
     output logic rep_rst,
     output logic inj_en,
-    output logic ready
+    output logic ready,
+    output logic range_hi
 );
 
     // remaining cycles of each state, minus one
-    localparam logic [8:0] WAKE_LAST      = 9'd4;
-    localparam logic [8:0] ACQUIRE_LAST   = 9'd1;
-    localparam logic [8:0] INTEGRATE_LAST = 9'd499;
-    localparam logic [8:0] RESET_LAST     = 9'd1;
+    // (the second range integrates a twentieth of the first range's 500 cycles)
+    localparam logic [8:0] WAKE_LAST         = 9'd4;
+    localparam logic [8:0] ACQUIRE_LAST      = 9'd1;
+    localparam logic [8:0] INTEGRATE_LAST    = 9'd499;
+    localparam logic [8:0] INTEGRATE_HI_LAST = 9'd24;
+    localparam logic [8:0] RESET_LAST        = 9'd1;
 
     logic [8:0] count;
     logic       cancel_meta;
     logic       cancel_sync;
+    logic       range_meta;
+    logic       range_sync;
 
     // (main_rst, rep_rst, ready) is the state: 110 closed, 100 acquire, 000 integrate, 001 sample
     logic closed, acquire, integrate, sample, last;
@@ -33,9 +39,13 @@ module fesca_seq (
         if (!rst_n) begin
             cancel_meta <= 1'b0;
             cancel_sync <= 1'b0;
+            range_meta  <= 1'b0;
+            range_sync  <= 1'b0;
         end else begin
             cancel_meta <= cancel_en;
             cancel_sync <= cancel_meta;
+            range_meta  <= range;
+            range_sync  <= range_meta;
         end
     end
 
@@ -57,8 +67,10 @@ module fesca_seq (
             rep_rst <= 1'b0;
             count   <= ACQUIRE_LAST;
         end else if (acquire) begin
+            // the count follows the range flop, which the window's switches follow too,
+            // and never the synchroniser
             main_rst <= 1'b0;
-            count    <= INTEGRATE_LAST;
+            count    <= range_hi ? INTEGRATE_HI_LAST : INTEGRATE_LAST;
         end else if (integrate) begin
             ready <= 1'b1;
         end
@@ -71,6 +83,15 @@ module fesca_seq (
             inj_en <= 1'b0;
         else if (closed && !last)
             inj_en <= cancel_sync;
+    end
+
+    // the range flop, loaded like the injector enable so that a window never changes range,
+    // and cleared with the sequencer so that power-down and wake select the first range
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            range_hi <= 1'b0;
+        else if (closed && !last)
+            range_hi <= range_sync;
     end
 
 endmodule

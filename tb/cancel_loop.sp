@@ -5,7 +5,7 @@ vsup vdd 0 {vdd}
 vboard vdda 0 {vdd}
 xbias ibias ib_ota ib_core pdo pdob vdd 0 fesca_bias
 xota vcm iin vout ib_ota vdd 0 fesca_ota
-xcore iin vout vcm ib_core mrst mrstb rrst rrstb inj injb vrep vrep_sense vdd 0 fesca_core
+xcore iin vout vcm ib_core mrst mrstb rrst rrstb inj injb 0 vdd vrep vrep_sense vdd 0 fesca_core
 
 * probe from the replica node into the amplifier input
 vprobe vrep vrep_sense dc 0 ac 1

@@ -9,6 +9,7 @@ isense snode 0 pwl(0 0
 + {t0+3*frame-tstep} 50p {t0+3*frame-tstep+1u} 75p
 + {t0+4*frame-tstep} 75p {t0+4*frame-tstep+1u} 100p)
 vcen cen_s 0 {vdd}
+vrange range_s 0 0
 
 .save v(vout) v(ready) v(vdd)
 .csparam tstop={t0+4*frame+10.05m}

@@ -3,6 +3,7 @@ fesca chain stretch: the first 1 ms of the chain, wake and the start of a window
 
 isense snode 0 dc 0
 vcen cen_s 0 {vdd}
+vrange range_s 0 0
 
 .save v(vout) v(ready)
 .control

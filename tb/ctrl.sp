@@ -9,8 +9,8 @@ fesca ctrl: power-down release to rstn_seq, driver levels on both sides of the i
 vsup vdd 0 {vdd}
 vblock vdd vdd_ctrl dc 0
 vboard vdda 0 {vdd}
-xdut clk pd rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready
-+ mrst mrstb rrst rrstb inj injb pdo pdob vout ready vdd_ctrl 0 fesca_ctrl
+xdut clk pd rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready seq_range
++ mrst mrstb rrst rrstb inj injb rng rngb pdo pdob vout ready vdd_ctrl 0 fesca_ctrl
 
 * clock and pads
 xclk clk 0 board_clock
@@ -24,10 +24,12 @@ vsmrst smrst 0 pwl(0 0 {tseq} 0 {tseq+5n} {vdd})
 vsrrst srrst 0 pwl(0 0 {tseq} 0 {tseq+5n} {vdd})
 vsinj sinj 0 pwl(0 {vdd} {tseq} {vdd} {tseq+5n} 0)
 vsready sready 0 pwl(0 {vdd} {tseq} {vdd} {tseq+5n} 0)
+vsrange srange 0 pwl(0 {vdd} {tseq} {vdd} {tseq+5n} 0)
 xpmrst smrst seq_mrst 0 board_pad
 xprrst srrst seq_rrst 0 board_pad
 xpinj sinj seq_inj 0 board_pad
 xpready sready seq_ready 0 board_pad
+xprange srange seq_range 0 board_pad
 xw_vdd_seq vdd_seq 0 cparasitic c=200f
 
 * loads: both reset gates, the injector's enable and park gates, fesca_bias, the ADC switch
@@ -41,6 +43,12 @@ xparkn inj_a injb inj_a 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xparkp inj_b inj inj_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 vinj_a inj_a 0 0.3
 vinj_b inj_b 0 {vdd}
+* the range T-switch's gates: the iin switch, both clamps and the vout gate
+xrin inj_a rng inj_a 0 sg13_hv_nmos w=1u l=0.45u
+xrxc inj_a rngb inj_a 0 sg13_hv_nmos w=0.3u l=0.45u
+xryc inj_a rngb inj_a 0 sg13_hv_nmos w=0.3u l=0.45u
+xryn inj_a rng inj_a 0 sg13_lv_nmos w=2u l=0.13u
+xryp inj_b rngb inj_b vdd sg13_lv_pmos w=4u l=0.13u
 xbias ibias ib_ota ib_core pdo pdob vdd 0 fesca_bias
 xrefs vcm ibias 0 board_refs
 vota vdd ib_ota 0
@@ -52,6 +60,8 @@ xw_rrst rrst 0 cparasitic c=5f
 xw_rrstb rrstb 0 cparasitic c=5f
 xw_inj inj 0 cparasitic c=5f
 xw_injb injb 0 cparasitic c=5f
+xw_rng rng 0 cparasitic c=5f
+xw_rngb rngb 0 cparasitic c=5f
 xw_pdo pdo 0 cparasitic c=5f
 xw_pdob pdob 0 cparasitic c=5f
 xw_ready ready 0 cparasitic c=10f
@@ -62,7 +72,7 @@ vvout vout 0 0.86
 vadc adc_in 0 0.86
 
 .save v(pd) v(rstn_seq) v(mrst) v(mrstb) v(rrst) v(rrstb) v(inj) v(injb) v(ready) v(pdo) v(pdob)
-+ i(vvout) i(vblock) v(xdut.cken)
++ v(rng) v(rngb) i(vvout) i(vblock) v(xdut.cken)
 .csparam tdown0={trel-10u} tdown1={trel-1u} tup0={tseq-10u} tup1={tseq-1u}
 .csparam tback0={tend-10u} tback1={tend-1u} tstop={tend} vddc={vdd}
 .csparam tstill0={trel-10.5u} tstill1={trel-6.5u}
@@ -83,13 +93,13 @@ let low = 0
 let drop = 0
 
 * power-down, isolation forced against the seq_* inputs
-foreach node mrstb rrstb inj ready pdob
+foreach node mrstb rrstb inj ready pdob rng
   let level = vecmax(v($node)*down)
   if level > low
     let low = level
   end
 end
-foreach node mrst rrst injb pdo
+foreach node mrst rrst injb pdo rngb
   let level = vecmax((vddc - v($node))*down)
   if level > drop
     let drop = level
@@ -97,13 +107,13 @@ foreach node mrst rrst injb pdo
 end
 
 * running, every driver at its other level
-foreach node mrst rrst injb pdo
+foreach node mrst rrst injb pdo rngb
   let level = vecmax(v($node)*up)
   if level > low
     let low = level
   end
 end
-foreach node mrstb rrstb inj ready pdob
+foreach node mrstb rrstb inj ready pdob rng
   let level = vecmax((vddc - v($node))*up)
   if level > drop
     let drop = level
@@ -111,13 +121,13 @@ foreach node mrstb rrstb inj ready pdob
 end
 
 * running, seq_* back at their reset values
-foreach node inj ready
+foreach node inj ready rng
   let level = vecmax(v($node)*back)
   if level > low
     let low = level
   end
 end
-foreach node mrst rrst
+foreach node mrst rrst rngb
   let level = vecmax((vddc - v($node))*back)
   if level > drop
     let drop = level

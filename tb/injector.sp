@@ -4,7 +4,7 @@ fesca injector: current into iin against the error amplifier's input, cancellati
 
 vsup vdd 0 {vdd}
 xbias ibias ib_ota ib_core pdo pdob vdd 0 fesca_bias
-xcore iin vout vcm ib_core mrst mrstb rrst rrstb inj injb vrep vrep_sense vdd 0 fesca_core
+xcore iin vout vcm ib_core mrst mrstb rrst rrstb inj injb 0 vdd vrep vrep_sense vdd 0 fesca_core
 
 viin iin 0 0.3
 vvout vout 0 0.6

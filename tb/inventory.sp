@@ -6,7 +6,7 @@ fesca inventory: each block's current into iin with the cancellation loop closed
 vsup vdd 0 {vdd}
 xbias ibias ib_ota ib_core pdo pdob vdd 0 fesca_bias
 xota vcm ota_inn vout ib_ota vdd 0 fesca_ota
-xcore core_iin vout vcm ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd 0 fesca_core
+xcore core_iin vout vcm ib_core mrst mrstb rrst rrstb inj injb 0 vdd vrep vrep vdd 0 fesca_core
 vota iin ota_inn dc 0
 vcore iin core_iin dc 0
 
@@ -43,6 +43,16 @@ vpvrep p_vrep 0 0.3
 vpbias p_bias 0 0.6
 vpdrive p_drive2 0 0.3
 
+* the range circuit's iin side apart: the switch and the x clamp in each range, and the dummy on vrep
+xprin1 p_rin1 0 p_rx1 0 sg13_hv_nmos w=1u l=0.45u
+xprxc1 p_rx1 vdd p_vcm 0 sg13_hv_nmos w=0.3u l=0.45u
+xprin2 p_rin2 vdd p_rx2 0 sg13_hv_nmos w=1u l=0.45u
+xprxc2 p_rx2 0 p_vcm 0 sg13_hv_nmos w=0.3u l=0.45u
+xprdum p_rdum 0 p_vcm 0 sg13_hv_nmos w=1u l=0.45u
+vprin1 p_rin1 0 0.3
+vprin2 p_rin2 0 0.3
+vprdum p_rdum 0 0.3
+
 .control
 * vout at 0.3 V
 dc vpin 0.2 0.4 0.5m
@@ -64,6 +74,9 @@ alter vpvout dc=$&node_vout
 alter vpvrep dc=$&node_vrep
 alter vpbias dc=$&node_bias
 alter vpdrive dc=$&node_drive
+alter vprin1 dc=$&node_iin
+alter vprin2 dc=$&node_iin
+alter vprdum dc=$&node_vrep
 op
 let ota_pa = -i(vota)*1e12
 let core_pa = -i(vcore)*1e12
@@ -71,6 +84,9 @@ let main_pa = i(vpiin)*1e12
 let erramp_pa = i(vperr)*1e12
 let injector_pa = i(vpinj)*1e12
 let parked_pa = i(vppark)*1e12
+let range_first_pa = i(vprin1)*1e12
+let range_dummy_pa = i(vprdum)*1e12
+let range_second_pa = i(vprin2)*1e12
 let total_pa = ota_pa + core_pa
 echo "vout_low_v = $&v(vout)"
 echo "ota_input_low_pa = $&ota_pa"
@@ -78,6 +94,9 @@ echo "main_gate_low_pa = $&main_pa"
 echo "erramp_input_low_pa = $&erramp_pa"
 echo "injector_low_pa = $&injector_pa"
 echo "parked_low_pa = $&parked_pa"
+echo "range_first_low_pa = $&range_first_pa"
+echo "range_dummy_low_pa = $&range_dummy_pa"
+echo "range_second_low_pa = $&range_second_pa"
 echo "core_low_pa = $&core_pa"
 echo "total_low_pa = $&total_pa"
 
@@ -102,6 +121,9 @@ alter vpvout dc=$&node_vout
 alter vpvrep dc=$&node_vrep
 alter vpbias dc=$&node_bias
 alter vpdrive dc=$&node_drive
+alter vprin1 dc=$&node_iin
+alter vprin2 dc=$&node_iin
+alter vprdum dc=$&node_vrep
 op
 let ota_pa = -i(vota)*1e12
 let core_pa = -i(vcore)*1e12
@@ -109,6 +131,9 @@ let main_pa = i(vpiin)*1e12
 let erramp_pa = i(vperr)*1e12
 let injector_pa = i(vpinj)*1e12
 let parked_pa = i(vppark)*1e12
+let range_first_pa = i(vprin1)*1e12
+let range_dummy_pa = i(vprdum)*1e12
+let range_second_pa = i(vprin2)*1e12
 let total_pa = ota_pa + core_pa
 echo "vout_high_v = $&v(vout)"
 echo "ota_input_high_pa = $&ota_pa"
@@ -116,6 +141,9 @@ echo "main_gate_high_pa = $&main_pa"
 echo "erramp_input_high_pa = $&erramp_pa"
 echo "injector_high_pa = $&injector_pa"
 echo "parked_high_pa = $&parked_pa"
+echo "range_first_high_pa = $&range_first_pa"
+echo "range_dummy_high_pa = $&range_dummy_pa"
+echo "range_second_high_pa = $&range_second_pa"
 echo "core_high_pa = $&core_pa"
 echo "total_high_pa = $&total_pa"
 .endc

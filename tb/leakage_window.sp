@@ -7,20 +7,22 @@
 * gates close at rest; the replica gate opens at t1, the main gate at t0 (window start)
 * The gates close 20 us after the window's end and open again one frame after t1 and t0, as
 * the sequencer's do at 50 kHz, so a bench can run a second window. The injectors park at
-* tpark, which lies beyond the run unless a deck sets it.
-.param t1=150u t0=190u tfall=5.9m tedge=1n frame=10.1m tclose={t0+10.02m} tpark=1
+* tpark, which lies beyond the run unless a deck sets it. hi=1 selects the second range.
+.param t1=150u t0=190u tfall=5.9m tedge=1n frame=10.1m tclose={t0+10.02m} tpark=1 hi=0
 
 vsup vdd 0 {vdd}
 vboard vdda 0 {vdd}
 xbias ibias ib_ota ib_core pdo pdob vdd 0 fesca_bias
 xota vcm iin vout ib_ota vdd 0 fesca_ota
-xcore iin vout vcm ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd 0 fesca_core
+xcore iin vout vcm ib_core mrst mrstb rrst rrstb inj injb rng rngb vrep vrep vdd 0 fesca_core
 xwire_mrst mrst 0 cparasitic c=5f
 xwire_mrstb mrstb 0 cparasitic c=5f
 xwire_rrst rrst 0 cparasitic c=5f
 xwire_rrstb rrstb 0 cparasitic c=5f
 xwire_inj inj 0 cparasitic c=5f
 xwire_injb injb 0 cparasitic c=5f
+xwire_rng rng 0 cparasitic c=5f
+xwire_rngb rngb 0 cparasitic c=5f
 
 xsense iin snode 0 board_sense
 xadc vout ready hold vdda 0 board_adc
@@ -47,3 +49,7 @@ xrrrst rrst_s rrst 0 rhigh w=0.5u l=1.7u
 xrrrstb rrstb_s rrstb 0 rhigh w=0.5u l=1.7u
 xrinj inj_s inj 0 rhigh w=0.5u l=1.7u
 xrinjb injb_s injb 0 rhigh w=0.5u l=1.7u
+vrng rng_s 0 {hi*vdd}
+vrngb rngb_s 0 {(1-hi)*vdd}
+xrrng rng_s rng 0 rhigh w=0.5u l=1.7u
+xrrngb rngb_s rngb 0 rhigh w=0.5u l=1.7u

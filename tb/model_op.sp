@@ -4,7 +4,7 @@ fesca model: residual leakage at the integrate-phase operating point, over tempe
 vsup vdd 0 {vdd}
 xbias ibias ib_ota ib_core pdo pdob vdd 0 fesca_bias
 xota vcm iin vout ib_ota vdd 0 fesca_ota
-xcore iin vout vcm ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd 0 fesca_core
+xcore iin vout vcm ib_core mrst mrstb rrst rrstb inj injb 0 vdd vrep vrep vdd 0 fesca_core
 
 * bench-only holds of the integrate-phase operating point, as in the noise bench. The current
 * that the hold carries into vout is the residual leakage that Cf would integrate.

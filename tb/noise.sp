@@ -8,7 +8,7 @@ vsup vdd 0 {vdd}
 vboard vdda 0 {vdd}
 xbias ibias ib_ota ib_core pdo pdob vdd 0 fesca_bias
 xota vcm iin vout ib_ota vdd 0 fesca_ota
-xcore iin vout vcm ib_core mrst mrstb rrst rrstb inj injb vrep vrep vdd 0 fesca_core
+xcore iin vout vcm ib_core mrst mrstb rrst rrstb inj injb 0 vdd vrep vrep vdd 0 fesca_core
 lhold iin hold_l 1e18
 vhold vout hold_l dc 0
 

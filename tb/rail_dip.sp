@@ -12,9 +12,9 @@ fesca rail_dip: dip of vdd_seq at the clock edges, routed sequencer behind the h
 .param trel=1u trest={trel+10.9u} twake={trel+150u} tend={trel+166u} tlate=0 tback=1 tpulse=20u pulse=0
 
 vsup vdd 0 {vdd}
-xctrl clk pd rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready
-+ mrst mrstb rrst rrstb inj injb pdo pdob vout ready vdd 0 fesca_ctrl
-xseq clk rstn_seq cancel_en seq_mrst seq_rrst seq_inj seq_ready vdd_seq 0 fesca_seq
+xctrl clk pd rstn_seq vdd_seq seq_mrst seq_rrst seq_inj seq_ready seq_range
++ mrst mrstb rrst rrstb inj injb rng rngb pdo pdob vout ready vdd 0 fesca_ctrl
+xseq clk rstn_seq cancel_en range seq_mrst seq_rrst seq_inj seq_ready seq_range vdd_seq 0 fesca_seq
 
 * wire loads as in fesca_analog
 xw_clk clk 0 cparasitic c=100f
@@ -26,6 +26,9 @@ xw_rrst rrst 0 cparasitic c=5f
 xw_rrstb rrstb 0 cparasitic c=5f
 xw_inj inj 0 cparasitic c=5f
 xw_injb injb 0 cparasitic c=5f
+xw_range range 0 cparasitic c=100f
+xw_rng rng 0 cparasitic c=5f
+xw_rngb rngb 0 cparasitic c=5f
 xw_pdo pdo 0 cparasitic c=5f
 xw_pdob pdob 0 cparasitic c=5f
 xw_ready ready 0 cparasitic c=10f
@@ -34,6 +37,7 @@ xw_seq_mrst seq_mrst 0 cparasitic c=3f
 xw_seq_rrst seq_rrst 0 cparasitic c=3f
 xw_seq_inj seq_inj 0 cparasitic c=3f
 xw_seq_ready seq_ready 0 cparasitic c=3f
+xw_seq_range seq_range 0 cparasitic c=3f
 
 * pads
 xclk clk 0 board_clock
@@ -42,6 +46,8 @@ vback pd_back 0 pwl(0 0 {tback} 0 {tback+5n} {pulse*vdd} {tback+tpulse} {pulse*v
 xppd pd_s pd 0 board_pad
 vcen cen_s 0 {vdd}
 xpcen cen_s cancel_en 0 board_pad
+vrange range_s 0 0
+xprange range_s range 0 board_pad
 
 .save v(vdd_seq) v(rstn_seq) v(mrst) v(rrst) v(inj) v(ready)
 .csparam trest={trest} twake={twake} tstop={tend+tlate}

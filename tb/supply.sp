@@ -14,9 +14,9 @@ vsup vdd 0 {vdd}
 vboard vdda 0 {vdd}
 
 * the routed sequencer on its rail, in place of the logic model inside fesca
-xdut vdd 0 iin vcm ibias clk pd cancel_en vout ready
-+ rstn_seq seq_mrst seq_rrst seq_inj seq_ready vdd_seq mrst fesca_analog
-xseq clk rstn_seq cancel_en seq_mrst seq_rrst seq_inj seq_ready vdd_seq 0 fesca_seq
+xdut vdd 0 iin vcm ibias clk pd cancel_en range vout ready
++ rstn_seq seq_mrst seq_rrst seq_inj seq_ready seq_range vdd_seq mrst fesca_analog
+xseq clk rstn_seq cancel_en range seq_mrst seq_rrst seq_inj seq_ready seq_range vdd_seq 0 fesca_seq
 
 xsense iin snode 0 board_sense
 isense snode 0 dc 50p
@@ -27,6 +27,8 @@ vpd pd_s 0 pwl(0 {vdd} 28u {vdd} 28.005u 0)
 xppd pd_s pd 0 board_pad
 vcen cen_s 0 {vdd}
 xpcen cen_s cancel_en 0 board_pad
+vrange range_s 0 0
+xprange range_s range 0 board_pad
 
 xadc vout ready hold vdda 0 board_adc
 

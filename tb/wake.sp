@@ -9,6 +9,7 @@ fesca wake: power-down release, then two windows at 100 pA
 .param ipd=0 isen=100p windows=2 tlate=0
 isense snode 0 pwl(0 {ipd} {trel} {ipd} {trel+1n} {isen})
 vcen cen_s 0 {vdd}
+vrange range_s 0 0
 
 .save v(vout) v(ready) v(vdd) v(pd) v(xdut.mrst)
 .csparam tstop={trel+154u+(windows-1)*frame+10.05m+tlate}

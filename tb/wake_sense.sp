@@ -24,6 +24,7 @@ cfind_g find_g 0 1p
 cfind_d find_d 0 1n
 
 vcen cen_s 0 {vdd}
+vrange range_s 0 0
 
 .save v(vout) v(ready) v(vdd) v(pd) v(xdut.mrst) v(snode) v(domain_g) v(find_d) i(vdomain)
 .csparam tstop={trel+154u+frame+10.05m}

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -10,14 +11,31 @@ spec.loader.exec_module(netlist)
 
 CELLS = {"sg13g2_inv_1", "sg13g2_or4_1", "sg13g2_dfrbpq_1"}
 TEXT = (Path(__file__).parent / "cases" / "flow_seq.cdl").read_text()
+HEADER = ".SUBCKT fesca_seq cancel_en clk inj_en main_rst range range_hi\n+ ready rep_rst rst_n VDD VSS"
 
 
 def test_ports_in_module_order_and_bus_bits_renamed():
     lines = netlist.convert(TEXT, CELLS)
-    assert lines[0] == ".subckt fesca_seq clk rst_n cancel_en main_rst rep_rst inj_en ready VDD VSS"
+    assert lines[0] == ".subckt fesca_seq clk rst_n cancel_en range main_rst rep_rst inj_en ready range_hi VDD VSS"
     assert lines[2] == "X_067_ _020_ count_1 count_0 count_5 count_6 VDD VSS sg13g2_or4_1"
     assert lines[3].split()[1] == "count_0"
+    assert lines[4].split()[1] == "range_hi"
     assert lines[-1] == ".ends fesca_seq"
+
+
+def test_ports_follow_the_rtl():
+    text = (ROOT / "rtl" / "fesca_seq.sv").read_text()
+    header = text[text.index("module fesca_seq"):text.index(");")]
+    ports = re.findall(r"^\s*(?:input|output)\s+logic\s+(\w+)", header, re.M)
+    assert ports + ["VDD", "VSS"] == netlist.PORTS
+
+
+def test_ports_follow_the_sequencer_decks():
+    for deck in ("supply.sp", "rail_dip.sp"):
+        text = (ROOT / "tb" / deck).read_text()
+        instance = next(line.split() for line in text.splitlines() if line.startswith("xseq "))
+        assert instance[-1] == "fesca_seq"
+        assert len(instance) == len(netlist.PORTS) + 2
 
 
 def test_unknown_master_fails():
@@ -25,9 +43,28 @@ def test_unknown_master_fails():
         netlist.convert(TEXT, CELLS - {"sg13g2_or4_1"})
 
 
-def test_missing_port_fails():
+def with_ports(ports):
+    text = TEXT.replace(HEADER, ".SUBCKT fesca_seq " + " ".join(ports))
+    assert text != TEXT
+    return text
+
+
+@pytest.mark.parametrize("port", ["rst_n", "range", "range_hi", "VSS"])
+def test_missing_port_fails(port):
+    ports = [name for name in netlist.PORTS if name != port]
     with pytest.raises(ValueError, match="ports"):
-        netlist.convert(TEXT.replace("+ rst_n VDD VSS", "+ VDD VSS"), CELLS)
+        netlist.convert(with_ports(ports), CELLS)
+
+
+def test_ports_without_the_second_range_fail():
+    ports = ["cancel_en", "clk", "inj_en", "main_rst", "ready", "rep_rst", "rst_n", "VDD", "VSS"]
+    with pytest.raises(ValueError, match="ports"):
+        netlist.convert(with_ports(ports), CELLS)
+
+
+def test_ports_in_any_order_are_taken():
+    lines = netlist.convert(with_ports(reversed(netlist.PORTS)), CELLS)
+    assert lines[0] == ".subckt fesca_seq " + " ".join(netlist.PORTS)
 
 
 def test_truncated_netlist_fails():
