@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
 BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
-.PHONY: all rtl layout flow chain sequencer records plots offset stretch check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings phases sense clean
+.PHONY: all rtl layout flow chain sequencer records plots offset stretch check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings phases sense range clean
 
 all: chain
 
@@ -84,6 +84,13 @@ stretch: rtl layout
 	  ! grep -qiE 'aborted|too small|^error' $$log || { echo "the run failed, see $$log" >&2; exit 1; }; \
 	  grep -E '^(Transient (timepoints|iterations|analysis time)|Accepted timepoints|Rejected timepoints|Matrix load time)' $$log; \
 	} > doc/runs/stretch.txt
+
+# the second range's chain at every corner, the transfer curve of the datasheet's plot
+range: rtl layout
+	set -o pipefail; { for corner in $(CORNERS); do \
+	    echo "$$ signoff sim $(CONFIG) chain_hi --corner $$corner"; \
+	    $(SIGNOFF) sim $(CONFIG) chain_hi --corner $$corner --out build/range/$$corner || exit 1; \
+	  done; } | tee doc/runs/chain_hi.txt
 
 # the datasheet's plots, from the records, the typical chain run of `make` and the layout
 plots:

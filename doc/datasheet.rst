@@ -5,7 +5,8 @@ FESCA is a hard macro for IHP SG13G2 that measures the leakage of a switched-off
 device sinks 0 to 100 pA from the summing node ``iin``, and a two-stage Miller OTA integrates that current on a
 2 pF ``cap_cmim`` (Cf) for a 10 ms window. ``vout`` starts each window at ``vcm`` (0.3 V) and rises by 5 mV per
 pA, so a full-scale current gives a 0.5 V step for the chip's ADC, which samples ``vout`` on the rising edge of
-``ready``. There is no trim.
+``ready``. There is no trim. A second range for microamp domains, selected by the ``range`` pin, takes 0 to
+10 nA: an 8 pF range capacitor (Cr) joins Cf and the window is 0.5 ms, so the full-scale step is again 0.5 V.
 
 Every current into ``iin`` other than the sense current is an error. The largest are the leakage of the reset
 switch across Cf and the gate tunnelling current of the OTA's input device. A replica transmission gate joins a
@@ -27,6 +28,7 @@ Block diagram
    iin o----+------------(-) fesca_ota (+)----+-------------o vout --> ADC, 1 pF
             |                                 |
             +----------- Cf 2 pF -------------+
+            +- iin switch - Cr 8 pF - y gate -+   second range, plates clamped to vcm in the first
             +----------- main gate -----------+
             |                                 |
             |     vrep --- replica gate ------+
@@ -35,7 +37,7 @@ Block diagram
             +--> error amplifier --> injectors: sink and source halves into iin and vrep
                                                   (fesca_core, drawn)
    ibias o--> fesca_bias --> OTA and core currents, off in power-down
-   clk, pd, cancel_en o--> fesca_ctrl <--> fesca_seq (sequencer on vdd_seq) --> switch drives, ready o
+   clk, pd, cancel_en, range o--> fesca_ctrl <--> fesca_seq (sequencer on vdd_seq) --> switch drives, ready o
 
 .. list-table::
    :header-rows: 1
@@ -46,14 +48,15 @@ Block diagram
    * - ``fesca_ota``
      - two-stage Miller OTA, PMOS input pair in ``sg13_lv``, 450 nA
    * - ``fesca_core``
-     - main and replica gates, Cf, Crep, OTA-input dummy, error amplifier and injectors, drawn in common centroid
+     - main and replica gates, Cf, Crep, OTA-input dummy, error amplifier and injectors, drawn in common centroid,
+       and the second range's Cr with its T-switch
    * - ``fesca_bias``
      - mirrors from the 100 nA ``ibias``, off in power-down
    * - ``fesca_ctrl``
      - pad buffers, reset synchroniser on ``vdd``, header of the sequencer rail ``vdd_seq``, isolation, gate
        drivers and the ``vout`` pull-down, all thick-oxide devices
    * - ``fesca_seq``
-     - sequencer in ``sg13g2_stdcell`` on ``vdd_seq``, 15 flops
+     - sequencer in ``sg13g2_stdcell`` on ``vdd_seq``, 18 flops
 
 Ports
 -----
@@ -77,7 +80,7 @@ Ports
    * - ``iin``
      - analog input
      - held at ``vcm``
-     - summing node; the sense device sinks 0 to 100 pA
+     - summing node; the sense device sinks 0 to 100 pA, or 0 to 10 nA in the second range
    * - ``vcm``
      - analog input
      - 0.3 V
@@ -98,6 +101,10 @@ Ports
      - digital input
      - CMOS
      - 1 in use; 0 parks the injectors and opens the loop; taken only while both gates are closed
+   * - ``range``
+     - digital input
+     - CMOS
+     - 0 first range, 1 second range; taken only while both gates are closed; power-down selects the first range
    * - ``vout``
      - analog output
      - 0.3 to 0.86 V
@@ -126,10 +133,14 @@ Operating conditions
      - 0
      - 27
      - 70
-   * - sense current (pA)
+   * - sense current, first range (pA)
      - 0
      -
      - 100
+   * - sense current, second range (nA)
+     - 0
+     -
+     - 10
    * - sense source capacitance (pF)
      -
      - 2
@@ -190,7 +201,7 @@ The sequencer counts ``clk`` cycles of 20 us. Every output changes on a rising e
      - enabled
      - 0
    * - integrate
-     - 500
+     - 500, or 25 in the second range
      - open
      - open
      - enabled
@@ -213,6 +224,14 @@ A frame is 505 cycles (10.10 ms). The window runs from the main gate's opening e
 linear range while the main gate still holds ``iin``. ``cancel_en`` passes a two-flop synchroniser and changes the
 injector enable only on a clock edge that both starts and ends with both gates closed, because a change with the
 replica gate open would move Crep's charge into ``iin``.
+
+In the second range a frame is 30 cycles (0.60 ms) and the window 25 cycles (0.500 ms). ``range`` passes its own
+two-flop synchroniser into a range flop, which loads on the same closed-to-closed edges as the injector enable:
+the 4 wake edges after the release and the one edge in each reset state. The range flop drives the range switches
+and selects the count loaded at the acquire-to-integrate edge, so a window never changes range and its length
+always matches its capacitor. A change of ``range`` takes effect in the first window whose reset state begins at
+least two clock edges after the change. Power-down clears the flop, so the macro wakes in the first range until
+the wake edges load ``range``.
 
 Wake-up
 -------
@@ -396,17 +415,21 @@ Layout of the cancellation core
 .. image:: img/fesca_core_layout.png
    :alt: layout of fesca_core
 
-The core is drawn by ``layout/fesca_core.py`` from the kit's PCells and measures 178 by 54 um. The main and
-replica gates are two 0.15 um fingers each, every finger on its own diffusion, in dummy A B B A dummy rows with the
-end dummies on the rails. The injector halves and the error amplifier's input pair and mirror are A B B A, and Cf
-and Crep sit right of the Metal4 spines, reached on Metal5. The kit's DRC deck finds no error, LVS matches, and
-every bench simulates the extracted netlist (capacitance only).
+The core is drawn by ``layout/fesca_core.py`` from the kit's PCells and measures 294.4 by 58.6 um (17255 um2).
+The device rows with their channels and spines take 51 % of it, Cf and Crep 13 % and the second range's Cr 36 %.
+The main and replica gates are two 0.15 um fingers each, every finger on its own diffusion, in dummy A B B A dummy
+rows with the end dummies on the rails. The injector halves and the error amplifier's input pair and mirror are
+A B B A, and Cf and Crep sit right of the Metal4 spines, reached on Metal5. The second range's ``iin`` switch and
+its ``vrep`` dummy are thick-oxide devices side by side in the middle of the injector sink group, in the same
+orientation and each on its own diffusion, so ``iin`` and ``vrep`` carry equal junctions. Cr is two 51.6 um
+squares of ``cap_cmim`` at the right end. The kit's DRC deck finds no error, LVS matches, and every bench
+simulates the extracted netlist (capacitance only).
 
 Sequencer
 ---------
 
 The sequencer is synthesised from ``rtl/fesca_seq.sv`` and routed by the kit's stock OpenROAD flow. It has
-15 flops in 83 cells on a 100 by 100 um core. At 50 kHz setup slack is large, and hold is met with 0.13 ns
+18 flops in 96 cells on a 100 by 100 um core. At 50 kHz setup slack is large, and hold is met with 0.13 ns
 to spare at the fast corner. In power-down its rail ``vdd_seq`` is off. The rail is switched by a header in
 ``fesca_ctrl`` and held through each clock edge by 14 pF of ``cap_cmim`` over the sequencer's rows. It dips by
 54, 43 and 73 mV at typical, slow and fast at the window's start, where the count loads (``rail_dip`` bench in

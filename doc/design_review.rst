@@ -232,6 +232,33 @@ reduced to its smallest failing case. Findings 22 to 24 concern the second range
        clock written as a PWL source, ``vntol`` and ``abstol`` set for the macro and 14 pF on the rail, the
        ``supply`` bench runs without the tie.
      - ``supply`` bench without the tie (rows ``iactive``, ``ipd``); ``rail_dip`` (row ``rail_dip``).
+   * - 22
+     - In the second range the ``iin`` switch is on with about 1 V across its gate, and an lv gate would tunnel tens
+       of pA into ``iin`` (1 to 4 mV over 0.5 ms on 10 pF). The ``y`` gate's resistance R delays Cr's charge, which
+       reads as (Cr / (Cf + Cr))\ :sup:`2` times the sense current times R.
+     - high
+     - The ``iin`` switch is a thick-oxide NMOS of 1/0.45 um, 88 kOhm at ss, 1.08 V and 0 C, and the ``y`` gate an
+       lv transmission gate of 2 and 4 um, at most 31 kOhm from 0.3 to 0.86 V there. The model carries the range
+       circuit's own current into ``iin``, the series resistance and the ramp's lag.
+     - Row ``model_agreement_hi`` (``error_hi_mv``) at every corner; ``make inventory`` prints the range circuit's
+       current into ``iin`` in each range and the ``vrep`` dummy's (``doc/runs/inventory.txt``).
+   * - 23
+     - A change of ``range`` that reaches the synchroniser after the range flop's last loading edge would
+       integrate the second range's count on 2 pF (1.25 V at 5 nA, into the rail) or the first range's count on
+       10 pF, if the count followed the synchroniser.
+     - high
+     - The count loaded at the acquire-to-integrate edge is selected by the range flop alone, which loads only on
+       edges that start and end with both gates closed.
+     - ``sequencer`` bench (row ``logic_failures``): directed changes of ``range`` in every cycle of reset,
+       acquire, sample and wake and in the last integrate cycle, in both directions, and at random, with the
+       reference model taking the window length from its own range flop.
+   * - 24
+     - ``range_change`` at more than one corner would cost about 13 CPU minutes a corner and break the two-core
+       time.
+     - medium
+     - ``range_change`` runs at typical alone, as one run: wake, a first-range reference window, two second-range
+       windows and the first first-range window after the change.
+     - The two-core time of ``.ci/run`` in the README.
    * - 25
      - The whole macro stopped with "timestep too small" at fast at 62.0 us with 100 pA through power-down and
        ``pd`` released on a rising edge, and at slow at 22.007 and 14.66 us before ``pd`` fell. The decks passed

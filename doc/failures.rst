@@ -318,3 +318,29 @@ changes of the tolerances, so the cause is not settled. A real sense device does
 ground: with the kit's NMOS as the sense device its current stops in power-down, its drain sits 0.4 uV above
 ground at slow, and the run goes through (``make sense``). The ``wake`` bench therefore keeps the sense current
 starting at the release, and the stop stands in ``signoff/pending``.
+
+Spacing of the range capacitor's bottom plate
+---------------------------------------------
+
+The first DRC run of the drawn range circuit found one M5.f error, the ``ry`` Metal5 wire 0.55 um from Crep's
+plate. The wire moved up by 0.2 um, and the next run was clean.
+
+Model of the second range
+-------------------------
+
+The model's first second-range cut took the gain from Cf plus Cr, the range circuit's own current and the series
+resistance of the range path, and still read 0.3 to 0.6 mV under the transistors at 5 nA. While the OTA follows a
+500 V/s ramp, ``iin`` stands about 0.34 mV (typical) under its level at rest, and the sense node's 2 pF gives part
+of that charge back to the window. In the first range the same ramp is a fiftieth as steep and the term is tens of
+microvolts. The model now carries it as the sense current times a lag resistance taken from the same short run
+as Cr, and ``error_hi_mv`` is about 0.1 mV at every corner.
+
+Planted fault in the range circuit
+----------------------------------
+
+The first planted slip drew the x clamp's drain on ``iin``. In the first range that ties ``iin`` to ``vcm``
+through the clamp's channel, and the ``noise`` bench's operating point then failed at slow, so the row was caught
+by a run that gave no value rather than by its figure. The planted slip is now the iin switch and the x clamp on
+each other's phase, which hangs Cr from ``iin`` to ``vcm`` in the first range. The noise row reads 0.2015 pA at
+typical and 0.2089 pA at slow against its 0.2 pA limit (``tests/faults/range_gate_phase.patch``, hand runs of
+the patched copy). The margin is small, because the OTA's own noise sets most of the row.

@@ -1,8 +1,9 @@
 """The datasheet's plots, written to doc/img.
 
-Reads the model's records (doc/runs/model_records.txt, from `make records`) and
-the typical chain run that `make` leaves under build/signoff. Exits non-zero
-when an input is missing or unreadable.
+Reads the model's records (doc/runs/model_records.txt, from `make records`), the
+second range's chain runs (doc/runs/chain_hi.txt, from `make range`) and the
+typical chain run that `make` leaves under build/signoff. Exits non-zero when an
+input is missing or unreadable.
 """
 
 import sys
@@ -20,6 +21,7 @@ sys.path.insert(0, str(ROOT))
 from fesca_meas.waves import WaveError, read_table  # noqa: E402
 
 RECORDS = ROOT / "doc/runs/model_records.txt"
+CHAIN_HI = ROOT / "doc/runs/chain_hi.txt"
 CHAIN = ROOT / "build/signoff/fesca.sim.chain/spec/chain/typical/chain.dat"
 IMAGES = ROOT / "doc/img"
 CORNERS = ("typical", "slow", "fast")
@@ -80,6 +82,49 @@ def transfer(found):
     save(fig, "transfer.png")
 
 
+def read_chain_hi(path):
+    """Sense current (nA) and step (V) of each chain_hi window, by corner."""
+    if not path.is_file():
+        raise WaveError(f"no {path.name}; run make range")
+    found = {}
+    for line in path.read_text().splitlines():
+        head, _, figures = line.partition(": ")
+        words = head.split()
+        if len(words) != 2 or words[0] != "chain_hi" or words[1] not in CORNERS:
+            continue
+        points = []
+        for item in figures.split(", "):
+            name, _, value = item.partition("=")
+            if name.startswith("step_") and name.endswith("pa_v") and name != "step_fs_v":
+                try:
+                    points.append((float(name[5:-4]) * 1e-3, float(value)))
+                except ValueError:
+                    raise WaveError(f"unreadable chain_hi figure: {item}") from None
+        found[words[1]] = sorted(points)
+    for corner in CORNERS:
+        if len(found.get(corner, [])) != 5:
+            raise WaveError(f"no five chain_hi steps for {corner}")
+    return found
+
+
+def transfer_hi(found):
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    for corner in CORNERS:
+        current, step = (np.array(values) for values in zip(*found[corner]))
+        line = step[0] + (current - current[0]) * (step[-1] - step[0]) / (current[-1] - current[0])
+        inl = (step - line) / (step[-1] - step[0]) * 100
+        top.plot(current, step, "o-", ms=3, color=COLOURS[corner], label=corner)
+        bottom.plot(current, inl, "o-", ms=3, color=COLOURS[corner], label=corner)
+    top.set_ylabel("step, vout - vcm (V)")
+    bottom.set_ylabel("INL (% of full scale)")
+    bottom.set_xlabel("sense current (nA)")
+    for ax in (top, bottom):
+        ax.grid(True, alpha=0.3)
+    top.legend()
+    top.set_title("Second range, 0.5 ms window (chain_hi, transistors)")
+    save(fig, "transfer_hi.png")
+
+
 def residual(found):
     fig, ax = figure()
     styles = {1.08: ":", 1.2: "-", 1.32: "--"}
@@ -132,6 +177,7 @@ def main():
     try:
         found = read_records(RECORDS)
         transfer(found)
+        transfer_hi(read_chain_hi(CHAIN_HI))
         residual(found)
         noise(found)
         wake()

@@ -16,7 +16,7 @@ vrange range_s 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u $&tstop
+tran 1u $&tstop 0 5u
 linearize v(vout) v(ready) v(vdd)
 wrdata chain.dat v(vout) v(ready) v(vdd)
 .endc

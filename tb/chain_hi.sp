@@ -16,7 +16,7 @@ vrange range_s 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u $&tstop
+tran 1u $&tstop 0 5u
 linearize v(vout) v(ready) v(vdd)
 wrdata chain_hi.dat v(vout) v(ready) v(vdd)
 .endc

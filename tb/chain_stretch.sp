@@ -7,7 +7,7 @@ vrange range_s 0 0
 
 .save v(vout) v(ready)
 .control
-tran 1u 1m
+tran 1u 1m 0 5u
 rusage time tranpoints accept rejected traniter trantime loadtime
 .endc
 .end

@@ -5,7 +5,9 @@
 * pd falls at trel (28 us) while clk is high, which is the synchroniser's first edge, so rstn_seq
 * rises at the next rising edge (42 us). Wake and acquire take 5 and 2 cycles of 20 us, so the
 * first window opens at t0 for that release. A frame is 505 cycles.
-* A second-range frame is 30 cycles.
+* A second-range frame is 30 cycles. The decks that include it bound the step at 5 us, not at the
+* 1 us print step, because most steps between clock edges are spent at the bound. At typical that
+* takes a tenth off a chain and moves its steps by at most 10 uV.
 .param trel=28u t0=182u frame=10.1m frame_hi=0.6m
 
 vsup vdd 0 {vdd}

@@ -15,7 +15,7 @@ vrange range_s 0 pwl(0 0 {t0+5m} 0 {t0+5m+5n} {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u $&tstop
+tran 1u $&tstop 0 5u
 linearize v(vout) v(ready) v(vdd)
 wrdata range_change.dat v(vout) v(ready) v(vdd)
 .endc

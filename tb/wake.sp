@@ -16,7 +16,7 @@ vrange range_s 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u $&tstop
+tran 1u $&tstop 0 5u
 linearize v(vout) v(ready) v(vdd) v(pd) v(xdut.mrst)
 wrdata wake.dat v(vout) v(xdut.mrst) v(ready) v(pd) v(vdd)
 .endc

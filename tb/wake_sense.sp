@@ -32,7 +32,7 @@ vrange range_s 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u $&tstop
+tran 1u $&tstop 0 5u
 
 * gate level and the servo's drain
 meas tran gate_v find v(domain_g) at=0

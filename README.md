@@ -3,7 +3,9 @@
 FESCA is a hard macro for IHP SG13G2 that measures the leakage of a switched-off power domain. A scaled sense
 device sinks 0 to 100 pA from the summing node `iin`, and a two-stage Miller OTA integrates that current on a
 2 pF `cap_cmim` (Cf) for a 10 ms window. The output `vout` rises from 0.3 V by up to 0.5 V, and the chip's ADC
-samples it on the rising edge of `ready`.
+samples it on the rising edge of `ready`. A second range, selected by the `range` pin, takes 0 to 10 nA for
+microamp domains: an 8 pF range capacitor (Cr) joins Cf, and the window is 0.5 ms, so the full-scale step is
+again 0.5 V.
 
 Every other current into `iin` is an error, and the largest are the reset switch's leakage and the OTA input's
 gate tunnelling current. FESCA cancels them with a replica switch. A replica transmission gate joins a 0.15 pF
@@ -19,6 +21,7 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
    iin o----+------------(-) fesca_ota (+)----+-------------o vout --> ADC, 1 pF
             |                                 |
             +----------- Cf 2 pF -------------+
+            +- iin switch - Cr 8 pF - y gate -+   second range, plates clamped to vcm in the first
             +----------- main gate -----------+
             |                                 |
             |     vrep --- replica gate ------+
@@ -27,7 +30,7 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
             +--> error amplifier --> injectors: sink and source halves into iin and vrep
                                                   (fesca_core)
    ibias o--> fesca_bias --> OTA and core currents, off in power-down
-   clk, pd, cancel_en o--> fesca_ctrl <--> fesca_seq (sequencer) --> switch drives, ready o
+   clk, pd, cancel_en, range o--> fesca_ctrl <--> fesca_seq (sequencer) --> switch drives, ready o
 ```
 
 ## Blocks
@@ -36,13 +39,13 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 |---|---|---|
 | `fesca` | `ip/fesca.sp` | top level: `fesca_analog` (the analog blocks, control and wire loads) with the sequencer co-simulated through `d_cosim` |
 | `fesca_ota` | `ip/fesca_ota.sp` | two-stage Miller OTA, PMOS input pair in `sg13_lv`, 450 nA |
-| `fesca_core` | `ip/fesca_core.sp` | main and replica gates, Cf, Crep, OTA-input dummy, error amplifier, injectors |
+| `fesca_core` | `ip/fesca_core.sp` | main and replica gates, Cf, Crep, OTA-input dummy, error amplifier, injectors, range capacitor Cr and its T-switch |
 | `fesca_tgate` | `ip/fesca_tgate.sp` | transmission gate, used twice |
 | `fesca_erramp` | `ip/fesca_erramp.sp` | five-transistor PMOS-input error amplifier, 10 nA |
 | `fesca_injector` | `ip/fesca_injector.sp` | class-B injectors with separate sink and source drives |
 | `fesca_bias` | `ip/fesca_bias.sp` | mirrors from the 100 nA `ibias`, power-down gating |
 | `fesca_ctrl` | `ip/fesca_ctrl.sp` | pad buffers, reset synchroniser, sequencer rail header, isolation, drivers, `vout` pull-down |
-| `fesca_seq` | `rtl/fesca_seq.sv` | sequencer: wake, acquire, 500-cycle integrate, sample, reset; routed by `flow/run.sh` |
+| `fesca_seq` | `rtl/fesca_seq.sv` | sequencer: wake, acquire, integrate of 500 or 25 cycles, sample, reset; routed by `flow/run.sh` |
 
 ## Ports
 
@@ -50,12 +53,13 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 |---|---|---|---|
 | `vdd` | supply | 1.08 to 1.32 V | the only supply; `pd` must be high while it ramps |
 | `vss` | ground | 0 V | |
-| `iin` | analog input | held at `vcm` | summing node; the sense device sinks 0 to 100 pA |
+| `iin` | analog input | held at `vcm` | summing node; the sense device sinks 0 to 100 pA, or 0 to 10 nA in the second range |
 | `vcm` | analog input | 0.3 V | OTA reference, gate load only |
 | `ibias` | analog input | 0.1 to 0.25 V | 100 nA into an NMOS diode |
 | `clk` | digital input | CMOS | 50 kHz sequencer clock |
 | `pd` | digital input | CMOS | power-down, high active, asynchronous |
 | `cancel_en` | digital input | CMOS | 1 in use; 0 parks the injectors (loop open); taken only while both gates are closed |
+| `range` | digital input | CMOS | 0 first range, 1 second range; taken only while both gates are closed; power-down selects the first range |
 | `vout` | analog output | 0.3 to 0.86 V | into the ADC's 1 pF sampling switch; pulled to `vss` in power-down |
 | `ready` | digital output | CMOS | high for one cycle at each window end; low in power-down |
 
@@ -176,15 +180,22 @@ OTA's gain against `vout`, which is the likely part of the difference.
 ## Sequencer
 
 The sequencer runs at 50 kHz. A frame is acquire 2, integrate 500, sample 1 and reset 2 cycles (505 cycles, 10.10
-ms), and after power-down the two synchroniser edges in `fesca_ctrl` and 5 wake cycles come first. The choice of
+ms), or 30 cycles (0.60 ms) with 25 integrate cycles in the second range, and after power-down the two
+synchroniser edges in `fesca_ctrl` and 5 wake cycles come first. The choice of
 the clock rate is recorded in `doc/design_review.rst`.
 
-`rtl/fesca_seq.sv` has 15 flops: a 9-bit count, the two gate drives, `ready`, the injector enable and two
-synchroniser stages for `cancel_en`. `tb/fesca_seq_tb.sv` checks it in Icarus against a reference model that
-counts clock edges since `pd` fell and places each cycle in the frame by arithmetic. The stimulus asserts `pd` in
-every state, changes `cancel_en` in every state and at random, and runs back-to-back frames, and every output is
-compared at every clock. `tb/fesca_seq_reset_tb.sv` starts the sequencer from unknown registers and from eight
-random register states, and counts the output samples that are X or Z after the reset. `tb/sequencer.sh` runs
+`rtl/fesca_seq.sv` has 18 flops: a 9-bit count, the two gate drives, `ready`, the injector enable, the range flop
+`range_hi` and two synchroniser stages each for `cancel_en` and `range`. The range flop loads only on edges that
+start and end with both gates closed, and the integrate count is chosen by the range flop, never by the
+synchroniser. `tb/fesca_seq_tb.sv` checks it in Icarus against a reference model that steps through the frame and
+models the synchronisers and the range flop, taking each window's length from its own range flop. The stimulus
+asserts `pd` in every state, changes `cancel_en` and `range` in every state and at random, places a change of
+`range` in each wake, reset and acquire cycle, in the sample cycle and in the last integrate cycle, in both
+directions, and runs back-to-back frames, and every output, `range_hi` included, is compared at every clock. It
+fails unless both ranges ran windows and some window saw the synchroniser differ from the range flop at the
+acquire edge. `tb/fesca_seq_reset_tb.sv` starts the sequencer from unknown registers and from eight random
+register states with `range` at X, 0 and 1, and counts the output samples that are X or Z after the reset, and
+any synchroniser or range flop that is not cleared. `tb/sequencer.sh` runs
 both as the `sequencer` bench.
 
 `flow/run.sh` takes `fesca_seq` through the kit's stock OpenROAD flow (platform `ihp-sg13g2`, `sg13g2_stdcell`) into
@@ -231,9 +242,19 @@ The routed sequencer's figures below come from `make flow` and the `flow` bench 
 ## Layout
 
 The cancellation core is drawn by `layout/fesca_core.py` from the kit's PCells, and `make layout` writes
-`build/gds/fesca_core.gds` and the picture below. It measures 178 by 54 um (9565 um2), and the extraction gives
-443.7 fF of wiring capacitance (`signoff run signoff/fesca_core.toml`). Four device rows, each with a Metal3
-routing channel under it, sit left of Metal4 spines, and Cf and Crep sit right of them.
+`build/gds/fesca_core.gds` and the picture below. It measures 294.4 by 58.6 um (17255 um2, `fesca_core.area_um2`),
+and the extraction gives 597.6 fF of wiring capacitance (`signoff run signoff/fesca_core.toml` on ff3aa91). Four
+device rows, each with a Metal3 routing channel under it, sit left of Metal4 spines, Cf and Crep sit right of
+them, and the second range's Cr, as two 51.6 um squares, stands at the right end.
+
+| Part | Width (um) | Area (um2) | Share |
+|---|---|---|---|
+| device rows, channels and spines | 149.2 | 8747 | 51 % |
+| Cf and Crep | 37.7 | 2207 | 13 % |
+| Cr, with its gap | 107.5 | 6300 | 36 % |
+
+The MIM plates cover 6754 um2 (Cf 1329, Crep 99 and Cr 5325 um2), 39 % of the core. The rows still carry long
+Metal3 channels, and rows that abut and share their rails would roughly halve the device area.
 
 ![fesca_core layout](doc/img/fesca_core_layout.png)
 
@@ -245,6 +266,9 @@ routing channel under it, sit left of Metal4 spines, and Cf and Crep sit right o
 | error amplifier | input pair A B B A in its own well on `tail`, mirror load A B B A |
 | OTA-input dummy | its own well on `dummys` |
 | Cf, Crep | `cap_cmim`, top plate on `iin` and on `vrep` |
+| range switch and its dummy | thick-oxide NMOS, `iin` switch and `vrep` dummy side by side in the middle of the injector sink group, same orientation, each on its own diffusion between tied-off thick dummies, so `iin` and `vrep` carry equal junctions (0.34 um2, 2.68 um) |
+| clamps, `vout` gate | thick-oxide clamps and the gate's NMOS at the right of the NMOS row, its PMOS as eight fingers at the end of the first PMOS row |
+| Cr | two 51.6 um squares of `cap_cmim`, top plate on `rx`, bottom plate on `ry` |
 
 The kit's DRC deck finds no error and LVS matches. Every bench of `signoff/fesca.toml` simulates the extracted
 core. Extraction leaves 4.6 fF between `iin` and `vout` and 0.4 fF between `vout` and `vrep`.
@@ -356,7 +380,8 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make stretch` | the first 1 ms of `chain` at typical with ngspice's time points, iterations and CPU time (`doc/runs/stretch.txt`) |
 | `make phases` | `pd` released at eight phases of the clock and a runt point on the `wake` and `rail_dip` benches at three corners, and `pd` pulses on `rail_dip` (`doc/runs/phases.txt`) |
 | `make sense` | the `wake` bench with the kit's NMOS as the sense device at three corners (`doc/runs/sense.txt`) |
-| `make plots` | the datasheet's plots in `doc/img`, from the records and the typical `chain` run of `make`; installs matplotlib |
+| `make range` | the second range's `chain_hi` bench at three corners, the transfer curve of the datasheet (`doc/runs/chain_hi.txt`) |
+| `make plots` | the datasheet's plots in `doc/img`, from the records, `doc/runs/chain_hi.txt` and the typical `chain` run of `make`; installs matplotlib |
 
 The project needs ngspice 45 with `d_cosim` and Icarus Verilog (`ivlng`), KLayout, Magic and Netgen, OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3 with NumPy and pytest, and `signoff`, the sign-off tool. `signoff run` runs every bench at the corners
