@@ -85,11 +85,15 @@ stretch: rtl layout
 	  grep -E '^(Transient (timepoints|iterations|analysis time)|Accepted timepoints|Rejected timepoints|Matrix load time)' $$log; \
 	} > doc/runs/stretch.txt
 
-# the second range's chain at every corner, the transfer curve of the datasheet's plot
+# the second range's chain at every corner, the transfer curve of the datasheet's plot. The row at
+# typical alone reads as missed at the other corners, so the exit status is not used and each
+# corner's figures must be in its output instead.
 range: rtl layout
 	set -o pipefail; { for corner in $(CORNERS); do \
 	    echo "$$ signoff sim $(CONFIG) chain_hi --corner $$corner"; \
-	    $(SIGNOFF) sim $(CONFIG) chain_hi --corner $$corner --out build/range/$$corner || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) chain_hi --corner $$corner --out build/range/$$corner > build/range.$$corner.log 2>&1; \
+	    cat build/range.$$corner.log; \
+	    grep -q "^chain_hi $$corner: .*step_fs_v=" build/range.$$corner.log || { echo "no chain_hi figures at $$corner" >&2; exit 1; }; \
 	  done; } | tee doc/runs/chain_hi.txt
 
 # the datasheet's plots, from the records, the typical chain run of `make` and the layout

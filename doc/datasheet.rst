@@ -241,7 +241,7 @@ injectors are parked and ``vout`` is pulled to ``vss``. Two synchroniser flops o
 with their clock gated, and hold every sequencer flop in reset and every isolated output at its power-down value.
 When ``pd`` falls they release the sequencer two ``clk`` edges later, where the first edge is the release itself
 if ``clk`` is high then. After 5 wake cycles with both gates closed, 2 acquire cycles follow and the first window
-starts, 150 to 170 us after ``pd`` falls. At slow the first window at 100 pA lands within 0.0039 % of
+starts, 150 to 170 us after ``pd`` falls. At slow the first window at 100 pA lands within 0.0036 % of
 full scale of a settled one (see the table of results).
 
 A real leaking domain stops conducting in power-down, because ``iin`` is held at ground. With the kit's lv NMOS
@@ -254,15 +254,15 @@ source (``make sense``, ``doc/runs/sense.txt``, extracted core with the other bl
    :alt: vout and ready from power-up through the first two windows
 
 The figure shows ``vout`` and ``ready`` of the ``chain`` bench at typical from power-up, from ``signoff sim
-signoff/fesca.toml chain --corner typical`` at commit b677014 (the extracted core, with the OTA, bias and control blocks as schematics and the sequencer
+signoff/fesca.toml chain --corner typical`` at commit 239e584 (the extracted core with the range circuit, with the OTA, bias and control blocks as schematics and the sequencer
 co-simulated), plotted by ``make plots``. The first window integrates 0 pA and the second 25 pA.
 
 Results
 -------
 
-Unless named otherwise, every figure comes from ``signoff run signoff/fesca.toml`` in the CI run of commit
-a1011e2. The benches hold the extracted netlist of the drawn core with the OTA, bias and control blocks as
-schematics, and every analog block is transistors. The residual leakage row is the specification's at fast,
+Unless named otherwise, every figure comes from ``signoff run signoff/fesca.toml`` at commit 239e584. The
+benches hold the extracted netlist of the drawn core, the range circuit included, with the OTA, bias and control
+blocks as schematics, and every analog block is transistors. The residual leakage row is the specification's at fast,
 1.32 V and 70 C, the supply rows at typical and the wake-up rows at slow, 1.08 V and 0 C.
 
 .. list-table::
@@ -283,37 +283,37 @@ schematics, and every analog block is transistors. The residual leakage row is t
      - extracted core, ``chain``
    * - INL over 0 to 100 pA, endpoint line (% of full scale)
      - at most 0.5
-     - 0.0026
+     - 0.0018
      - 0.0019
-     - 0.0053
+     - 0.0063
      - extracted core, ``chain``
    * - Residual input-referred leakage, mean and 3 sigma of 30 mismatch samples (pA)
      - -3 to 3 (stretch -1 to 1)
      -
      -
-     - -1.013 to 0.836
+     - -0.975 to 0.801
      - extracted core, ``leakage``
    * - Cancellation ratio, open-loop over residual leakage
      - at least 10
      -
      -
-     - 25.3
+     - 24.8
      - extracted core, ``cancel``
    * - Input-referred current noise over the window, estimate from ``.noise`` (pA rms)
      - at most 0.2
-     - 0.108
-     - 0.117
-     - 0.101
+     - 0.106
+     - 0.115
+     - 0.100
      - extracted core, ``noise``
    * - Supply current, active (uA)
      - at most 0.8
-     - 0.659
+     - 0.665
      -
      -
      - extracted core and routed sequencer, ``supply``
    * - Supply current, power-down (nA)
      - at most 5
-     - 0.779
+     - 0.783
      -
      -
      - extracted core and routed sequencer, ``supply``
@@ -326,26 +326,26 @@ schematics, and every analog block is transistors. The residual leakage row is t
    * - First window at 100 pA against the settled one (% of full scale)
      - at most 1
      -
-     - 0.0039
+     - 0.0036
      -
      - extracted core, ``wake``
    * - Integrator loop phase margin, worse phase (deg)
      - at least 45
-     - 83.4
-     - 95.5
-     - 68.9
+     - 83.3
+     - 95.3
+     - 68.7
      - extracted core, ``ota_loop``
    * - Cancellation loop phase margin (deg)
      - at least 45
-     - 96.4
-     - 93.3
-     - 92.3
+     - 93.2
+     - 92.5
+     - 90.6
      - extracted core, ``cancel_loop``
    * - Model against transistors, end-of-window output at 50 pA (mV)
      - at most 2
-     - 0.080
-     - 0.004
-     - 0.334
+     - 0.090
+     - 0.012
+     - 0.335
      - model and extracted core, ``model``
    * - Output offset at 0 pA, mean and sigma of 30 mismatch samples (mV)
      -
@@ -354,16 +354,16 @@ schematics, and every analog block is transistors. The residual leakage row is t
      -
      - extracted core, ``make offset``
 
-The sequencer passes its Icarus testbench with 0 mismatches over 5490 compared clock cycles and its reset test
+The sequencer passes its Icarus testbench with 0 mismatches over 8755 compared clock cycles and its reset test
 with 0 unknown outputs, and its routed layout has no routing or antenna violation, 999.7 ns of setup slack and
-0.131 ns of hold slack over the slow and fast corners with a 5 % derate (the same CI run). The residual rows on
-the extracted core in ``signoff/fesca_core.toml`` give the same -1.013 pA, and the core has no DRC error and
+0.130 ns of hold slack over the slow and fast corners with a 5 % derate (the same run). The residual rows on
+the extracted core in ``signoff/fesca_core.toml`` give the same -0.975 pA, and the core has no DRC error and
 matches LVS.
 
 The ``supply`` bench runs the routed sequencer on its rail behind the real header, with no tie, and the rail
-dips by at most 73 mV at the window's start (see Sequencer). Two conditions of these figures are open. The
-stretch goal of 1 pA residual leakage is missed by 0.013 pA, and a ``wake`` run at slow with an ideal 100 pA
-held through power-down stops in the simulator when ``pd`` is still high at 52 us (see Simulation).
+dips by at most 71 mV at the window's start (see Sequencer). The stretch goal of 1 pA residual leakage is met
+with -0.975 pA. One condition of these figures is open: a ``wake`` run at slow with an ideal 100 pA held through
+power-down stops in the simulator when ``pd`` is still high at 52 us (see Simulation).
 
 Transfer curve
 --------------
@@ -376,6 +376,84 @@ corners set the slope elsewhere (2.20 pF at slow and 1.81 pF at fast, from the m
 model's, in 5 pA steps (``make records``, ``doc/runs/model_records.txt``). The INL of the model is at most
 0.0011 % of full scale. On transistors the ``chain`` bench measures the step at 0, 25, 50, 75 and 100 pA, and its
 INL is given in the table of results.
+
+Second range
+------------
+
+With ``range`` high the macro measures 0 to 10 nA, which covers domains that leak up to about 10 uA with a
+sense device scaled about 1:1000. The range capacitor Cr (8.0 pF of ``cap_cmim`` at typical) joins Cf as a
+T-switch. A thick-oxide NMOS joins ``iin`` to Cr's top plate, a clamp holds that plate at ``vcm`` in the first
+range, and on the bottom plate a transmission gate joins ``vout`` and a second clamp holds ``vcm``. In the first
+range both plates sit at ``vcm``, so Cr holds no charge and loads nothing, and the ``iin`` switch has only the
+OTA's offset across it. Its junction on ``iin`` is matched by an equal dummy on ``vrep``. In the second range
+the gain is 1/(Cf + Cr), 50 mV per nA over the 0.5 ms window, and the cancellation loop runs as in the first
+range. The ``iin`` switch's own current and the series resistance of the range path are not cancelled. Both are
+small, because the switch has a thick oxide and the path is about 100 kOhm at slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 9 9 12 20
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Source
+   * - Full-scale step at 10 nA, ``vout - vcm`` sampled by the ADC (V)
+     - 0.49 to 0.51 typical, 0.43 to 0.58
+     - 0.4998
+     - 0.4550
+     - 0.5552
+     - extracted core, ``chain_hi``
+   * - INL over 0 to 10 nA, endpoint line (% of full scale)
+     - at most 0.5
+     - 0.0004
+     - 0.0184
+     - 0.0010
+     - extracted core, ``chain_hi``
+   * - First window after a change of range against a settled window (% of full scale)
+     - at most 1
+     - 0.0026
+     -
+     -
+     - extracted core, ``range_change``
+   * - Integrator loop phase margin in the second range, worse phase (deg)
+     - at least 45
+     - 82.7
+     - 95.0
+     - 68.2
+     - extracted core, ``ota_loop_hi``
+   * - Model against transistors, end-of-window output at 5 nA (mV)
+     - at most 2
+     - 0.093
+     - 0.126
+     - 0.096
+     - model and extracted core, ``model``
+   * - Current into ``iin`` from the range circuit, first range (fA)
+     -
+     - -0.19
+     - -0.07
+     - -0.89
+     - schematic, ``make inventory``
+   * - Current into ``iin`` from the range circuit, second range (fA)
+     -
+     - -0.43
+     - -0.16
+     - -2.1
+     - schematic, ``make inventory``
+
+The limits are the project's own. The change of range was run in both directions at 50 pA and 5 nA, and the
+first window after each change read within 0.0001 % (up) and 0.0026 % (down) of full scale of a settled window of
+the same range. The inventory holds the range circuit's ``iin`` side apart at the node voltages of the integrate
+phase, and its ``vrep`` dummy carries -0.19, -0.08 and -0.95 fA in the first range.
+
+.. image:: img/transfer_hi.png
+   :alt: step and INL against sense current in the second range at three corners
+
+The curves are the ``chain_hi`` bench's steps at 0, 2.5, 5, 7.5 and 10 nA on the extracted core (``make range``,
+``doc/runs/chain_hi.txt``, at 239e584), and Cr's corners set the slope (10.0, 11.0 and 9.0 pF of Cf and Cr
+together at typical, slow and fast, from the model bench).
 
 Output offset
 -------------
@@ -432,9 +510,10 @@ The sequencer is synthesised from ``rtl/fesca_seq.sv`` and routed by the kit's s
 18 flops in 96 cells on a 100 by 100 um core. At 50 kHz setup slack is large, and hold is met with 0.13 ns
 to spare at the fast corner. In power-down its rail ``vdd_seq`` is off. The rail is switched by a header in
 ``fesca_ctrl`` and held through each clock edge by 14 pF of ``cap_cmim`` over the sequencer's rows. It dips by
-54, 43 and 73 mV at typical, slow and fast at the window's start, where the count loads (``rail_dip`` bench in
-the CI run of a1011e2, schematic of ``fesca_ctrl`` with the routed sequencer). The 256 to 255 step, which no
-bench reaches, is estimated at about 87 mV at fast from the charge per toggle. The ``supply`` bench runs its routed netlist as kit
+53, 42 and 71 mV at typical, slow and fast at the window's start, where the count loads (``rail_dip`` bench in
+the ``signoff run`` at 239e584, schematic of ``fesca_ctrl`` with the routed sequencer). The 256 to 255 step, which
+no bench reaches, was estimated at about 87 mV at fast from the charge per toggle on the sequencer before the
+range flop was added. The ``supply`` bench runs its routed netlist as kit
 transistors on that rail, so the active current includes the sequencer's own.
 
 Simulation

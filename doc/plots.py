@@ -65,21 +65,29 @@ def save(fig, name):
     plt.close(fig)
 
 
-def transfer(found):
+def transfer_panels(curves, unit, title, name):
+    """Step and INL against sense current, one curve a corner of (current, step, INL)."""
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     for corner in CORNERS:
-        entries = found[(corner, "record_transfer")]
-        current = column(entries, "sense_pa")
-        top.plot(current, column(entries, "step_v"), "o-", ms=3, color=COLOURS[corner], label=corner)
-        bottom.plot(current, column(entries, "inl_pct"), "o-", ms=3, color=COLOURS[corner], label=corner)
+        current, step, inl = curves[corner]
+        top.plot(current, step, "o-", ms=3, color=COLOURS[corner], label=corner)
+        bottom.plot(current, inl, "o-", ms=3, color=COLOURS[corner], label=corner)
     top.set_ylabel("step, vout - vcm (V)")
     bottom.set_ylabel("INL (% of full scale)")
-    bottom.set_xlabel("sense current (pA)")
+    bottom.set_xlabel(f"sense current ({unit})")
     for ax in (top, bottom):
         ax.grid(True, alpha=0.3)
     top.legend()
-    top.set_title("Transfer curve, 10 ms window (model)")
-    save(fig, "transfer.png")
+    top.set_title(title)
+    save(fig, name)
+
+
+def transfer(found):
+    curves = {}
+    for corner in CORNERS:
+        entries = found[(corner, "record_transfer")]
+        curves[corner] = (column(entries, "sense_pa"), column(entries, "step_v"), column(entries, "inl_pct"))
+    transfer_panels(curves, "pA", "Transfer curve, 10 ms window (model)", "transfer.png")
 
 
 def read_chain_hi(path):
@@ -108,21 +116,12 @@ def read_chain_hi(path):
 
 
 def transfer_hi(found):
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    curves = {}
     for corner in CORNERS:
         current, step = (np.array(values) for values in zip(*found[corner]))
         line = step[0] + (current - current[0]) * (step[-1] - step[0]) / (current[-1] - current[0])
-        inl = (step - line) / (step[-1] - step[0]) * 100
-        top.plot(current, step, "o-", ms=3, color=COLOURS[corner], label=corner)
-        bottom.plot(current, inl, "o-", ms=3, color=COLOURS[corner], label=corner)
-    top.set_ylabel("step, vout - vcm (V)")
-    bottom.set_ylabel("INL (% of full scale)")
-    bottom.set_xlabel("sense current (nA)")
-    for ax in (top, bottom):
-        ax.grid(True, alpha=0.3)
-    top.legend()
-    top.set_title("Second range, 0.5 ms window (chain_hi, transistors)")
-    save(fig, "transfer_hi.png")
+        curves[corner] = (current, step, (step - line) / (step[-1] - step[0]) * 100)
+    transfer_panels(curves, "nA", "Second range, 0.5 ms window (chain_hi, transistors)", "transfer_hi.png")
 
 
 def residual(found):

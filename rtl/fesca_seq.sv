@@ -76,22 +76,18 @@ module fesca_seq (
         end
     end
 
-    // the injector enable may change only on an edge that both starts and ends with the
-    // gates closed, because a change with the replica gate open moves Crep's charge into iin
+    // the injector enable and the range flop may change only on an edge that both starts and
+    // ends with the gates closed, because a change with the replica gate open moves Crep's charge
+    // into iin and a window must never change range. Reset clears both, so power-down and wake
+    // select the first range.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            inj_en <= 1'b0;
-        else if (closed && !last)
-            inj_en <= cancel_sync;
-    end
-
-    // the range flop, loaded like the injector enable so that a window never changes range,
-    // and cleared with the sequencer so that power-down and wake select the first range
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
+            inj_en   <= 1'b0;
             range_hi <= 1'b0;
-        else if (closed && !last)
+        end else if (closed && !last) begin
+            inj_en   <= cancel_sync;
             range_hi <= range_sync;
+        end
     end
 
 endmodule

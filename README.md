@@ -65,56 +65,63 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 
 ## Results
 
-Every figure below was made by `signoff run` on `signoff/fesca.toml` and `signoff/fesca_core.toml` when `.ci/run`
-ran on a fresh clone of commit a1011e2 pinned to two cores, and is copied from the `spec/table.md` that each run
-leaves. Every analog bench holds the extracted netlist of the drawn core, while `fesca_ota`, `fesca_bias` and
-`fesca_ctrl` are schematics, and the `supply` and `rail_dip` benches run the routed sequencer as kit transistors.
-The sign-off tool labels every analog row of a `models` configuration "on the schematic", which here means the mix
-just described. Rows the specification states at one corner run there alone, and the residual rows are the mean
-plus three sigma of 30 fixed-seed mismatch samples. The model row compares the Python model with the transistors,
-the logic rows come from Icarus and the flow rows from OpenROAD. The stretch rows on residual leakage are printed
-and gate nothing. The last row, the dip of the sequencer rail, is the project's own.
+Every figure below was made by `signoff run` on `signoff/fesca.toml` and `signoff/fesca_core.toml` at commit
+239e584, on seven cores of the project's machine, and is copied from the `spec/table.md` that each run leaves. The
+two-core run of `.ci/run` is given under Simulation time. Every analog bench holds the extracted netlist of the
+drawn core, the range circuit included, while `fesca_ota`, `fesca_bias` and `fesca_ctrl` are schematics, and the
+`supply` and `rail_dip` benches run the routed sequencer as kit transistors. The sign-off tool labels every analog
+row of a `models` configuration "on the schematic", which here means the mix just described. Rows the
+specification states at one corner run there alone, and the residual rows are the mean plus three sigma of 30
+fixed-seed mismatch samples. The model rows compare the Python model with the transistors, the logic rows come
+from Icarus and the flow rows from OpenROAD. The stretch rows on residual leakage are printed and gate nothing.
+The rail dip and the six second-range rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49882 | V | typical | 0.49882 | 0.49882 | met |
-| Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.45341 | V | slow | 0.45341 | 0.55336 | met |
-| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0026 | %FS | typical | 0.0026 | 0.0026 | met |
-| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0053 | %FS | fast | 0.0019 | 0.0053 | met |
-| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83598 | met |
-| Residual input-referred leakage, stretch goal | at least -1, at most 1 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83598 | missed (stretch) |
-| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 25.315 |  | fast | 25.315 | 25.315 | met |
-| Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1172 | pA | slow | 0.1014 | 0.1172 | met |
-| Supply current, active | at most 0.8 | 0.65867 | uA | typical | 0.65867 | 0.65867 | met |
-| Supply current, power-down | at most 5 | 0.77918 | nA | typical | 0.77918 | 0.77918 | met |
-| Power-down release to first window start | at most 200 | 154 | us | slow | 154 | 154 | met |
-| First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0039 | %FS | slow | 0.0039 | 0.0039 | met |
-| Integrator loop phase margin, worse of reset and integrate phases | at least 45 | 68.85 | deg | fast | 68.85 | 95.51 | met |
-| Cancellation loop phase margin | at least 45 | 92.26 | deg | fast | 92.26 | 96.44 | met |
-| Model against transistors, end-of-window output at 50 pA | at most 2 | 0.3342 | mV | fast | 0.0038 | 0.3342 | met |
+| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49883 | V | typical | 0.49883 | 0.49883 | met on the schematic |
+| Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.4534 | V | slow | 0.4534 | 0.55336 | met on the schematic |
+| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0018 | %FS | typical | 0.0018 | 0.0018 | met on the schematic |
+| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0063 | %FS | fast | 0.0018 | 0.0063 | met on the schematic |
+| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -0.975 | pA | fast, 3sigma of 30 samples | -0.975 | 0.80077 | met on the schematic |
+| Residual input-referred leakage, stretch goal | at least -1, at most 1 | -0.975 | pA | fast, 3sigma of 30 samples | -0.975 | 0.80077 | met on the schematic (stretch) |
+| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 24.811 |  | fast | 24.811 | 24.811 | met on the schematic |
+| Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1151 | pA | slow | 0.1003 | 0.1151 | met on the schematic |
+| Supply current, active | at most 0.8 | 0.66541 | uA | typical | 0.66541 | 0.66541 | met on the schematic |
+| Supply current, power-down | at most 5 | 0.78316 | nA | typical | 0.78316 | 0.78316 | met on the schematic |
+| Power-down release to first window start | at most 200 | 154 | us | slow | 154 | 154 | met on the schematic |
+| First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0036 | %FS | slow | 0.0036 | 0.0036 | met on the schematic |
+| Integrator loop phase margin, worse of reset and integrate phases | at least 45 | 68.69 | deg | fast | 68.69 | 95.33 | met on the schematic |
+| Cancellation loop phase margin | at least 45 | 90.63 | deg | fast | 90.63 | 93.15 | met on the schematic |
+| Model against transistors, end-of-window output at 50 pA | at most 2 | 0.3345 | mV | fast | 0.0118 | 0.3345 | met on the schematic |
 | Sequencer bench mismatches against its reference model | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Clock cycles whose outputs the sequencer bench compared | at least 1000 | 5490 |  | typical | 5490 | 5490 | met |
+| Clock cycles whose outputs the sequencer bench compared | at least 1000 | 8755 |  | typical | 8755 | 8755 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Routing, antenna and DRC violations of the routed sequencer | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 999.71 | ns | typical | 999.71 | 999.71 | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1311 | ns | typical | 0.1311 | 0.1311 | met |
-| Dip of the sequencer rail vdd_seq at the clock edges behind the header, bound at a tenth of the 1.2 V supply | at most 120 | 72.869 | mV | fast | 42.999 | 72.869 | met |
-| Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83598 | met |
-| Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -1.0132 | pA | fast, 3sigma of 30 samples | -1.0132 | 0.83598 | missed (stretch) |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 999.72 | ns | typical | 999.72 | 999.72 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1302 | ns | typical | 0.1302 | 0.1302 | met |
+| Dip of the sequencer rail vdd_seq at the clock edges behind the header, bound at a tenth of the 1.2 V supply | at most 120 | 70.92 | mV | fast | 41.777 | 70.92 | met on the schematic |
+| Full-scale step at 10 nA in the second range (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49978 | V | typical | 0.49978 | 0.49978 | met on the schematic |
+| Full-scale step at 10 nA in the second range (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.55522 | V | fast | 0.45504 | 0.55522 | met on the schematic |
+| Integral nonlinearity of the second range over 0 to 10 nA, endpoint line, in % of full scale | at most 0.5 | 0.0184 | %FS | slow | 0.0004 | 0.0184 | met on the schematic |
+| First window after a change of range, each direction, against the settled window of the same range and current, in % of full scale | at most 1 | 0.0026 | %FS | typical | 0.0026 | 0.0026 | met on the schematic |
+| Integrator loop phase margin in the second range, reset and integrate phases | at least 45 | 68.16 | deg | fast | 68.16 | 94.97 | met on the schematic |
+| Model against the transistors at 5 nA over a second-range window | at most 2 | 0.1259 | mV | slow | 0.0934 | 0.1259 | met on the schematic |
+| Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -0.975 | pA | fast, 3sigma of 30 samples | -0.975 | 0.80077 | met |
+| Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -0.975 | pA | fast, 3sigma of 30 samples | -0.975 | 0.80077 | met (stretch) |
 
-`fesca_core` has no DRC error in the kit's deck, and LVS matches. Four planted faults are caught: the OTA's Miller
+`fesca_core` has no DRC error in the kit's deck, and LVS matches. Five planted faults are caught: the OTA's Miller
 capacitor at a tenth of its length (`ota_miller_cap`) fails `ota_stability`, the OTA input pair at the kit's minimum
 length (`ota_input_length`) fails `noise`, the integrate count off by one (`seq_integrate_count`) fails
-`logic_failures`, and one replica finger drawn too narrow (`layout_replica_finger`) fails LVS. Three more OTA slips
+`logic_failures`, the range circuit's iin switch and x clamp drawn on each other's phase (`range_gate_phase`)
+fails `noise`, and one replica finger drawn too narrow (`layout_replica_finger`) fails LVS. Three more OTA slips
 aimed at `noise` are not caught and stand as listed misses in `signoff/pending` (`doc/failures.rst`). The last line
-of `signoff run` on `signoff/fesca.toml` was `SIGNOFF OPEN fesca (not signed off): 1 passed; open: faults`, with
-every row met, and on `signoff/fesca_core.toml` `SIGNOFF PASS fesca_core: 5 passed`. The clone had no lock folder
-beside it, so the lock check was not applicable in that run.
+of `signoff run` on `signoff/fesca.toml` was `SIGNOFF OPEN fesca (not signed off): 2 passed; open: faults`, with
+every row met and the lock check passed, and on `signoff/fesca_core.toml` `SIGNOFF PASS fesca_core: 6 passed`.
 
-The design-review runs (`make review`, recorded in `doc/runs` at the 100 kHz frame and not rerun since) give the
-following. The inventory and the injector
-sweep split the core into its blocks, so they run on its schematic. The settling and tolerance runs use the
-extracted core.
+The design-review runs (`make review`, recorded in `doc/runs`) give the following. The inventory was rerun at
+ff3aa91 with the range circuit in place, and the other runs were recorded at the 100 kHz frame and not rerun
+since. The inventory and the injector sweep split the core into its blocks, so they run on its schematic. The
+settling and tolerance runs use the extracted core.
 
 | Run | Typical | Slow | Fast |
 |---|---|---|---|
@@ -122,6 +129,8 @@ extracted core.
 | current into `iin` from the parked injectors (`cancel_en` low) | 0.13 pA | 0.02 pA | 1.23 pA |
 | injector range into `iin`, source side (amplifier input -60 mV) | +16.4 pA | +6.7 pA | +67.8 pA |
 | injector range into `iin`, sink side (amplifier input +60 mV) | -47.9 pA | -2.2 pA | -485 pA |
+| current into `iin` from the range circuit, first range (its `vrep` dummy in brackets) | -0.19 fA (-0.19 fA) | -0.07 fA (-0.08 fA) | -0.89 fA (-0.95 fA) |
+| current into `iin` from the range circuit, second range, not cancelled | -0.43 fA | -0.16 fA | -2.10 fA |
 
 The parked injectors' current is the source halves' own gate-to-drain tunnelling with `vgp` at rest near `vdd`,
 the same as while the loop runs. At fast the nominal leakage window on the extracted core reads -0.1043 pA at the
@@ -143,39 +152,62 @@ at which it switches. Qsettle is the charge that the cancellation loop puts into
 its level V0 at the window start to its balance Vbal, which matters at slow, where the loop settles through the
 window. The spread of one reading is kT/Cf and the OTA's noise over the window.
 
+In the second range Cr joins Cf behind the `iin` switch and the `y` gate:
+
+    vout(T) = vcm + Vos + Qinj / (Cf + Cr) + (1 / (Cf + Cr)) * integral of (Isense + Ires(vout) + Irange(vout)) dt
+              - Qsettle / (Cf + Cr) + (Cr / (Cf + Cr))^2 * Isense * R(vout) - Isense * Rlag
+
+Irange is the range circuit's own current into `iin`, which the cancellation does not see. R is the series
+resistance of the `iin` switch and the `y` gate, which delays Cr's share of the charge. Rlag covers the fall of
+`iin` while the OTA follows the ramp of `vout`, with the charge that this fall draws from the sense source's
+2 pF. At 5 nA the ramp is 500 V/s, and the term is about 0.4 mV.
+
 The `model` bench (`model/bench.py`) fills every parameter at its corner from block runs of the same netlist as the
 other benches (the extracted core, with `fesca_ota` and `fesca_bias` as schematics), then runs the transistors'
-own 10 ms window at 50 pA and prints `error_mv`, the distance between the two outputs. A block run fails if
-ngspice exits with an error, prints an error line, or falls back to a transient operating point.
+own 10 ms window at 50 pA and 0.5 ms second-range window at 5 nA, and prints `error_mv` and `error_hi_mv`, the
+distances between model and transistors. A block run fails if ngspice exits with an error, prints an error line,
+or falls back to a transient operating point.
 
 | Block run | Deck | Parameters |
 |---|---|---|
 | start of a window, 1 ns and 100 ns gate edges, and `vcm` at 0.35 V | `tb/model_short.sp` | Cf from a 2 nA ramp, Vos, Qinj against edge time and level, V0 |
 | operating points with `vout` held at 0.3, 0.58 and 0.86 V and `vrep` pinned at its zero-current level, at 0, 27 and 70 C and 1.08, 1.2 and 1.32 V | `tb/model_op.sp` | Ires, Vbal, Gloop and the capacitance of `vrep` (from `.ac`) |
+| the same operating points with the range switches on, and a 1 nA test current around the range path | `tb/model_op_hi.sp` | Irange, R |
+| start of a second-range window with a 5 nA ramp | `tb/model_short_hi.sp` | Cf + Cr, Rlag |
 | `.noise` of the integrate and reset phases | `tb/noise.sp` | window noise |
 | 10 ms window at 50 pA on transistors | `tb/model_window.sp` | the figure that the model is held to |
+| 0.5 ms second-range window at 5 nA on transistors | `tb/model_window_hi.sp` | the second range's figure |
 
-The `model` bench printed the following in the same CI run at 2f65814.
+The `model` bench printed the following in the `signoff run` at 239e584.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Cf (pF) | 2.0048 | 2.2037 | 1.8078 |
 | Vos, `vout - vcm` with the gates closed (mV) | 0.103 | 0.065 | 0.571 |
 | Qinj (fC) | 0.47 | 0.29 | 0.61 |
-| Ires at the window start (pA) | -0.053 | -0.028 | -0.109 |
-| Qsettle / Cf (mV) | 0.22 | 0.49 | 0.85 |
+| Ires at the window start (pA) | -0.055 | -0.030 | -0.108 |
+| Qsettle / Cf (mV) | 0.23 | 0.50 | 0.86 |
 | kT/Cf, rms (uV) | 45 | 41 | 51 |
-| OTA noise over the window, rms (uV) | 514 | 518 | 540 |
-| vout(T) at 50 pA, model (V) | 0.549250 | 0.526474 | 0.576038 |
-| vout(T) at 50 pA, transistors (V) | 0.549328 | 0.526470 | 0.576372 |
-| `error_mv` | 0.078 | 0.004 | 0.334 |
+| OTA noise over the window, rms (uV) | 508 | 509 | 535 |
+| vout(T) at 50 pA, model (V) | 0.549227 | 0.526452 | 0.576018 |
+| vout(T) at 50 pA, transistors (V) | 0.549317 | 0.526464 | 0.576353 |
+| `error_mv` | 0.090 | 0.012 | 0.335 |
+| Cr (pF) | 8.020 | 8.817 | 7.225 |
+| Irange at the window start (fA) | 0.26 | -0.23 | 1.85 |
+| R at the window's end (kOhm) | 15.1 | 103.6 | 8.2 |
+| (Cr / (Cf + Cr))^2 Isense R, 5 nA (mV) | 0.048 | 0.332 | 0.026 |
+| Isense Rlag, 5 nA (mV) | 0.426 | 0.410 | 0.475 |
+| vout(T) at 5 nA, second range, model (V) | 0.549112 | 0.526834 | 0.576939 |
+| vout(T) at 5 nA, second range, transistors (V) | 0.549205 | 0.526960 | 0.577035 |
+| `error_hi_mv` | 0.093 | 0.126 | 0.096 |
 
 `make records` runs the same bench with the temperature and supply lists refined to 10 C and 60 mV steps and
 prints the model's records: residual leakage over 0 to 70 C and 1.08 to 1.32 V, the transfer curve from 0 to
 100 pA in 5 pA steps, and the output noise spectrum (`doc/runs/model_records.txt`, made at commit b677014). The model's full-scale step is 0.49865, 0.45337 and 0.55261 V at typical, slow and fast, against
 0.49883, 0.45341 and 0.55336 V of the `chain` bench, and its INL is at most 0.0011 % (fast) against 0.0054 % on
 transistors. The model carries no term for the
-OTA's gain against `vout`, which is the likely part of the difference.
+OTA's gain against `vout`, which is the likely part of the difference. The records cover the first range and were
+not rerun after the second range was added, and `--records` keeps the second range's tables on the 3 by 3 grid.
 
 ## Sequencer
 
@@ -215,29 +247,30 @@ bench, and its dip is estimated from the charge per toggle. In a run of the `rai
 `vdd_seq` (by hand, on c6fc817), the falling edges, where only the clock tree switches, dipped the rail by 24 to
 28 mV, a rising edge with the sequencer still held in reset by 27 mV, the wake and acquire edges by 32 to 48 mV and the window's start
 by 73 mV. Its 46 mV above the clock's own share come from about eight toggles, 6 mV each, so the nine bits and the
-borrow of the 256 to 255 step give about 27 + 10 x 6 = 87 mV, a margin of 1.4 to the 120 mV bound.
+borrow of the 256 to 255 step give about 27 + 10 x 6 = 87 mV, a margin of 1.4 to the 120 mV bound. That estimate
+was made on the sequencer of 83 cells, before the range flop and its synchroniser were added.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| dip at the window's start (mV, bound 120) | 54 | 43 | 73 |
-| margin to the bound | 2.2 | 2.8 | 1.6 |
-| margin at the 256 to 255 step, estimated | | | 1.4 |
-| rail at `rstn_seq`'s rise (V) | 1.188 | 1.071 | 1.301 |
+| dip at the window's start (mV, bound 120) | 53 | 42 | 71 |
+| margin to the bound | 2.3 | 2.9 | 1.7 |
+| margin at the 256 to 255 step, estimated on the 83-cell sequencer | | | 1.4 |
+| rail at `rstn_seq`'s rise (V) | 1.186 | 1.069 | 1.299 |
 
-These are the `rail_dip` runs of the CI run of a1011e2, where the largest wake or acquire edge dipped the rail by
-35, 27 and 48 mV. The header's width sets little: three times the width with 7 pF gave 110 mV at fast and 10 pF gave 85
+These are the `rail_dip` runs of the `signoff run` at 239e584, where the largest wake or acquire edge dipped the
+rail by 38, 30 and 51 mV. The header's width sets little: three times the width with 7 pF gave 110 mV at fast and 10 pF gave 85
 mV. Each edge draws up to about 1 pC at fast, so the header alone, which is 1.4 kOhm at slow, cannot feed it
 over a 5 ns edge.
 
-The routed sequencer's figures below come from `make flow` and the `flow` bench in the same CI run.
+The routed sequencer's figures below come from `make flow` and the `flow` bench in the same run.
 
 | Figure | Value |
 |---|---|
-| cells, without fill | 83 |
+| cells, without fill | 96 |
 | core, die | 100 by 100 um, 140 by 140 um (the platform's power ring needs a core of about 100 um) |
 | routing and antenna violations | 0 |
-| worst setup slack | 999.71 ns at slow, set by the 1000 ns bound on `cancel_en`; 19997.9 ns between registers (OpenSTA on the routed database, outside the sign-off) |
-| worst hold slack | 0.131 ns at fast |
+| worst setup slack | 999.72 ns at slow, set by the 1000 ns bound on `cancel_en` and `range` |
+| worst hold slack | 0.130 ns at fast |
 
 ## Layout
 
