@@ -344,3 +344,26 @@ by a run that gave no value rather than by its figure. The planted slip is now t
 each other's phase, which hangs Cr from ``iin`` to ``vcm`` in the first range. The noise row reads 0.2015 pA at
 typical and 0.2089 pA at slow against its 0.2 pA limit (``tests/faults/range_gate_phase.patch``, hand runs of
 the patched copy). The margin is small, because the OTA's own noise sets most of the row.
+
+Two-core time after the second range
+------------------------------------
+
+``.ci/run`` of 16d0eee on a fresh clone pinned to two cores took 73.1 minutes, against the 60 minutes that the
+sign-off had to stay under with the second range. The new benches add about 1300 CPU seconds (``range_change``
+alone 607 s, three ``chain_hi`` 340 s, the model's second range about 80 s a corner), and every bench of the whole
+macro runs slower than before: a ``chain`` took 1192 to 1369 s against 1066 to 1094 s at a1011e2. The first
+12.4 ms of the chain at typical, run at d0d47a4 and with the range circuit side by side on two free cores, took
+the same 97.5 thousand time points and 237 thousand Newton iterations, and 366 against 323 s, all of it in device
+evaluation (matrix load 320 against 283 s). The range circuit and its isolation and drivers add 16 transistors to
+the 152 of the whole macro, and each iteration evaluates them. Three trials on the time were made.
+
+- The whole-macro decks bound the step at 5 us instead of the 1 us print step. A typical chain took 1202 against
+  1323 CPU seconds, and its steps moved by at most 10 uV. This is kept.
+- Without their 0.05 us bound, ``rail_dip`` stopped with "timestep too small" 1.5 ns after a falling clock edge at
+  12.0015, 32.0015 and 62.0015 us (typical, slow, fast, at ``xctrl.pdn``), and ``supply`` at 122.001 us (at
+  ``xdut.xbias.sdiode``). The bound stays.
+- With the clock fed straight from its source, without the board's 1 kOhm and 50 fF pad, the first 1 ms of the
+  chain took 23 % fewer time steps and 23 % less time, so about a quarter of the steps follow the pad's RC
+  through the clock edges. The specification feeds clocks through a real source impedance, so the pad stays.
+
+The two-core time stands in ``signoff/pending`` with its figure.

@@ -28,8 +28,8 @@ xcrep vrep vss cap_cmim w=9.95u l=9.95u
 xrin iin rng rx vss sg13_hv_nmos w=1u l=0.45u
 * x clamp: passes only vcm, and has nothing across it in either range
 xrxc rx rngb vcm vss sg13_hv_nmos w=0.3u l=0.45u
-* two 51.6 um squares give 8.00 pF at typical, so Cf and Cr make 10.0 pF. One MIM device
-* stops at 5625 um2.
+* two 51.6 um squares, which fit the height of the device rows, give 8.00 pF at typical, so Cf
+* and Cr make 10.0 pF
 xcr1 rx ry cap_cmim w=51.6u l=51.6u
 xcr2 rx ry cap_cmim w=51.6u l=51.6u
 * y gate to vout: lv, since its leakage lands on vout, which the OTA drives. 2/4 um gives at most

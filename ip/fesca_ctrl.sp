@@ -85,7 +85,7 @@ xisom seq_mrst rstnb mrst_n vdd vss fesca_ctrl_nor2
 xisor seq_rrst rstnb rrst_n vdd vss fesca_ctrl_nor2
 xisoi seq_inj rstn_seq inj_n vdd vss fesca_ctrl_nand2
 xisoy seq_ready rstn_seq ready_n vdd vss fesca_ctrl_nand2
-* the range select is forced to the first range, so power-down forces it
+* the first range is forced while rstn_seq is low, and so in power-down
 xisog seq_range rstn_seq rng_n vdd vss fesca_ctrl_nand2
 
 * switch drivers
@@ -96,7 +96,7 @@ xdr1 rrst_n rrst vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 xdr2 rrst rrstb vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 xdi1 inj_n inj vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 xdi2 inj injb vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
-* the range switches, three gates of the T-switch on each
+* range switches: rng drives two gates of the T-switch and rngb three
 xdg1 rng_n rng vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 xdg2 rng rngb vdd vss fesca_ctrl_inv wn=0.6u wp=1.2u
 

@@ -353,36 +353,43 @@ The power-down row holds at typical alone, where the block draws 0.067 nA.
 
 ## Simulation time
 
-Seconds of each run in the CI run of a1011e2, which was pinned to two cores (`taskset -c 0,1 bash .ci/run` on a
-fresh clone, nothing else running on the machine). The sign-off tool ran two runs at a time, each with one thread,
-so a run's wall time is its CPU time. The times are taken from the times its files were written. The 30 mismatch
-samples of each `leakage` set are summed, and the `model` bench counts its four block and window runs. `flow` and
-`sequencer` read or simulate in about a second each.
+Seconds of each run in the CI run of 16d0eee, which was pinned to two cores (`taskset -c 0,1 bash .ci/run` on a
+fresh clone beside the project). The sign-off tool ran two runs at a time, each with one thread, so a run's wall
+time is its CPU time. The times are taken from the times its files were written. The 30 mismatch samples of each
+`leakage` set are summed, and the `model` bench counts its block and window runs. `flow` and `sequencer` read or
+simulate in about a second each. For the last 20 minutes of the run, trials of `rail_dip`, `supply` and the
+chain's first millisecond ran on other cores of the machine, which slowed the runs of `rail_dip`, `chain_hi`,
+`range_change`, `ota_loop_hi` and the faults by an unknown share.
 
 | Bench | Time-out (min) | Typical | Slow | Fast |
 |---|---|---|---|---|
-| `chain` | 75 | 1094 | 1092 | 1066 |
-| `wake` | 40 | | 467 | |
-| `supply`, with the routed sequencer | 45 | 621 | | |
-| `rail_dip`, with the routed sequencer | 25 | 302 | 363 | 270 |
+| `chain` | 75 | 1302 | 1369 | 1192 |
+| `chain_hi` | 15 | 112 | 115 | 112 |
+| `range_change` | 45 | 607 | | |
+| `wake` | 40 | | 544 | |
+| `supply`, with the routed sequencer | 45 | 674 | | |
+| `rail_dip`, with the routed sequencer | 25 | 375 | 415 | 383 |
 | `cancel` | 40 | | | 6 |
-| `leakage`, `signoff/fesca.toml` (30 samples) | 30 | | | 82 |
-| `leakage`, `signoff/fesca_core.toml` (30 samples) | 30 | | | 77 |
-| `model` | 20 | 56 | 58 | 65 |
-| `noise`, `ota_loop`, `cancel_loop` | | 5 or less | 5 or less | 5 or less |
+| `leakage`, `signoff/fesca.toml` (30 samples) | 30 | | | 121 |
+| `leakage`, `signoff/fesca_core.toml` (30 samples) | 30 | | | 117 |
+| `model` | 20 | 140 | 141 | 128 |
+| `noise`, `ota_loop`, `ota_loop_hi`, `cancel_loop` | | 8 or less | 8 or less | 8 or less |
 
-The whole `.ci/run` took 50.7 minutes of wall time on the two cores (3039 s). Its runs add up to 5657 CPU seconds
-(5580 in `signoff/fesca.toml`, 77 in `signoff/fesca_core.toml`), and with the sequencer's flow (69 s) and the
-layout about 96 CPU minutes. Against the run at 0560198 (42 minutes), `rail_dip` now runs from the release past
-the window's start on the PWL clock, about 550 CPU seconds more over the three corners, while `supply` ends 200 us
-earlier and takes power-down from the operating point, about 180 seconds less, and `vntol` costs about 3 % more
-Newton iterations. The 8-core wall time was not measured; the longest run, one `chain`, sets it at about 20
-minutes.
+The whole `.ci/run` took 73.1 minutes of wall time on the two cores (4384 s), over the 60 minutes that the
+sign-off must keep, and the item stands in `signoff/pending`. Its runs add up to 7927 CPU seconds (7810 in
+`signoff/fesca.toml`, 117 in `signoff/fesca_core.toml`), and with the sequencer's flow (78 s), the planted faults
+(63 s of wall time) and the layout about 135 CPU minutes. The second range's benches add about 1300 CPU seconds,
+and every bench of the whole macro runs slower than at a1011e2 (a `chain` took 1066 to 1094 s then). The range
+circuit and its drivers add 16 transistors to the 152 of the whole macro, which left the time points and
+iterations of a chain unchanged and made each iteration 13 % dearer (`doc/failures.rst`, with the trials on
+the time). The 8-core
+wall time was not measured; the longest run, one `chain`, sets it at about 23 minutes.
 
-The three `chain` runs are 58 % of the CPU. A clock cycle takes about 140 time steps whatever its length, most of
-them in the few nanoseconds after each clock edge, and device evaluation takes 87 % of the CPU
-(`doc/failures.rst`, `make stretch`). Every time-out is at least three times its run's time here, and a blank one
-is the sign-off tool's default. `make phases` (93 runs) took about 100 minutes on five cores beside a CI run.
+The three `chain` runs are about half of the CPU. A clock cycle takes about 130 time steps whatever its length,
+most of them in the few nanoseconds after each clock edge, and device evaluation takes 87 % of the CPU
+(`doc/failures.rst`, `make stretch`). The whole-macro decks bound the step at 5 us, which takes a tenth off a
+chain. Every time-out is at least three times its run's time here, and a blank one is the sign-off tool's
+default. `make phases` (93 runs) took about 100 minutes on five cores beside a CI run.
 
 CPU seconds of one `signoff sim` each in `make crossings`, ngspice and measurement together, as the records give them.
 The machine was shared with other runs, so equal runs can differ by up to a factor of 1.8.
