@@ -44,10 +44,12 @@ xryc ry rngb vcm vss sg13_hv_nmos w=0.3u l=0.45u
 xrdum vrep vss vcm vss sg13_hv_nmos w=1u l=0.45u
 
 * ota input dummy
-* 30 reference units give the input device's 75 nA, fed into a free source so that the gate
-* current follows the bias and not vrep - iin. The device and its load copy the OTA's input
-* device (bulk on its source) and the lower device of its mirror load.
-xdummysrc dummys ib vdd vdd sg13_lv_pmos w=15u l=2u ng=30
+* fed from the reference into a free source, so that the gate current follows the bias and not
+* vrep - iin. The device and its load copy the OTA's input device (bulk on its source) and the
+* lower device of its mirror load.
+* ten 2.1u fingers keep the extracted core small. Wide fingers carry less per um than the 0.5u
+* reference fingers, so 21 um carries what 30 reference fingers would (83.5 against 84.2 nA at fast).
+xdummysrc dummys ib vdd vdd sg13_lv_pmos w=21u l=2u ng=10
 xdummy dummyd vrep dummys dummys sg13_lv_pmos w=1u l=1u ng=1
 xdummyload dummyd dummyd vss vss sg13_lv_nmos w=1u l=2u ng=1
 

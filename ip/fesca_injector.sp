@@ -22,7 +22,7 @@ xsenseen sensesw inj sense vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xsensed sense sense vss vss sg13_lv_nmos w=1u l=8u ng=1
 xpull vgp sense vss vss sg13_lv_nmos w=1u l=8u ng=1
 xoffset vgp pbias vdd vdd sg13_lv_pmos w=1.5u l=2u ng=3
-xsourced vgp vgp rail vdd sg13_lv_pmos w=10u l=4u ng=20
+xsourced vgp vgp rail vdd sg13_lv_pmos w=10u l=4u ng=5
 
 * source halves
 xsrcrep vrep vgp rail vdd sg13_lv_pmos w=0.3u l=4u ng=1

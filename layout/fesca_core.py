@@ -19,10 +19,11 @@ TRACK = 800        # pitch of Metal3 tracks and Metal4 spines; 0.6 um gaps keep 
 WIRE = 200         # Metal2 to Metal4 wire width: a via and 5 nm on each side
 END = 145          # from a via's centre to the end of the wire over it
 HEAD = (-615, -315)  # gate contact head under a device's diffusion
-# rail and ties over a row of each type, and the row's top edge. The PMOS rows' NWell stays under 3 um
-# high, so that the deck's generated nBuLay does not notch the ties' own.
-TIE = {"n": (1900, 2900), "p": (1250, 2250)}
-ROW_TOP = {"n": 3140, "p": 2490}
+# rail and ties over a row of each style, and the row's top edge. The PMOS rows' NWell stays under 3 um
+# high, so that the deck's generated nBuLay does not notch the ties' own. The wide row's devices sit
+# in NWell islands of that height, and its rail runs above them with no ties and no well.
+TIE = {"n": (1900, 2900), "p": (1250, 2250), "wide": (2700, 3200)}
+ROW_TOP = {"n": 3140, "p": 2490, "wide": 3200}
 FIRST_TRACK = -1200  # the channel's first track under the row
 
 ly = pya.Layout()
@@ -53,6 +54,11 @@ def shapes_of(cell, name, x, y):
     return sorted((p.bbox().moved(x, y) for p in region.each()), key=lambda b: b.left)
 
 
+def halfway(a, b):
+    """Midpoint of a and b on the 5 nm grid (a 1.875u finger's own midpoint is not)."""
+    return (a + b) // 10 * 5
+
+
 def via1(x, y):
     """Via1 on a Metal1 pad that gives 10 nm at the sides and 50 nm or more at the ends (M1.d area)."""
     square("via1", x, y, VIA // 2)
@@ -78,10 +84,12 @@ def hwire(name, y, x1, x2):
 
 
 class Row:
-    """A row of one device type; `rail` is the net of its Metal1 rail and ties."""
+    """A row of one device type; `rail` is the net of its Metal1 rail and ties, and `style` picks
+    their heights (default: the type's)."""
 
-    def __init__(self, name, kind, rail):
+    def __init__(self, name, kind, rail, style=None):
         self.kind, self.rail, self.y = kind, rail, 0
+        self.style = style or kind
         self.cell = ly.create_cell(name)
         self.x = 0
         self.drops = []       # (net, x, y_from): Metal2 drops into the channel
@@ -111,14 +119,14 @@ class Row:
                 continue
             if net == self.rail:
                 for s in picked:
-                    box("m1", s.left, s.top - 10, s.right, y0 + TIE[self.kind][0] + 10)
+                    box("m1", s.left, s.top - 10, s.right, y0 + TIE[self.style][0] + 10)
             elif net == side:
                 comb = (top_y + 200, top_y + 450)
                 xs = act.right + 600
                 for s in picked:
                     box("m1", s.left, s.top - 10, s.right, comb[0] + 10)
                 box("m1", picked[0].left, comb[0], xs + 105, comb[1])
-                ym = (act.top + act.bottom) // 2
+                ym = halfway(act.top, act.bottom)
                 box("m1", xs - 105, ym, xs + 105, comb[0] + 10)
                 via1(xs, ym)
                 vwire("m2", xs, ym - END, ym + END)
@@ -126,7 +134,7 @@ class Row:
                 self.x = max(self.x, xs + 100)
             else:
                 centres = [(s.left + s.right) // 2 for s in picked]
-                ym = (picked[0].top + picked[0].bottom) // 2
+                ym = halfway(picked[0].top, picked[0].bottom)
                 for c in centres:
                     via1(c, ym)
                 if len(centres) > 1:
@@ -160,10 +168,10 @@ class Row:
         square("cont", gc, cy, 80)
         box("m1", gc - 150, hy[0], gc + 150, hy[1] + 10 if not up else hy[1])
         if up:
-            box("m1", gc - 150, hy[0], gc + 150, y0 + TIE[self.kind][0] + 10)
+            box("m1", gc - 150, hy[0], gc + 150, y0 + TIE[self.style][0] + 10)
             if length < 450 and left == self.rail:
                 # a short gate's strap would leave a Metal1 slit beside the rail strip: join them
-                box("m1", strips[0].left, hy[0], gc + 150, y0 + TIE[self.kind][0] + 10)
+                box("m1", strips[0].left, hy[0], gc + 150, y0 + TIE[self.style][0] + 10)
         else:
             square("via1", gc, cy, VIA // 2)
             self.drops.append((gate, gc, cy))
@@ -173,11 +181,14 @@ class Row:
         return act
 
     def ntap(self, net):
-        """An NWell tie in the device band, for a well that is not on the rail; it drops to `net`."""
+        """An NWell tie in the device band; it drops to `net`, or goes up to the rail on it."""
         x0, y0 = self.x, self.y
         pcell("ntap1", {"w": "1u", "l": "1u"}, x0, y0)
-        via1(x0 + 500, y0 + 500)
-        self.drops.append((net, x0 + 500, y0 + 500))
+        if net == self.rail:
+            box("m1", x0 + 250, y0 + 960, x0 + 750, y0 + TIE[self.style][0] + 10)
+        else:
+            via1(x0 + 500, y0 + 500)
+            self.drops.append((net, x0 + 500, y0 + 500))
         self.x += 1000
         return pya.Box(x0, y0, x0 + 1000, y0 + 1000)
 
@@ -187,7 +198,7 @@ class Row:
         count = int(span / (every * NM)) + 1
         for k in range(count + 1):
             x = x1 + span * k // count // 10 * 10
-            pcell("ntap1" if self.kind == "p" else "ptap1", {"w": "1u", "l": "1u"}, x, self.y + TIE[self.kind][0])
+            pcell("ntap1" if self.kind == "p" else "ptap1", {"w": "1u", "l": "1u"}, x, self.y + TIE[self.style][0])
 
 
 def pmos_well(row, x1, x2):
@@ -335,8 +346,6 @@ def p3(row):
 
 def p2(row):
     x1 = row.x
-    row.device(15, 2, 30, "vdd", "ib", "dummys")     # xdummysrc
-    row.gap(GAP)
     row.device(1.5, 2, 3, "vdd", "ib", "vgp")        # xoffset
     row.gap(GAP)
     row.device(0.5, 2, 1, "vdd", "ib", "nbias")      # xrailbias
@@ -351,12 +360,14 @@ def p2(row):
 
 
 def p1(row):
-    x1 = row.x
-    row.device(10, 4, 20, "rail", "vgp", "vgp", side="rail")   # xsourced
-    row.gap(1.2)
-    row.device(0.3, 4, 1, "vdd", "rail", "rail")     # xrail
-    pmos_well(row, x1, row.x)
-    psd_cover(row, x1, row.x)
+    xa = row.x
+    island(row, "vdd", [(10, 4, 5, "rail", "vgp", "vgp", "rail"), 1.2,   # xsourced, five 2u fingers
+                        (0.3, 4, 1, "vdd", "rail", "rail")])            # xrail
+    psd_cover(row, xa, row.x)
+    row.gap(4.2)
+    xa = row.x
+    island(row, "vdd", [(21, 2, 10, "vdd", "ib", "dummys")])  # xdummysrc, ten 2.1u fingers
+    psd_cover(row, xa, row.x)
 
 
 # rows, stacked from the bottom; each channel has one Metal3 track for each net that drops into it.
@@ -374,9 +385,9 @@ def net(track):
 
 rows, tracks = [], []
 y = 0
-for name, kind, rail, build in (("row_n1", "n", "vss", n1), ("row_p3", "p", "vdd", p3),
-                                ("row_p2", "p", "vdd", p2), ("row_p1", "p", "vdd", p1)):
-    row = Row(name, kind, rail)
+for name, kind, style, build in (("row_n1", "n", "n", n1), ("row_p3", "p", "p", p3),
+                                 ("row_p2", "p", "p", p2), ("row_p1", "p", "wide", p1)):
+    row = Row(name, kind, "vss" if kind == "n" else "vdd", style)
     target = row.cell
     build(row)
     target = top
@@ -385,7 +396,7 @@ for name, kind, rail, build in (("row_n1", "n", "vss", n1), ("row_p3", "p", "vdd
         names |= {"vss#1", "vss#2", "vss#3"}
     names = sorted(names, key=TRACK_ORDER.index)
     if rows:
-        y += ROW_TOP[rows[-1].kind] + 600 - FIRST_TRACK + (len(names) - 1) * TRACK
+        y += ROW_TOP[rows[-1].style] + 600 - FIRST_TRACK + (len(names) - 1) * TRACK
     row.y = y
     top.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(0, y)))
     row.drops = [(n, x, yd + y) for n, x, yd in row.drops]
@@ -432,7 +443,7 @@ for k, r in enumerate(rows):
             spine_y[net(t)].append(ty)
         hwire("m3", ty, x1, max(x2, x1 + 1000))
     # the rail runs to its spine
-    rail = TIE[r.kind]
+    rail = TIE[r.style]
     ry = r.y + (rail[0] + rail[1]) // 2
     box("m1", -400, r.y + rail[0], spine_x[r.rail] + 400, r.y + rail[1])
     stack(spine_x[r.rail], ry, 1, 4)
