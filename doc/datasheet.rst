@@ -241,7 +241,7 @@ injectors are parked and ``vout`` is pulled to ``vss``. Two synchroniser flops o
 with their clock gated, and hold every sequencer flop in reset and every isolated output at its power-down value.
 When ``pd`` falls they release the sequencer two ``clk`` edges later, where the first edge is the release itself
 if ``clk`` is high then. After 5 wake cycles with both gates closed, 2 acquire cycles follow and the first window
-starts, 150 to 170 us after ``pd`` falls. At slow the first window at 100 pA lands within 0.0036 % of
+starts, 150 to 170 us after ``pd`` falls. At slow the first window at 100 pA lands within 0.0042 % of
 full scale of a settled one (see the table of results).
 
 A real leaking domain stops conducting in power-down, because ``iin`` is held at ground. With the kit's lv NMOS
@@ -260,7 +260,7 @@ co-simulated), plotted by ``make plots``. The first window integrates 0 pA and t
 Results
 -------
 
-Unless named otherwise, every figure comes from ``signoff run signoff/fesca.toml`` at commit 239e584. The
+Unless named otherwise, every figure comes from ``signoff run signoff/fesca.toml`` at commit 3558671. The
 benches hold the extracted netlist of the drawn core, the range circuit included, with the OTA, bias and control
 blocks as schematics, and every analog block is transistors. The residual leakage row is the specification's at fast,
 1.32 V and 70 C, the supply rows at typical and the wake-up rows at slow, 1.08 V and 0 C.
@@ -277,27 +277,27 @@ blocks as schematics, and every analog block is transistors. The residual leakag
      - Source
    * - Full-scale step at 100 pA, ``vout - vcm`` sampled by the ADC (V)
      - 0.49 to 0.51 typical, 0.43 to 0.58
-     - 0.4988
+     - 0.4989
      - 0.4534
-     - 0.5534
+     - 0.5533
      - extracted core, ``chain``
    * - INL over 0 to 100 pA, endpoint line (% of full scale)
      - at most 0.5
-     - 0.0018
-     - 0.0019
-     - 0.0063
+     - 0.0021
+     - 0.0024
+     - 0.0071
      - extracted core, ``chain``
    * - Residual input-referred leakage, mean and 3 sigma of 30 mismatch samples (pA)
      - -3 to 3 (stretch -1 to 1)
      -
      -
-     - -0.975 to 0.801
+     - -0.966 to 0.738
      - extracted core, ``leakage``
    * - Cancellation ratio, open-loop over residual leakage
      - at least 10
      -
      -
-     - 24.8
+     - 24.4
      - extracted core, ``cancel``
    * - Input-referred current noise over the window, estimate from ``.noise`` (pA rms)
      - at most 0.2
@@ -307,13 +307,13 @@ blocks as schematics, and every analog block is transistors. The residual leakag
      - extracted core, ``noise``
    * - Supply current, active (uA)
      - at most 0.8
-     - 0.665
+     - 0.679
      -
      -
      - extracted core and routed sequencer, ``supply``
    * - Supply current, power-down (nA)
      - at most 5
-     - 0.783
+     - 0.790
      -
      -
      - extracted core and routed sequencer, ``supply``
@@ -326,7 +326,7 @@ blocks as schematics, and every analog block is transistors. The residual leakag
    * - First window at 100 pA against the settled one (% of full scale)
      - at most 1
      -
-     - 0.0036
+     - 0.0042
      -
      - extracted core, ``wake``
    * - Integrator loop phase margin, worse phase (deg)
@@ -337,15 +337,15 @@ blocks as schematics, and every analog block is transistors. The residual leakag
      - extracted core, ``ota_loop``
    * - Cancellation loop phase margin (deg)
      - at least 45
-     - 93.2
-     - 92.5
-     - 90.6
+     - 92.8
+     - 92.4
+     - 90.4
      - extracted core, ``cancel_loop``
    * - Model against transistors, end-of-window output at 50 pA (mV)
      - at most 2
-     - 0.090
-     - 0.012
-     - 0.335
+     - 0.101
+     - 0.003
+     - 0.337
      - model and extracted core, ``model``
    * - Output offset at 0 pA, mean and sigma of 30 mismatch samples (mV)
      -
@@ -356,13 +356,13 @@ blocks as schematics, and every analog block is transistors. The residual leakag
 
 The sequencer passes its Icarus testbench with 0 mismatches over 8755 compared clock cycles and its reset test
 with 0 unknown outputs, and its routed layout has no routing or antenna violation, 999.7 ns of setup slack and
-0.130 ns of hold slack over the slow and fast corners with a 5 % derate (the same run). The residual rows on
-the extracted core in ``signoff/fesca_core.toml`` give the same -0.975 pA, and the core has no DRC error and
+0.133 ns of hold slack over the slow and fast corners with a 5 % derate (the same run). The residual rows on
+the extracted core in ``signoff/fesca_core.toml`` give the same -0.966 pA, and the core has no DRC error and
 matches LVS.
 
 The ``supply`` bench runs the routed sequencer on its rail behind the real header, with no tie, and the rail
-dips by at most 71 mV at the window's start (see Sequencer). The stretch goal of 1 pA residual leakage is met
-with -0.975 pA. One condition of these figures is open: a ``wake`` run at slow with an ideal 100 pA held through
+dips by at most 70 mV at the window's start (see Sequencer). The stretch goal of 1 pA residual leakage is met
+with -0.966 pA. One condition of these figures is open: a ``wake`` run at slow with an ideal 100 pA held through
 power-down stops in the simulator when ``pd`` is still high at 52 us (see Simulation).
 
 Transfer curve
@@ -408,13 +408,13 @@ small, because the switch has a thick oxide and the path is about 100 kOhm at sl
      - extracted core, ``chain_hi``
    * - INL over 0 to 10 nA, endpoint line (% of full scale)
      - at most 0.5
-     - 0.0004
-     - 0.0184
-     - 0.0010
+     - 0.0006
+     - 0.0183
+     - 0.0008
      - extracted core, ``chain_hi``
    * - First window after a change of range against a settled window (% of full scale)
      - at most 1
-     - 0.0026
+     - 0.0030
      -
      -
      - extracted core, ``range_change``
@@ -426,9 +426,9 @@ small, because the switch has a thick oxide and the path is about 100 kOhm at sl
      - extracted core, ``ota_loop_hi``
    * - Model against transistors, end-of-window output at 5 nA (mV)
      - at most 2
-     - 0.093
-     - 0.126
-     - 0.096
+     - 0.094
+     - 0.124
+     - 0.097
      - model and extracted core, ``model``
    * - Current into ``iin`` from the range circuit, first range (fA)
      -
@@ -444,7 +444,7 @@ small, because the switch has a thick oxide and the path is about 100 kOhm at sl
      - schematic, ``make inventory``
 
 The limits are the project's own. The change of range was run in both directions at 50 pA and 5 nA, and the
-first window after each change read within 0.0001 % (up) and 0.0026 % (down) of full scale of a settled window of
+first window after each change read within 0.0000 % (up) and 0.0030 % (down) of full scale of a settled window of
 the same range. The inventory holds the range circuit's ``iin`` side apart at the node voltages of the integrate
 phase, and its ``vrep`` dummy carries -0.19, -0.08 and -0.95 fA in the first range.
 
@@ -493,11 +493,13 @@ Layout of the cancellation core
 .. image:: img/fesca_core_layout.png
    :alt: layout of fesca_core
 
-The core is drawn by ``layout/fesca_core.py`` from the kit's PCells and measures 294.4 by 58.6 um (17255 um2).
+The core is drawn by ``layout/fesca_core.py`` from the kit's PCells and measures 294.4 by 60.1 um (17699 um2).
 The device rows with their channels and spines take 51 % of it, Cf and Crep 13 % and the second range's Cr 36 %.
 The main and replica gates are two 0.15 um fingers each, every finger on its own diffusion, in dummy A B B A dummy
 rows with the end dummies on the rails. The injector halves and the error amplifier's input pair and mirror are
-A B B A, and Cf and Crep sit right of the Metal4 spines, reached on Metal5. The second range's ``iin`` switch and
+A B B A, and Cf and Crep sit right of the Metal4 spines, reached on Metal5. The injector's source-drive
+diode and the OTA-input dummy's source match no other device finger by finger, so they are drawn as a few
+wide fingers in NWell islands, and the extracted core has 91 transistors. The second range's ``iin`` switch and
 its ``vrep`` dummy are thick-oxide devices side by side in the middle of the injector sink group, in the same
 orientation and each on its own diffusion, so ``iin`` and ``vrep`` carry equal junctions. Cr is two 51.6 um
 squares of ``cap_cmim`` at the right end. The kit's DRC deck finds no error, LVS matches, and every bench
@@ -510,8 +512,8 @@ The sequencer is synthesised from ``rtl/fesca_seq.sv`` and routed by the kit's s
 18 flops in 96 cells on a 100 by 100 um core. At 50 kHz setup slack is large, and hold is met with 0.13 ns
 to spare at the fast corner. In power-down its rail ``vdd_seq`` is off. The rail is switched by a header in
 ``fesca_ctrl`` and held through each clock edge by 14 pF of ``cap_cmim`` over the sequencer's rows. It dips by
-53, 42 and 71 mV at typical, slow and fast at the window's start, where the count loads (``rail_dip`` bench in
-the ``signoff run`` at 239e584, schematic of ``fesca_ctrl`` with the routed sequencer). The 256 to 255 step, which
+52, 41 and 70 mV at typical, slow and fast at the window's start, where the count loads (``rail_dip`` bench in
+the ``signoff run`` at 3558671, schematic of ``fesca_ctrl`` with the routed sequencer). The 256 to 255 step, which
 no bench reaches, was estimated at about 87 mV at fast from the charge per toggle on the sequencer before the
 range flop was added. The ``supply`` bench runs its routed netlist as kit
 transistors on that rail, so the active current includes the sequencer's own.
@@ -523,7 +525,7 @@ The macro's views need these ngspice options, which every bench of the project s
 
 .. code-block:: none
 
-   .option abstol=1e-14 chgtol=1e-18 reltol=1e-4 vntol=1e-9 gmin=1e-16 method=gear xtrtol=7
+   .option abstol=1e-14 chgtol=1e-18 reltol=1e-4 vntol=1e-9 gmin=1e-16 method=gear xtrtol=20
 
 With ``chgtol`` at 1e-18 C, as every bench of the project sets it, ``vntol`` must be about 1e-9 V, because the
 truncation test on a node near ground has only ``chgtol`` to allow, and 1 uV of Newton's scatter on a 2 pF sense
@@ -531,6 +533,11 @@ source is already 2e-18 C. With 100 pA through power-down the sense node sits mi
 ``vntol`` 1 uV ngspice stopped with "timestep too small" in the middle of a clock level. At ``abstol`` 1e-15 A the
 board supply's 3 pA could not settle to its tolerance at a clock edge, and 1e-14 A leaves the leakage figures
 unchanged.
+
+``xtrtol`` is the truncation test's ``trtol`` under XSPICE, which otherwise lowers it to 1. At 20 instead of the
+usual 7 the whole-macro benches take about a fifth fewer Newton iterations, while the steps of ``chain`` at
+typical and of ``chain_hi`` at every corner moved by at most 10 uV, and the nominal leakage window and the rail
+dip at fast did not move (``doc/failures.rst``).
 
 Drive ``clk`` from a PWL source written out edge by edge rather than from a periodic PULSE source. In ngspice 45
 a pulse's breakpoint can land a rounding error before its edge, and the source then never schedules the end of

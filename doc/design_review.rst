@@ -258,8 +258,8 @@ reduced to its smallest failing case. Findings 22 to 24 concern the second range
      - medium
      - ``range_change`` runs at typical alone, as one run: wake, a first-range reference window, two second-range
        windows and the first first-range window after the change.
-     - The two-core time of ``.ci/run`` in the README: 73.1 minutes at 16d0eee, over the 60-minute bound, and
-       open in ``signoff/pending`` (``doc/failures.rst``).
+     - The two-core time of ``.ci/run`` in the README: 45.1 minutes at 3558671, under the 60-minute bound, after
+       73.1 minutes at 16d0eee (``doc/failures.rst``).
    * - 25
      - The whole macro stopped with "timestep too small" at fast at 62.0 us with 100 pA through power-down and
        ``pd`` released on a rising edge, and at slow at 22.007 and 14.66 us before ``pd`` fell. The decks passed

@@ -366,4 +366,52 @@ the 152 of the whole macro, and each iteration evaluates them. Three trials on t
   chain took 23 % fewer time steps and 23 % less time, so about a quarter of the steps follow the pad's RC
   through the clock edges. The specification feeds clocks through a real source impedance, so the pad stays.
 
-The two-core time stands in ``signoff/pending`` with its figure.
+The two-core time stood in ``signoff/pending`` with its figure until the changes in the next section.
+
+Extracted fingers and the truncation tolerance
+----------------------------------------------
+
+Nearly all of a whole-macro run is device evaluation, and a transistor costs the same in each iteration whatever
+its width. Magic extracts every gate finger as its own transistor, so the extracted core had 126 against about
+45 instances in its schematic. Hand runs of the first 1 ms of the chain at typical (the deck that ``make
+stretch`` runs, on copies of the deck that the sign-off tool writes, one at a time on a free core) gave these
+CPU times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 15
+
+   * - Deck
+     - CPU (s)
+   * - as written
+     - 30.2
+   * - the core's parallel fingers merged, one instance each (40 transistors)
+     - 20.4
+   * - only the OTA-input dummy's source, the injector's source-drive diode and the y gate merged
+     - 25.5
+   * - a second ``fesca_ctrl`` beside the first, held idle
+     - 47.5
+   * - the board's five ``rhigh`` resistors as plain resistors
+     - 27.2
+
+The OTA-input dummy's source (30 fingers of 0.5 um) and the injector's source-drive diode (20 fingers) match no
+other device finger by finger. They are now drawn as ten 2.1 um and five 2 um fingers in NWell islands under
+3 um tall, below a vdd rail that runs outside any well, and the extracted core has 91 transistors. The first
+redraw kept the source's 15 um in eight 1.875 um fingers. Wide fingers carry less current per um than the
+0.5 um reference fingers, so the dummy's bias fell from 84.2 to 60.7 nA at fast, the nominal leakage window at
+fast moved from -0.017 to -0.113 pA on the schematic, and the 30 samples on the extracted core read -1.091 pA,
+outside the stretch goal. Ten fingers of 2.1 um carry 83.5 nA at fast, and the samples read -0.966 and 0.738 pA.
+The board's resistors stay the kit's ``rhigh``, as on every other bench.
+
+The steps that follow each clock edge are set by the truncation test, and the benches had kept ``xtrtol`` at 7
+(see Simulation time with the extracted core). At 20 the same 1 ms took 18537 Newton iterations against 23641
+(21365 at 12), and ``chain_hi`` took 65, 80 and 73 s against 90, 103 and 92 s at typical, slow and fast (one
+after the other on one core). With the 126-transistor core, the chain at typical read the same steps within
+10 uV (full scale 0.49883 V, INL 0.0016 against 0.0018 %), ``chain_hi`` the same steps within 1 uV at every
+corner, the nominal leakage window at fast -0.107 pA at both values and ``rail_dip`` at fast 69.58 mV at both.
+No run reported a time reversal of the co-simulated sequencer. The benches now set ``xtrtol=20``. ``rail_dip``
+and ``supply`` gained little, because their 0.05 us bound sets most of their steps.
+
+With both changes and the longest project row first in ``signoff/fesca.toml``, the ``signoff run`` at 3558671
+took 752, 865 and 747 s for the chain at typical, slow and fast (seven cores).
+``.ci/run`` of 3558671 on a fresh clone pinned to two cores took 45.1 minutes, under the 60-minute bound.

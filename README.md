@@ -66,7 +66,7 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 ## Results
 
 Every figure below was made by `signoff run` on `signoff/fesca.toml` and `signoff/fesca_core.toml` at commit
-239e584, on seven cores of the project's machine, and is copied from the `spec/table.md` that each run leaves. The
+3558671, on seven cores of the project's machine, and is copied from the `spec/table.md` that each run leaves. The
 two-core run of `.ci/run` is given under Simulation time. Every analog bench holds the extracted netlist of the
 drawn core, the range circuit included, while `fesca_ota`, `fesca_bias` and `fesca_ctrl` are schematics, and the
 `supply` and `rail_dip` benches run the routed sequencer as kit transistors. The sign-off tool labels every analog
@@ -78,36 +78,36 @@ The rail dip and the six second-range rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49883 | V | typical | 0.49883 | 0.49883 | met on the schematic |
-| Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.4534 | V | slow | 0.4534 | 0.55336 | met on the schematic |
-| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0018 | %FS | typical | 0.0018 | 0.0018 | met on the schematic |
-| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0063 | %FS | fast | 0.0018 | 0.0063 | met on the schematic |
-| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -0.975 | pA | fast, 3sigma of 30 samples | -0.975 | 0.80077 | met on the schematic |
-| Residual input-referred leakage, stretch goal | at least -1, at most 1 | -0.975 | pA | fast, 3sigma of 30 samples | -0.975 | 0.80077 | met on the schematic (stretch) |
-| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 24.811 |  | fast | 24.811 | 24.811 | met on the schematic |
+| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49891 | V | typical | 0.49891 | 0.49891 | met on the schematic |
+| Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.45344 | V | slow | 0.45344 | 0.55334 | met on the schematic |
+| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0021 | %FS | typical | 0.0021 | 0.0021 | met on the schematic |
+| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0071 | %FS | fast | 0.0021 | 0.0071 | met on the schematic |
+| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -0.96582 | pA | fast, 3sigma of 30 samples | -0.96582 | 0.73819 | met on the schematic |
+| Residual input-referred leakage, stretch goal | at least -1, at most 1 | -0.96582 | pA | fast, 3sigma of 30 samples | -0.96582 | 0.73819 | met on the schematic (stretch) |
+| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 24.401 |  | fast | 24.401 | 24.401 | met on the schematic |
 | Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1151 | pA | slow | 0.1003 | 0.1151 | met on the schematic |
-| Supply current, active | at most 0.8 | 0.66541 | uA | typical | 0.66541 | 0.66541 | met on the schematic |
-| Supply current, power-down | at most 5 | 0.78316 | nA | typical | 0.78316 | 0.78316 | met on the schematic |
+| Supply current, active | at most 0.8 | 0.67916 | uA | typical | 0.67916 | 0.67916 | met on the schematic |
+| Supply current, power-down | at most 5 | 0.7905 | nA | typical | 0.7905 | 0.7905 | met on the schematic |
 | Power-down release to first window start | at most 200 | 154 | us | slow | 154 | 154 | met on the schematic |
-| First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0036 | %FS | slow | 0.0036 | 0.0036 | met on the schematic |
+| First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0042 | %FS | slow | 0.0042 | 0.0042 | met on the schematic |
 | Integrator loop phase margin, worse of reset and integrate phases | at least 45 | 68.69 | deg | fast | 68.69 | 95.33 | met on the schematic |
-| Cancellation loop phase margin | at least 45 | 90.63 | deg | fast | 90.63 | 93.15 | met on the schematic |
-| Model against transistors, end-of-window output at 50 pA | at most 2 | 0.3345 | mV | fast | 0.0118 | 0.3345 | met on the schematic |
+| Cancellation loop phase margin | at least 45 | 90.38 | deg | fast | 90.38 | 92.83 | met on the schematic |
+| Model against transistors, end-of-window output at 50 pA | at most 2 | 0.3372 | mV | fast | 0.0034 | 0.3372 | met on the schematic |
 | Sequencer bench mismatches against its reference model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Clock cycles whose outputs the sequencer bench compared | at least 1000 | 8755 |  | typical | 8755 | 8755 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Routing, antenna and DRC violations of the routed sequencer | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 999.72 | ns | typical | 999.72 | 999.72 | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1302 | ns | typical | 0.1302 | 0.1302 | met |
-| Dip of the sequencer rail vdd_seq at the clock edges behind the header, bound at a tenth of the 1.2 V supply | at most 120 | 70.92 | mV | fast | 41.777 | 70.92 | met on the schematic |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 999.71 | ns | typical | 999.71 | 999.71 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1327 | ns | typical | 0.1327 | 0.1327 | met |
+| First window after a change of range, each direction, against the settled window of the same range and current, in % of full scale | at most 1 | 0.003 | %FS | typical | 0.003 | 0.003 | met on the schematic |
+| Dip of the sequencer rail vdd_seq at the clock edges behind the header, bound at a tenth of the 1.2 V supply | at most 120 | 69.58 | mV | fast | 40.808 | 69.58 | met on the schematic |
 | Full-scale step at 10 nA in the second range (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49978 | V | typical | 0.49978 | 0.49978 | met on the schematic |
 | Full-scale step at 10 nA in the second range (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.55522 | V | fast | 0.45504 | 0.55522 | met on the schematic |
-| Integral nonlinearity of the second range over 0 to 10 nA, endpoint line, in % of full scale | at most 0.5 | 0.0184 | %FS | slow | 0.0004 | 0.0184 | met on the schematic |
-| First window after a change of range, each direction, against the settled window of the same range and current, in % of full scale | at most 1 | 0.0026 | %FS | typical | 0.0026 | 0.0026 | met on the schematic |
+| Integral nonlinearity of the second range over 0 to 10 nA, endpoint line, in % of full scale | at most 0.5 | 0.0183 | %FS | slow | 0.0006 | 0.0183 | met on the schematic |
 | Integrator loop phase margin in the second range, reset and integrate phases | at least 45 | 68.16 | deg | fast | 68.16 | 94.97 | met on the schematic |
-| Model against the transistors at 5 nA over a second-range window | at most 2 | 0.1259 | mV | slow | 0.0934 | 0.1259 | met on the schematic |
-| Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -0.975 | pA | fast, 3sigma of 30 samples | -0.975 | 0.80077 | met |
-| Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -0.975 | pA | fast, 3sigma of 30 samples | -0.975 | 0.80077 | met (stretch) |
+| Model against the transistors at 5 nA over a second-range window | at most 2 | 0.1241 | mV | slow | 0.0939 | 0.1241 | met on the schematic |
+| Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -0.96582 | pA | fast, 3sigma of 30 samples | -0.96582 | 0.73819 | met |
+| Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -0.96582 | pA | fast, 3sigma of 30 samples | -0.96582 | 0.73819 | met (stretch) |
 
 `fesca_core` has no DRC error in the kit's deck, and LVS matches. Five planted faults are caught: the OTA's Miller
 capacitor at a tenth of its length (`ota_miller_cap`) fails `ota_stability`, the OTA input pair at the kit's minimum
@@ -178,28 +178,28 @@ or falls back to a transient operating point.
 | 10 ms window at 50 pA on transistors | `tb/model_window.sp` | the figure that the model is held to |
 | 0.5 ms second-range window at 5 nA on transistors | `tb/model_window_hi.sp` | the second range's figure |
 
-The `model` bench printed the following in the `signoff run` at 239e584.
+The `model` bench printed the following in the `signoff run` at 3558671.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Cf (pF) | 2.0048 | 2.2037 | 1.8078 |
 | Vos, `vout - vcm` with the gates closed (mV) | 0.103 | 0.065 | 0.571 |
 | Qinj (fC) | 0.47 | 0.29 | 0.61 |
-| Ires at the window start (pA) | -0.055 | -0.030 | -0.108 |
-| Qsettle / Cf (mV) | 0.23 | 0.50 | 0.86 |
+| Ires at the window start (pA) | -0.041 | -0.015 | -0.111 |
+| Qsettle / Cf (mV) | 0.24 | 0.52 | 0.86 |
 | kT/Cf, rms (uV) | 45 | 41 | 51 |
 | OTA noise over the window, rms (uV) | 508 | 509 | 535 |
-| vout(T) at 50 pA, model (V) | 0.549227 | 0.526452 | 0.576018 |
-| vout(T) at 50 pA, transistors (V) | 0.549317 | 0.526464 | 0.576353 |
-| `error_mv` | 0.090 | 0.012 | 0.335 |
+| vout(T) at 50 pA, model (V) | 0.549299 | 0.526495 | 0.576005 |
+| vout(T) at 50 pA, transistors (V) | 0.549400 | 0.526498 | 0.576342 |
+| `error_mv` | 0.101 | 0.003 | 0.337 |
 | Cr (pF) | 8.020 | 8.817 | 7.225 |
-| Irange at the window start (fA) | 0.26 | -0.23 | 1.85 |
+| Irange at the window start (fA) | -0.85 | 0.98 | 1.16 |
 | R at the window's end (kOhm) | 15.1 | 103.6 | 8.2 |
 | (Cr / (Cf + Cr))^2 Isense R, 5 nA (mV) | 0.048 | 0.332 | 0.026 |
-| Isense Rlag, 5 nA (mV) | 0.426 | 0.410 | 0.475 |
-| vout(T) at 5 nA, second range, model (V) | 0.549112 | 0.526834 | 0.576939 |
+| Isense Rlag, 5 nA (mV) | 0.426 | 0.411 | 0.475 |
+| vout(T) at 5 nA, second range, model (V) | 0.549111 | 0.526836 | 0.576938 |
 | vout(T) at 5 nA, second range, transistors (V) | 0.549205 | 0.526960 | 0.577035 |
-| `error_hi_mv` | 0.093 | 0.126 | 0.096 |
+| `error_hi_mv` | 0.094 | 0.124 | 0.097 |
 
 `make records` runs the same bench with the temperature and supply lists refined to 10 C and 60 mV steps and
 prints the model's records: residual leakage over 0 to 70 C and 1.08 to 1.32 V, the transfer curve from 0 to
@@ -252,13 +252,13 @@ was made on the sequencer of 83 cells, before the range flop and its synchronise
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| dip at the window's start (mV, bound 120) | 53 | 42 | 71 |
+| dip at the window's start (mV, bound 120) | 52 | 41 | 70 |
 | margin to the bound | 2.3 | 2.9 | 1.7 |
 | margin at the 256 to 255 step, estimated on the 83-cell sequencer | | | 1.4 |
-| rail at `rstn_seq`'s rise (V) | 1.186 | 1.069 | 1.299 |
+| rail at `rstn_seq`'s rise (V) | 1.186 | 1.070 | 1.299 |
 
-These are the `rail_dip` runs of the `signoff run` at 239e584, where the largest wake or acquire edge dipped the
-rail by 38, 30 and 51 mV. The header's width sets little: three times the width with 7 pF gave 110 mV at fast and 10 pF gave 85
+These are the `rail_dip` runs of the `signoff run` at 3558671, where the largest wake or acquire edge dipped the
+rail by 37, 29 and 51 mV. The header's width sets little: three times the width with 7 pF gave 110 mV at fast and 10 pF gave 85
 mV. Each edge draws up to about 1 pC at fast, so the header alone, which is 1.4 kOhm at slow, cannot feed it
 over a 5 ns edge.
 
@@ -275,18 +275,18 @@ The routed sequencer's figures below come from `make flow` and the `flow` bench 
 ## Layout
 
 The cancellation core is drawn by `layout/fesca_core.py` from the kit's PCells, and `make layout` writes
-`build/gds/fesca_core.gds` and the picture below. It measures 294.4 by 58.6 um (17255 um2, `fesca_core.area_um2`),
-and the extraction gives 597.6 fF of wiring capacitance (`signoff run signoff/fesca_core.toml` on ff3aa91). Four
-device rows, each with a Metal3 routing channel under it, sit left of Metal4 spines, Cf and Crep sit right of
+`build/gds/fesca_core.gds` and the picture below. It measures 294.4 by 60.1 um (17699 um2, `fesca_core.area_um2`),
+and the extraction gives 606.7 fF of wiring capacitance and 91 transistors (`signoff run signoff/fesca_core.toml`
+on 3558671). Four device rows, each with a Metal3 routing channel under it, sit left of Metal4 spines, Cf and Crep sit right of
 them, and the second range's Cr, as two 51.6 um squares, stands at the right end.
 
 | Part | Width (um) | Area (um2) | Share |
 |---|---|---|---|
-| device rows, channels and spines | 149.2 | 8747 | 51 % |
-| Cf and Crep | 37.7 | 2207 | 13 % |
-| Cr, with its gap | 107.5 | 6300 | 36 % |
+| device rows, channels and spines | 149.2 | 8970 | 50.7 % |
+| Cf and Crep | 37.7 | 2267 | 12.8 % |
+| Cr, with its gap | 107.5 | 6463 | 36.5 % |
 
-The MIM plates cover 6754 um2 (Cf 1329, Crep 99 and Cr 5325 um2), 39 % of the core. The rows still carry long
+The MIM plates cover 6754 um2 (Cf 1329, Crep 99 and Cr 5325 um2), 38 % of the core. The rows still carry long
 Metal3 channels, and rows that abut and share their rails would roughly halve the device area.
 
 ![fesca_core layout](doc/img/fesca_core_layout.png)
@@ -298,6 +298,7 @@ Metal3 channels, and rows that abut and share their rails would roughly halve th
 | injector sink and source halves | A B B A, each finger on its own diffusion |
 | error amplifier | input pair A B B A in its own well on `tail`, mirror load A B B A |
 | OTA-input dummy | its own well on `dummys` |
+| wide devices | the injector's source-drive diode (five 2 um fingers) and the OTA-input dummy's source (ten 2.1 um fingers) in NWell islands under 3 um tall with an ntap at each end, below a vdd rail outside any well |
 | Cf, Crep | `cap_cmim`, top plate on `iin` and on `vrep` |
 | range switch and its dummy | thick-oxide NMOS, `iin` switch and `vrep` dummy side by side in the middle of the injector sink group, same orientation, each on its own diffusion between tied-off thick dummies, so `iin` and `vrep` carry equal junctions (0.34 um2, 2.68 um) |
 | clamps, `vout` gate | thick-oxide clamps and the gate's NMOS at the right of the NMOS row, its PMOS as eight fingers at the end of the first PMOS row |
@@ -353,43 +354,42 @@ The power-down row holds at typical alone, where the block draws 0.067 nA.
 
 ## Simulation time
 
-Seconds of each run in the CI run of 16d0eee, which was pinned to two cores (`taskset -c 0,1 bash .ci/run` on a
-fresh clone beside the project). The sign-off tool ran two runs at a time, each with one thread, so a run's wall
-time is its CPU time. The times are taken from the times its files were written. The 30 mismatch samples of each
-`leakage` set are summed, and the `model` bench counts its block and window runs. `flow` and `sequencer` read or
-simulate in about a second each. For the last 20 minutes of the run, trials of `rail_dip`, `supply` and the
-chain's first millisecond ran on other cores of the machine, which slowed the runs of `rail_dip`, `chain_hi`,
-`range_change`, `ota_loop_hi` and the faults by an unknown share.
+Seconds of each run in the CI run of 3558671, which was pinned to two cores (`taskset -c 0,1 bash .ci/run` on a
+fresh clone beside the project, with the other cores idle but for one 20 s run). The sign-off tool ran two runs at a time, each
+with one thread, so a run's wall time is its CPU time. The times are taken from the times its files were written.
+The 30 mismatch samples of each `leakage` set are summed, and the `model` bench counts its block and window runs.
+`flow` and `sequencer` read or simulate in about a second each.
 
 | Bench | Time-out (min) | Typical | Slow | Fast |
 |---|---|---|---|---|
-| `chain` | 75 | 1302 | 1369 | 1192 |
-| `chain_hi` | 15 | 112 | 115 | 112 |
-| `range_change` | 45 | 607 | | |
-| `wake` | 40 | | 544 | |
-| `supply`, with the routed sequencer | 45 | 674 | | |
-| `rail_dip`, with the routed sequencer | 25 | 375 | 415 | 383 |
-| `cancel` | 40 | | | 6 |
-| `leakage`, `signoff/fesca.toml` (30 samples) | 30 | | | 121 |
-| `leakage`, `signoff/fesca_core.toml` (30 samples) | 30 | | | 117 |
-| `model` | 20 | 140 | 141 | 128 |
-| `noise`, `ota_loop`, `ota_loop_hi`, `cancel_loop` | | 8 or less | 8 or less | 8 or less |
+| `chain` | 75 | 735 | 827 | 700 |
+| `chain_hi` | 15 | 64 | 67 | 60 |
+| `range_change` | 45 | 322 | | |
+| `wake` | 40 | | 325 | |
+| `supply`, with the routed sequencer | 45 | 584 | | |
+| `rail_dip`, with the routed sequencer | 25 | 318 | 402 | 358 |
+| `cancel` | 40 | | | 5 |
+| `leakage`, `signoff/fesca.toml` (30 samples) | 30 | | | 70 |
+| `leakage`, `signoff/fesca_core.toml` (30 samples) | 30 | | | 84 |
+| `model` | 20 | 77 | 81 | 77 |
+| `noise`, `ota_loop`, `ota_loop_hi`, `cancel_loop` | | 5 or less | 5 or less | 5 or less |
 
-The whole `.ci/run` took 73.1 minutes of wall time on the two cores (4384 s), over the 60 minutes that the
-sign-off must keep, and the item stands in `signoff/pending`. Its runs add up to 7927 CPU seconds (7810 in
-`signoff/fesca.toml`, 117 in `signoff/fesca_core.toml`), and with the sequencer's flow (78 s), the planted faults
-(63 s of wall time) and the layout about 135 CPU minutes. The second range's benches add about 1300 CPU seconds,
-and every bench of the whole macro runs slower than at a1011e2 (a `chain` took 1066 to 1094 s then). The range
-circuit and its drivers add 16 transistors to the 152 of the whole macro, which left the time points and
-iterations of a chain unchanged and made each iteration 13 % dearer (`doc/failures.rst`, with the trials on
-the time). The 8-core
-wall time was not measured; the longest run, one `chain`, sets it at about 23 minutes.
+The whole `.ci/run` took 45.1 minutes of wall time on the two cores (2709 s), under the 60 minutes that the
+sign-off must keep with the second range. Its runs add up to 5203 CPU seconds (5119 in `signoff/fesca.toml`, 84
+in `signoff/fesca_core.toml`), and with the sequencer's flow (45 s), the planted faults (47 s of wall time)
+and the layout about 88 CPU minutes. The CI of 16d0eee had taken 73.1 minutes and 7927 CPU seconds. Two changes
+brought the time down (`doc/failures.rst`). The extracted core has 91 transistors instead of 126, because the
+OTA-input dummy's source and the injector's source-drive diode are drawn as a few wide fingers, and the benches
+set `xtrtol=20`, which takes about a fifth of the Newton iterations off a whole-macro run and moved no figure by
+more than 10 uV in the trials. The longest project row, `range_change`, now runs first. The 8-core wall time was
+not measured; the longest run, one `chain`, sets it at about 14 minutes.
 
-The three `chain` runs are about half of the CPU. A clock cycle takes about 130 time steps whatever its length,
-most of them in the few nanoseconds after each clock edge, and device evaluation takes 87 % of the CPU
-(`doc/failures.rst`, `make stretch`). The whole-macro decks bound the step at 5 us, which takes a tenth off a
-chain. Every time-out is at least three times its run's time here, and a blank one is the sign-off tool's
-default. `make phases` (93 runs) took about 100 minutes on five cores beside a CI run.
+The three `chain` runs are about 44 % of the CPU. Most time steps of a whole-macro run fall in the few nanoseconds
+after each clock edge, where the clock pad's tail holds the step short, and device evaluation takes 88 % of the
+CPU (`doc/runs/stretch.txt`, `make stretch`). The whole-macro decks bound the step at 5 us, and `supply` and
+`rail_dip` at 0.05 us, which sets most of their steps. Every time-out is at least three times its run's time
+here, and a blank one is the sign-off tool's default. `make phases` (93 runs) took about 100 minutes on five cores
+beside a CI run, before these changes.
 
 CPU seconds of one `signoff sim` each in `make crossings`, ngspice and measurement together, as the records give them.
 The machine was shared with other runs, so equal runs can differ by up to a factor of 1.8.
