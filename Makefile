@@ -21,10 +21,14 @@ build/rtl/fesca_seq.vvp: rtl/fesca_seq.sv
 build/board_clock.sp: tb/board_clock.py
 	$(PYTHON) $<
 
-# the cancellation core's GDS and its picture in doc/img, drawn by the KLayout script
+# the drawn blocks' GDS and their pictures in doc/img, each drawn by its KLayout script
+DRAWN := fesca_core fesca_ota fesca_bias
+
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fesca_core.py
+	for cell in $(DRAWN); do \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$cell.py || exit 1; \
+	done
 
 # the sequencer routed by the stock OpenROAD flow, and its SPICE netlist, in build/flow
 flow:

@@ -1,3 +1,6 @@
+.include ip/fesca_bias.sp
+.include ip/fesca_core.sp
+.include ip/fesca_ota.sp
 .include tb/board.sp
 
 vsup vdd 0 {vdd}
