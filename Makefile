@@ -22,7 +22,7 @@ build/board_clock.sp: tb/board_clock.py
 	$(PYTHON) $<
 
 # the drawn blocks' GDS and their pictures in doc/img, each drawn by its KLayout script
-DRAWN := fesca_core fesca_ota fesca_bias
+DRAWN ?= fesca_core fesca_ota fesca_bias
 
 layout:
 	mkdir -p build/gds
