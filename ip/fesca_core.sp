@@ -50,7 +50,9 @@ xrdum vrep vss vcm vss sg13_hv_nmos w=1u l=0.45u
 * ten 2.1u fingers keep the extracted core small. Wide fingers carry less per um than the 0.5u
 * reference fingers, so 21 um carries what 30 reference fingers would (83.5 against 84.2 nA at fast).
 xdummysrc dummys ib vdd vdd sg13_lv_pmos w=21u l=2u ng=10
-xdummy dummyd vrep dummys dummys sg13_lv_pmos w=1u l=1u ng=1
+* two 0.5u halves, as the OTA's input device is drawn for its common centroid
+xdummya dummyd vrep dummys dummys sg13_lv_pmos w=0.5u l=1u ng=1
+xdummyb dummyd vrep dummys dummys sg13_lv_pmos w=0.5u l=1u ng=1
 xdummyload dummyd dummyd vss vss sg13_lv_nmos w=1u l=2u ng=1
 
 * cancellation loop

@@ -100,7 +100,8 @@ def p3(row):
     psd_cover(row, x1, row.x)
     row.gap(4.2)
     xa = row.x
-    island(row, "dummys", [(1, 1, 1, "dummyd", "vrep", "dummys")])   # xdummy, bulk on its source
+    island(row, "dummys", [(0.5, 1, 1, "dummyd", "vrep", "dummys"), GAP,   # xdummya and xdummyb,
+                           (0.5, 1, 1, "dummyd", "vrep", "dummys")])        # bulk on their source
     psd_cover(row, xa, row.x)
     row.gap(4.2)
     # error amplifier input pair in a well on tail: xinp (A, iin), xinn (B, vrep_sense)

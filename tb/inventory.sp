@@ -53,6 +53,13 @@ vprin1 p_rin1 0 0.3
 vprin2 p_rin2 0 0.3
 vprdum p_rdum 0 0.3
 
+* the OTA-input dummy apart, biased from the core's reference level like its own, with its gate at vrep
+xpdummysrc p_dums p_bias vdd vdd sg13_lv_pmos w=21u l=2u ng=10
+xpdummya p_dumd p_dgate p_dums p_dums sg13_lv_pmos w=0.5u l=1u ng=1
+xpdummyb p_dumd p_dgate p_dums p_dums sg13_lv_pmos w=0.5u l=1u ng=1
+xpdummyload p_dumd p_dumd 0 0 sg13_lv_nmos w=1u l=2u ng=1
+vpdgate p_dgate 0 0.3
+
 .control
 * vout at 0.3 V
 dc vpin 0.2 0.4 0.5m
@@ -77,6 +84,7 @@ alter vpdrive dc=$&node_drive
 alter vprin1 dc=$&node_iin
 alter vprin2 dc=$&node_iin
 alter vprdum dc=$&node_vrep
+alter vpdgate dc=$&node_vrep
 op
 let ota_pa = -i(vota)*1e12
 let core_pa = -i(vcore)*1e12
@@ -87,9 +95,11 @@ let parked_pa = i(vppark)*1e12
 let range_first_pa = i(vprin1)*1e12
 let range_dummy_pa = i(vprdum)*1e12
 let range_second_pa = i(vprin2)*1e12
+let dummy_pa = i(vpdgate)*1e12
 let total_pa = ota_pa + core_pa
 echo "vout_low_v = $&v(vout)"
 echo "ota_input_low_pa = $&ota_pa"
+echo "dummy_low_pa = $&dummy_pa"
 echo "main_gate_low_pa = $&main_pa"
 echo "erramp_input_low_pa = $&erramp_pa"
 echo "injector_low_pa = $&injector_pa"
@@ -124,6 +134,7 @@ alter vpdrive dc=$&node_drive
 alter vprin1 dc=$&node_iin
 alter vprin2 dc=$&node_iin
 alter vprdum dc=$&node_vrep
+alter vpdgate dc=$&node_vrep
 op
 let ota_pa = -i(vota)*1e12
 let core_pa = -i(vcore)*1e12
@@ -134,9 +145,11 @@ let parked_pa = i(vppark)*1e12
 let range_first_pa = i(vprin1)*1e12
 let range_dummy_pa = i(vprdum)*1e12
 let range_second_pa = i(vprin2)*1e12
+let dummy_pa = i(vpdgate)*1e12
 let total_pa = ota_pa + core_pa
 echo "vout_high_v = $&v(vout)"
 echo "ota_input_high_pa = $&ota_pa"
+echo "dummy_high_pa = $&dummy_pa"
 echo "main_gate_high_pa = $&main_pa"
 echo "erramp_input_high_pa = $&erramp_pa"
 echo "injector_high_pa = $&injector_pa"
