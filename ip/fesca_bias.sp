@@ -3,8 +3,15 @@
 * Driven by the external 100 nA reference, so no start-up circuit is needed.
 
 * reference diode, 4 units of 25 nA
-xndiode sdiode ibias vss vss sg13_lv_nmos w=4u l=4u ng=4
-xncdiode ibias ibias sdiode vss sg13_lv_nmos w=16u l=1u ng=4
+* One instance for each drawn finger, because the rows interleave the units (O D D C D D O).
+xndiode1 sdiode ibias vss vss sg13_lv_nmos w=1u l=4u ng=1
+xndiode2 sdiode ibias vss vss sg13_lv_nmos w=1u l=4u ng=1
+xndiode3 sdiode ibias vss vss sg13_lv_nmos w=1u l=4u ng=1
+xndiode4 sdiode ibias vss vss sg13_lv_nmos w=1u l=4u ng=1
+xncdiode1 ibias ibias sdiode vss sg13_lv_nmos w=4u l=1u ng=1
+xncdiode2 ibias ibias sdiode vss sg13_lv_nmos w=4u l=1u ng=1
+xncdiode3 ibias ibias sdiode vss sg13_lv_nmos w=4u l=1u ng=1
+xncdiode4 ibias ibias sdiode vss sg13_lv_nmos w=4u l=1u ng=1
 
 * gate line switch
 xnpass ibias pdb gate vss sg13_lv_nmos w=0.3u l=0.5u ng=1
@@ -12,8 +19,10 @@ xnclamp gate pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ota sink, 2 units
 * self-cascode outputs because a plain lv nmos mirror moves by 30 % from 0.2 V to 0.6 V of drain voltage
-xnota sota gate vss vss sg13_lv_nmos w=2u l=4u ng=2
-xncota dota gate sota vss sg13_lv_nmos w=8u l=1u ng=2
+xnota1 sota gate vss vss sg13_lv_nmos w=1u l=4u ng=1
+xnota2 sota gate vss vss sg13_lv_nmos w=1u l=4u ng=1
+xncota1 dota gate sota vss sg13_lv_nmos w=4u l=1u ng=1
+xncota2 dota gate sota vss sg13_lv_nmos w=4u l=1u ng=1
 xnsota ib_ota pdb dota vss sg13_lv_nmos w=0.15u l=4u ng=1
 
 * core sink, 1 unit
