@@ -252,3 +252,18 @@ def save(cell, picture_width=1200):
     os.makedirs("doc/img", exist_ok=True)
     view.save_image(png, picture_width, height)
     print("wrote", png, os.path.getsize(png), "bytes")
+
+
+# a row of NMOS fingers up to 8 um wide, with a multi-finger comb under its rail
+TIE["tall"] = (8900, 9900)
+ROW_TOP["tall"] = 10140
+
+
+def label(name, layer_name, x, y):
+    """A port's label on metal, in the cell that box() draws in."""
+    target.shapes(ly.layer(*LABEL[layer_name])).insert(pya.Text(name, pya.Trans(x, y)))
+
+
+def dummy(row, w, l, net):
+    """A dummy finger with every terminal on `net` (the rail, or an island's well)."""
+    return row.device(w, l, 1, net, net, net)
