@@ -23,8 +23,9 @@ HEAD = (-615, -315)  # gate contact head under a device's diffusion
 # rail and ties over a row of each style, and the row's top edge. The PMOS rows' NWell stays under 3 um
 # high, so that the deck's generated nBuLay does not notch the ties' own. The wide row's devices sit
 # in NWell islands of that height, and its rail runs above them with no ties and no well.
-TIE = {"n": (1900, 2900), "p": (1250, 2250), "wide": (2700, 3200)}
-ROW_TOP = {"n": 3140, "p": 2490, "wide": 3200}
+# NMOS rows of fingers up to 4 and 8 um wide take their rails higher (styles n4 and n8).
+TIE = {"n": (1900, 2900), "p": (1250, 2250), "wide": (2700, 3200), "n4": (4900, 5900), "n8": (8900, 9900)}
+ROW_TOP = {"n": 3140, "p": 2490, "wide": 3200, "n4": 6140, "n8": 10140}
 FIRST_TRACK = -1200  # the channel's first track under the row
 
 ly = pya.Layout()
@@ -252,11 +253,6 @@ def save(cell, picture_width=1200):
     os.makedirs("doc/img", exist_ok=True)
     view.save_image(png, picture_width, height)
     print("wrote", png, os.path.getsize(png), "bytes")
-
-
-# a row of NMOS fingers up to 8 um wide, with a multi-finger comb under its rail
-TIE["tall"] = (8900, 9900)
-ROW_TOP["tall"] = 10140
 
 
 def label(name, layer_name, x, y):

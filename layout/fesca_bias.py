@@ -15,10 +15,6 @@ draw.target = top
 # device rows; device() takes w, l, ng (PCell values), left, gate, right
 GAP, WIDE = 0.6, 1.0
 
-# the cascode row holds 4 um fingers, so its rail and ties sit 3 um higher than an n row's
-TIE["tall"] = (4900, 5900)
-ROW_TOP["tall"] = 6140
-
 # OTA units (O) and the core unit (C) among the diode's four (D), about a common centre
 ORDER = "ODDCDDO"
 
@@ -83,7 +79,7 @@ PORTS = ["ibias", "ib_ota", "ib_core", "pd", "pdb", "vdd", "vss"]
 
 rows, tracks = [], []
 y = 0
-for name, kind, style, build in (("row_mirror", "n", "n", mirrors), ("row_cascode", "n", "tall", cascodes),
+for name, kind, style, build in (("row_mirror", "n", "n", mirrors), ("row_cascode", "n", "n4", cascodes),
                                  ("row_pullup", "p", "p", pullups)):
     row = Row(name, kind, "vss" if kind == "n" else "vdd", style)
     draw.target = row.cell

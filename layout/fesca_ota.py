@@ -56,7 +56,7 @@ TRACK_ORDER = ["out", "ib", "n2", "n1", "s1", "s2", "s3", "tail", "inp", "inn"]
 
 rows, tracks = [], []
 y = 0
-for name, kind, style, build in (("ota_n", "n", "tall", nmos), ("ota_p", "p", "wide", pmos)):
+for name, kind, style, build in (("ota_n", "n", "n8", nmos), ("ota_p", "p", "wide", pmos)):
     row = Row(name, kind, "vss" if kind == "n" else "vdd", style)
     draw.target = row.cell
     build(row)
