@@ -24,10 +24,14 @@ build/board_clock.sp: tb/board_clock.py
 # the drawn blocks' GDS and their pictures in doc/img, each drawn by its KLayout script
 DRAWN ?= fesca_core fesca_ota fesca_bias
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder,
+# so each run gets a folder of its own to keep builds that run side by side apart.
 layout:
 	mkdir -p build/gds
 	for cell in $(DRAWN); do \
-	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$cell.py || exit 1; \
+	  tmp=$$(mktemp -d) && \
+	  TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$cell.py; \
+	  status=$$?; rm -rf $$tmp; [ $$status = 0 ] || exit 1; \
 	done
 
 # the sequencer routed by the stock OpenROAD flow, and its SPICE netlist, in build/flow

@@ -356,3 +356,58 @@ for the bias and 20 us for the OTA. Acquire doubles to 40 us, so the cancellatio
 its linear range before the window. The window is a count of clock periods, so a frequency error of the clock is
 a gain error of the same size at either rate. Random period jitter adds over the window as the square root of the
 count, and at 1 ns rms a period it is 22 ns rms over 500 periods, 2 ppm of the window.
+
+The drawn OTA and bias block
+----------------------------
+
+The plan to draw ``fesca_ota`` and ``fesca_bias`` and to simulate their extracted netlists in every bench was
+read against the landed core and the benches. The table keeps the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The OTA's input device on ``iin`` and the core's OTA-input dummy on ``vrep`` are meant to match, but they
+       sit in two cells, so their gate-current match rests on two unrelated placements and, with the input pair
+       split for its common centroid, on two finger shapes.
+     - medium
+     - Both are drawn as two 0.5 by 1 um fingers, each on its own diffusion, drain left and gate contact below.
+       The macro's floor plan places the OTA's input island beside the core's dummy island in the same
+       orientation (datasheet, Layout).
+     - ``make inventory`` prints the input device's and the dummy's gate current at the three corners
+       (``doc/runs/inventory.txt``).
+   * - 41
+     - A planted fault typed into ``ip/fesca_ota.sp`` does not reach the extracted OTA, which every bench of
+       ``signoff/fesca.toml`` simulates once the OTA has its layout, so the fault would move no figure.
+     - high
+     - The five OTA slips are patches of ``layout/fesca_ota.py`` built with ``make layout``.
+     - Faults ``ota_miller_cap`` (row ``ota_stability``) and ``ota_input_length`` (row ``noise``), and the three
+       listed misses in ``signoff/pending``.
+   * - 42
+     - Each extracted finger is one transistor in every whole-macro run and costs about the same per Newton
+       iteration whatever its width, so drawn blocks lengthen CI on two cores.
+     - medium
+     - Fingers only where a common centroid needs them (OTA 28 transistors, 4 of them dummies, bias block 24, 4 of
+       them dummies), the rest as the kit's multi-finger devices.
+     - The two-core time of ``.ci/run`` and each bench's time in the README.
+   * - 43
+     - The bias block's 2 to 1 ratio between the OTA's and the core's currents rests on the placement of seven
+       unit fingers.
+     - medium
+     - Diode, OTA and core units in one row as O D D C D D O between dummies, and their cascodes in the same order
+       above them, about one centre line.
+     - ``tb/bias.sp`` on the extracted block at three corners (row ``ipd_bias`` at typical, the output currents
+       in the README).
+   * - 44
+     - A slip in a new layout script (a finger at another length, a gate on the wrong net) would pass unseen if
+       only the schematic were simulated.
+     - medium
+     - LVS on each drawn block, and one planted layout fault in each script.
+     - ``layout_ota_input_finger`` and ``layout_bias_core_gate`` in ``signoff/fesca_ota.toml`` and
+       ``signoff/fesca_bias.toml``, both caught by LVS.

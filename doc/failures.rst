@@ -415,3 +415,37 @@ and ``supply`` gained little, because their 0.05 us bound sets most of their ste
 With both changes and the longest project row first in ``signoff/fesca.toml``, the ``signoff run`` at 3558671
 took 752, 865 and 747 s for the chain at typical, slow and fast (seven cores).
 ``.ci/run`` of 3558671 on a fresh clone pinned to two cores took 45.1 minutes, under the 60-minute bound.
+
+First layouts of the OTA and the bias block
+-------------------------------------------
+
+The first runs of ``signoff run signoff/fesca_ota.toml`` and ``signoff/fesca_bias.toml`` failed in these ways.
+
+- The OTA's ``vdd`` and ``vss`` spines each took only their rail's via stack, so each Metal4 stub was under the
+  0.144 um2 of rule M4.d. Both supply spines now run the block's full height, which also gives the level above a
+  place to join them.
+- The ``rhigh`` PCell takes ``l`` as the length of one stripe, so ``l=150u`` with bends drew five stripes of
+  150 um each. The zero resistor is now written in the schematic as the PCell draws it, ``l=24.435u b=5``, six
+  stripes whose model length is 150.0 um, so its value did not change.
+- In the bias block's pull-up row every ntap1 draws its own 1.48 um nBuLay square, and in a row 2.6 um wide the
+  two squares stood 0.62 um apart, under the 1.5 um of rule NBL.b. The two pull-ups now sit 2.4 um apart, which
+  puts the squares 1.54 um apart (2.0 um gave 1.14 um).
+
+Planted OTA faults after the OTA was drawn
+------------------------------------------
+
+The OTA's five planted faults patched ``ip/fesca_ota.sp``. Once ``signoff/fesca.toml`` gave ``fesca_ota`` its
+layout, every bench simulated the extracted OTA, which such a patch does not reach, so each fault would have
+left every figure where it was. The split of the input pair and the loads into halves also stopped the patches
+from applying. The five slips are now patches of ``layout/fesca_ota.py`` with ``build = "make layout"``, as the
+core's range fault is, and their figures are those of the drawn OTA.
+
+The OTA-input dummy and the OTA's input device
+----------------------------------------------
+
+The OTA's input devices are drawn as two 0.5 by 1 um fingers each, for their common centroid, while the core's
+OTA-input dummy was one 1 by 1 um device. With the OTA's input still a single device and the dummy split first,
+the dummy's gate current at fast fell by 0.06 pA in the schematic inventory, and the summed current into ``iin``
+moved from 0.007 to 0.067 pA. The narrow fingers carry less gate current per um2 than the wide one, so the dummy
+now copies the input device finger by finger, and with both split the sum is 0.015 pA at fast (``make
+inventory``, schematic).
