@@ -261,9 +261,13 @@ Results
 -------
 
 Unless named otherwise, every figure comes from ``signoff run signoff/fesca.toml`` at commit 3558671. The
-benches hold the extracted netlist of the drawn core, the range circuit included, with the OTA, bias and control
+benches of that run hold the extracted netlist of the drawn core, the range circuit included, with the OTA, bias and control
 blocks as schematics, and every analog block is transistors. The residual leakage row is the specification's at fast,
 1.32 V and 70 C, the supply rows at typical and the wake-up rows at slow, 1.08 V and 0 C.
+
+The ``signoff run`` at e9b6444, with the OTA and the bias block drawn and extracted as well, met every row again.
+Its figures that moved most are the cancellation ratio (50.0 against 24.4), the residual set at fast (-0.921 and
+0.832 pA) and the integrator loop's phase margin at fast (67.04 degrees), and the README gives its whole table.
 
 .. list-table::
    :header-rows: 1
@@ -504,6 +508,52 @@ its ``vrep`` dummy are thick-oxide devices side by side in the middle of the inj
 orientation and each on its own diffusion, so ``iin`` and ``vrep`` carry equal junctions. Cr is two 51.6 um
 squares of ``cap_cmim`` at the right end. The kit's DRC deck finds no error, LVS matches, and every bench
 simulates the extracted netlist (capacitance only).
+
+Layout of the OTA and the bias block
+------------------------------------
+
+.. image:: img/fesca_ota_layout.png
+   :alt: layout of fesca_ota
+
+The OTA is drawn by ``layout/fesca_ota.py`` and measures 94.5 by 31.2 um (2948 um2), with 103.5 fF of extracted
+wiring and 28 transistors. Its input pair is four 0.5 by 1 um fingers in A B B A order, each on its own diffusion,
+between dummies in a well of its own on ``tail``, and the mirror loads and their cascodes form one common-centroid
+group between dummies in the NMOS row. The zero resistor is ``rhigh`` in six stripes and the Miller capacitor a
+30 um square of ``cap_cmim``. With the extracted OTA, and the bias block and core as schematics, the integrator
+loop's phase margin is 82.3, 93.8 and 67.9 degrees at typical, slow and fast (``signoff run
+signoff/fesca_ota.toml`` at e9b6444).
+
+.. image:: img/fesca_bias_layout.png
+   :alt: layout of fesca_bias
+
+The bias block is drawn by ``layout/fesca_bias.py`` and measures 58.0 by 29.8 um (1728 um2), with 98.2 fF of
+wiring and 24 transistors. The diode's four units, the OTA's two and the core's one sit in one row as
+O D D C D D O between dummies, and their cascodes in the same order above them. The extracted block draws
+0.065 nA in power-down at typical, and its outputs are within 0.02 % of the schematic's at every corner
+(``signoff run signoff/fesca_bias.toml`` and ``tb/bias.sp`` at e9b6444).
+
+The OTA's input device on ``iin`` and the core's OTA-input dummy on ``vrep`` are drawn alike, two 0.5 by 1 um
+fingers each on its own diffusion, drain left and gate contact below. The macro's floor plan places the OTA
+beside the core so that its input pair and the dummy face each other in the same orientation. Their gate currents
+in the schematic inventory are given below (``make inventory`` at e9b6444). The kit's mismatch cards carry no
+oxide term, so the spread of this pair in silicon is not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Gate current (pA), ``vout`` at 0.3 V
+     - Typical
+     - Slow
+     - Fast
+   * - OTA input device, into ``iin``
+     - 0.185
+     - 0.080
+     - 0.348
+   * - OTA-input dummy, into ``vrep``
+     - 0.201
+     - 0.093
+     - 0.340
 
 Sequencer
 ---------

@@ -449,3 +449,13 @@ the dummy's gate current at fast fell by 0.06 pA in the schematic inventory, and
 moved from 0.007 to 0.067 pA. The narrow fingers carry less gate current per um2 than the wide one, so the dummy
 now copies the input device finger by finger, and with both split the sum is 0.015 pA at fast (``make
 inventory``, schematic).
+
+Fault builds side by side and the PCell library's temporary files
+-----------------------------------------------------------------
+
+In the ``signoff run`` of ``signoff/fesca.toml`` at e9b6444 the builds of ``ota_miller_cap`` and
+``ota_tail_width`` failed with "No such file or directory" on ``bondpad_code_pre.py`` and
+``via_stack_code_pre.py`` in the temporary folder. The kit's PCell library writes each preprocessed module there
+under a fixed name, loads it and deletes it, and the sign-off tool builds its faults side by side, so one build
+deleted a file that another was about to load. ``make layout`` now gives each KLayout run a temporary folder of
+its own (``TMPDIR``).

@@ -66,11 +66,14 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 ## Results
 
 Every figure below was made by `signoff run` on `signoff/fesca.toml` and `signoff/fesca_core.toml` at commit
-3558671, on seven cores of the project's machine, and is copied from the `spec/table.md` that each run leaves. The
-two-core run of `.ci/run` is given under Simulation time. Every analog bench holds the extracted netlist of the
-drawn core, the range circuit included, while `fesca_ota`, `fesca_bias` and `fesca_ctrl` are schematics, and the
-`supply` and `rail_dip` benches run the routed sequencer as kit transistors. The sign-off tool labels every analog
-row of a `models` configuration "on the schematic", which here means the mix just described. Rows the
+e9b6444, on six to seven cores of the project's machine, and is copied from the `spec/table.md` that each run
+leaves. The two-core run of `.ci/run` is given under Simulation time. Every analog bench of `signoff/fesca.toml`
+holds the extracted netlists of the three drawn blocks, the core (the range circuit included), the OTA and the bias
+block, while `fesca_ctrl` is a schematic, and the `supply` and `rail_dip` benches run the routed sequencer as kit
+transistors. The sign-off tool labels a row "on the schematic" where its bench holds `fesca_ctrl`, and "met" where
+every block of the bench is drawn (`leakage`, `cancel`, `noise`, the loop benches and `model`). In
+`signoff/fesca_core.toml` the core alone is extracted and the OTA and bias block are schematics, so its residual
+set differs from the one in `signoff/fesca.toml`. Rows the
 specification states at one corner run there alone, and the residual rows are the mean plus three sigma of 30
 fixed-seed mismatch samples. The model rows compare the Python model with the transistors, the logic rows come
 from Icarus and the flow rows from OpenROAD. The stretch rows on residual leakage are printed and gate nothing.
@@ -78,58 +81,73 @@ The rail dip and the six second-range rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49891 | V | typical | 0.49891 | 0.49891 | met on the schematic |
-| Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.45344 | V | slow | 0.45344 | 0.55334 | met on the schematic |
-| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0021 | %FS | typical | 0.0021 | 0.0021 | met on the schematic |
-| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0071 | %FS | fast | 0.0021 | 0.0071 | met on the schematic |
-| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -0.96582 | pA | fast, 3sigma of 30 samples | -0.96582 | 0.73819 | met on the schematic |
-| Residual input-referred leakage, stretch goal | at least -1, at most 1 | -0.96582 | pA | fast, 3sigma of 30 samples | -0.96582 | 0.73819 | met on the schematic (stretch) |
-| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 24.401 |  | fast | 24.401 | 24.401 | met on the schematic |
-| Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1151 | pA | slow | 0.1003 | 0.1151 | met on the schematic |
-| Supply current, active | at most 0.8 | 0.67916 | uA | typical | 0.67916 | 0.67916 | met on the schematic |
-| Supply current, power-down | at most 5 | 0.7905 | nA | typical | 0.7905 | 0.7905 | met on the schematic |
+| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49914 | V | typical | 0.49914 | 0.49914 | met on the schematic |
+| Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.45349 | V | slow | 0.45349 | 0.55413 | met on the schematic |
+| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0019 | %FS | typical | 0.0019 | 0.0019 | met on the schematic |
+| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0074 | %FS | fast | 0.0019 | 0.0074 | met on the schematic |
+| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -0.92075 | pA | fast, 3sigma of 30 samples | -0.92075 | 0.83161 | met |
+| Residual input-referred leakage, stretch goal | at least -1, at most 1 | -0.92075 | pA | fast, 3sigma of 30 samples | -0.92075 | 0.83161 | met (stretch) |
+| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 50.015 |  | fast | 50.015 | 50.015 | met |
+| Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1116 | pA | slow | 0.0981 | 0.1116 | met |
+| Supply current, active | at most 0.8 | 0.67917 | uA | typical | 0.67917 | 0.67917 | met on the schematic |
+| Supply current, power-down | at most 5 | 0.78375 | nA | typical | 0.78375 | 0.78375 | met on the schematic |
 | Power-down release to first window start | at most 200 | 154 | us | slow | 154 | 154 | met on the schematic |
-| First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0042 | %FS | slow | 0.0042 | 0.0042 | met on the schematic |
-| Integrator loop phase margin, worse of reset and integrate phases | at least 45 | 68.69 | deg | fast | 68.69 | 95.33 | met on the schematic |
-| Cancellation loop phase margin | at least 45 | 90.38 | deg | fast | 90.38 | 92.83 | met on the schematic |
-| Model against transistors, end-of-window output at 50 pA | at most 2 | 0.3372 | mV | fast | 0.0034 | 0.3372 | met on the schematic |
+| First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0041 | %FS | slow | 0.0041 | 0.0041 | met on the schematic |
+| Integrator loop phase margin, worse of reset and integrate phases | at least 45 | 67.04 | deg | fast | 67.04 | 92.98 | met |
+| Cancellation loop phase margin | at least 45 | 90.48 | deg | fast | 90.48 | 92.92 | met |
+| Model against transistors, end-of-window output at 50 pA | at most 2 | 0.3364 | mV | fast | 0.0073 | 0.3364 | met |
 | Sequencer bench mismatches against its reference model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Clock cycles whose outputs the sequencer bench compared | at least 1000 | 8755 |  | typical | 8755 | 8755 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Routing, antenna and DRC violations of the routed sequencer | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 999.71 | ns | typical | 999.71 | 999.71 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1327 | ns | typical | 0.1327 | 0.1327 | met |
-| First window after a change of range, each direction, against the settled window of the same range and current, in % of full scale | at most 1 | 0.003 | %FS | typical | 0.003 | 0.003 | met on the schematic |
+| First window after a change of range, each direction, against the settled window of the same range and current, in % of full scale | at most 1 | 0.0031 | %FS | typical | 0.0031 | 0.0031 | met on the schematic |
 | Dip of the sequencer rail vdd_seq at the clock edges behind the header, bound at a tenth of the 1.2 V supply | at most 120 | 69.58 | mV | fast | 40.808 | 69.58 | met on the schematic |
-| Full-scale step at 10 nA in the second range (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49978 | V | typical | 0.49978 | 0.49978 | met on the schematic |
-| Full-scale step at 10 nA in the second range (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.55522 | V | fast | 0.45504 | 0.55522 | met on the schematic |
-| Integral nonlinearity of the second range over 0 to 10 nA, endpoint line, in % of full scale | at most 0.5 | 0.0183 | %FS | slow | 0.0006 | 0.0183 | met on the schematic |
-| Integrator loop phase margin in the second range, reset and integrate phases | at least 45 | 68.16 | deg | fast | 68.16 | 94.97 | met on the schematic |
-| Model against the transistors at 5 nA over a second-range window | at most 2 | 0.1241 | mV | slow | 0.0939 | 0.1241 | met on the schematic |
-| Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -0.96582 | pA | fast, 3sigma of 30 samples | -0.96582 | 0.73819 | met |
-| Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -0.96582 | pA | fast, 3sigma of 30 samples | -0.96582 | 0.73819 | met (stretch) |
+| Full-scale step at 10 nA in the second range (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.4998 | V | typical | 0.4998 | 0.4998 | met on the schematic |
+| Full-scale step at 10 nA in the second range (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.55547 | V | fast | 0.45502 | 0.55547 | met on the schematic |
+| Integral nonlinearity of the second range over 0 to 10 nA, endpoint line, in % of full scale | at most 0.5 | 0.0185 | %FS | slow | 0.0008 | 0.0185 | met on the schematic |
+| Integrator loop phase margin in the second range, reset and integrate phases | at least 45 | 66.53 | deg | fast | 66.53 | 92.64 | met |
+| Model against the transistors at 5 nA over a second-range window | at most 2 | 0.1246 | mV | slow | 0.0901 | 0.1246 | met |
+| Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.19 | pA | fast, 3sigma of 30 samples | -1.19 | 1.1314 | met |
+| Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -1.19 | pA | fast, 3sigma of 30 samples | -1.19 | 1.1314 | missed (stretch) |
 
-`fesca_core` has no DRC error in the kit's deck, and LVS matches. Five planted faults are caught: the OTA's Miller
-capacitor at a tenth of its length (`ota_miller_cap`) fails `ota_stability`, the OTA input pair at the kit's minimum
-length (`ota_input_length`) fails `noise`, the integrate count off by one (`seq_integrate_count`) fails
-`logic_failures`, the range circuit's iin switch and x clamp drawn on each other's phase (`range_gate_phase`)
-fails `noise`, and one replica finger drawn too narrow (`layout_replica_finger`) fails LVS. Three more OTA slips
-aimed at `noise` are not caught and stand as listed misses in `signoff/pending` (`doc/failures.rst`). The last line
-of `signoff run` on `signoff/fesca.toml` was `SIGNOFF OPEN fesca (not signed off): 2 passed; open: faults`, with
-every row met and the lock check passed, and on `signoff/fesca_core.toml` `SIGNOFF PASS fesca_core: 6 passed`.
+The three drawn blocks have no DRC error in the kit's deck, and LVS matches (`signoff/fesca_core.toml`,
+`signoff/fesca_ota.toml`, `signoff/fesca_bias.toml`). With the extracted OTA the integrator loop's phase margin
+(`ota_stability_drawn`) is 82.28, 93.78 and 67.85 degrees at typical, slow and fast, with the bias block and the
+core as schematics, and the extracted bias block draws 0.0652 nA in power-down at typical (`ipd_bias`). Its
+outputs carry 53.29, 52.51 and 55.77 nA into the OTA's diode and 26.71, 26.35 and 27.75 nA into the core's at
+typical, slow and fast, within 0.02 % of the schematic.
+
+Eight planted faults are caught. The OTA's slips are patches of its layout script, because every bench of
+`signoff/fesca.toml` simulates the extracted OTA: its Miller capacitor drawn at a tenth of its width
+(`ota_miller_cap`) fails `ota_stability`, and its input fingers at the kit's minimum length (`ota_input_length`)
+fail `noise`. The integrate count off by one (`seq_integrate_count`) fails `logic_failures`, the range circuit's
+iin switch and x clamp drawn on each other's phase (`range_gate_phase`) fails `noise`, and LVS catches one replica
+finger drawn too narrow (`layout_replica_finger`), one OTA input finger drawn 0.8 um long
+(`layout_ota_input_finger`) and the bias block's core cascode unit drawn with its gate on its drain
+(`layout_bias_core_gate`). Three more OTA slips aimed at `noise` are not caught and stand as listed misses in
+`signoff/pending` (`doc/failures.rst`). In the run at e9b6444 two fault builds failed because the kit's PCell
+library writes fixed file names in the temporary folder and the faults were built side by side. The layout target
+has given each KLayout run its own folder since 657f633, and the CI run below covers it. The last lines of
+`signoff run` at e9b6444 were `SIGNOFF FAIL fesca` on those two builds alone, with every row met and the lock
+check passed, `SIGNOFF PASS fesca_core: 6 passed`, `SIGNOFF PASS fesca_ota: 6 passed` and
+`SIGNOFF PASS fesca_bias: 6 passed`.
 
 The design-review runs (`make review`, recorded in `doc/runs`) give the following. The inventory was rerun at
-ff3aa91 with the range circuit in place, and the other runs were recorded at the 100 kHz frame and not rerun
-since. The inventory and the injector sweep split the core into its blocks, so they run on its schematic. The
+e9b6444, with the OTA's input pair and the core's OTA-input dummy each in 0.5 um fingers, and the other runs were
+recorded at the 100 kHz frame and not rerun since. The inventory and the injector sweep split the core into its blocks, so they run on its schematic. The
 settling and tolerance runs use the extracted core.
 
 | Run | Typical | Slow | Fast |
 |---|---|---|---|
-| current into `iin` from the OTA input, main gate and error amplifier, loop closed, `vout` 0.3 V | 0.49 pA | 0.19 pA | 1.86 pA |
+| current into `iin` from the OTA input, main gate and error amplifier, loop closed, `vout` 0.3 V | 0.47 pA | 0.18 pA | 1.79 pA |
+| gate current of the OTA's input device into `iin`, and of the core's OTA-input dummy into `vrep` (in brackets) | 0.185 pA (0.201 pA) | 0.080 pA (0.093 pA) | 0.348 pA (0.340 pA) |
+| current into `iin` summed over the blocks, loop closed, `vout` 0.3 V | -0.004 pA | 0.004 pA | 0.015 pA |
 | current into `iin` from the parked injectors (`cancel_en` low) | 0.13 pA | 0.02 pA | 1.23 pA |
-| injector range into `iin`, source side (amplifier input -60 mV) | +16.4 pA | +6.7 pA | +67.8 pA |
+| injector range into `iin`, source side (amplifier input -60 mV, `make injector` at the 100 kHz frame) | +16.4 pA | +6.7 pA | +67.8 pA |
 | injector range into `iin`, sink side (amplifier input +60 mV) | -47.9 pA | -2.2 pA | -485 pA |
-| current into `iin` from the range circuit, first range (its `vrep` dummy in brackets) | -0.19 fA (-0.19 fA) | -0.07 fA (-0.08 fA) | -0.89 fA (-0.95 fA) |
+| current into `iin` from the range circuit, first range (its `vrep` dummy in brackets) | -0.19 fA (-0.19 fA) | -0.07 fA (-0.08 fA) | -0.89 fA (-0.96 fA) |
 | current into `iin` from the range circuit, second range, not cancelled | -0.43 fA | -0.16 fA | -2.10 fA |
 
 The parked injectors' current is the source halves' own gate-to-drain tunnelling with `vgp` at rest near `vdd`,
@@ -163,7 +181,7 @@ resistance of the `iin` switch and the `y` gate, which delays Cr's share of the 
 2 pF. At 5 nA the ramp is 500 V/s, and the term is about 0.4 mV.
 
 The `model` bench (`model/bench.py`) fills every parameter at its corner from block runs of the same netlist as the
-other benches (the extracted core, with `fesca_ota` and `fesca_bias` as schematics), then runs the transistors'
+other benches (the extracted core, OTA and bias block since e9b6444), then runs the transistors'
 own 10 ms window at 50 pA and 0.5 ms second-range window at 5 nA, and prints `error_mv` and `error_hi_mv`, the
 distances between model and transistors. A block run fails if ngspice exits with an error, prints an error line,
 or falls back to a transient operating point.
@@ -178,7 +196,9 @@ or falls back to a transient operating point.
 | 10 ms window at 50 pA on transistors | `tb/model_window.sp` | the figure that the model is held to |
 | 0.5 ms second-range window at 5 nA on transistors | `tb/model_window_hi.sp` | the second range's figure |
 
-The `model` bench printed the following in the `signoff run` at 3558671.
+The `model` bench printed the following in the `signoff run` at 3558671, with the OTA and bias block as
+schematics. This table was not refreshed from the run at e9b6444, whose `error_mv` and `error_hi_mv` are in the
+results table.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -274,11 +294,19 @@ The routed sequencer's figures below come from `make flow` and the `flow` bench 
 
 ## Layout
 
-The cancellation core is drawn by `layout/fesca_core.py` from the kit's PCells, and `make layout` writes
-`build/gds/fesca_core.gds` and the picture below. It measures 294.4 by 60.1 um (17699 um2, `fesca_core.area_um2`),
-and the extraction gives 606.7 fF of wiring capacitance and 91 transistors (`signoff run signoff/fesca_core.toml`
-on 3558671). Four device rows, each with a Metal3 routing channel under it, sit left of Metal4 spines, Cf and Crep sit right of
-them, and the second range's Cr, as two 51.6 um squares, stands at the right end.
+Three blocks are drawn, each by its own script from the kit's PCells with the shared helpers of `layout/draw.py`,
+and `make layout` writes their GDS under `build/gds` and their pictures in `doc/img`. The figures are those of the
+`signoff run` of each block's configuration at e9b6444.
+
+| Block | Script | Size (um) | Area (um2) | Wiring (fF) | Transistors, extracted |
+|---|---|---|---|---|---|
+| `fesca_core` | `layout/fesca_core.py` | 296.7 by 60.1 | 17836 | 615.9 | 92 |
+| `fesca_ota` | `layout/fesca_ota.py` | 94.5 by 31.2 | 2948 | 103.5 | 28, 4 of them dummies |
+| `fesca_bias` | `layout/fesca_bias.py` | 58.0 by 29.8 | 1728 | 98.2 | 24, 4 of them dummies |
+
+In the core, four device rows, each with a Metal3 routing channel under it, sit left of Metal4 spines, Cf and
+Crep sit right of them, and the second range's Cr, as two 51.6 um squares, stands at the right end. The split
+below was measured on 3558671, and the OTA-input dummy's two halves have since widened the device rows by 2.3 um.
 
 | Part | Width (um) | Area (um2) | Share |
 |---|---|---|---|
@@ -297,7 +325,7 @@ Metal3 channels, and rows that abut and share their rails would roughly halve th
 | end dummies | every terminal on the row's rail, never on `iin` or `vrep` |
 | injector sink and source halves | A B B A, each finger on its own diffusion |
 | error amplifier | input pair A B B A in its own well on `tail`, mirror load A B B A |
-| OTA-input dummy | its own well on `dummys` |
+| OTA-input dummy | two 0.5 by 1 um fingers in their own well on `dummys`, drain left and gate contact below, as the OTA's input fingers are drawn |
 | wide devices | the injector's source-drive diode (five 2 um fingers) and the OTA-input dummy's source (ten 2.1 um fingers) in NWell islands under 3 um tall with an ntap at each end, below a vdd rail outside any well |
 | Cf, Crep | `cap_cmim`, top plate on `iin` and on `vrep` |
 | range switch and its dummy | thick-oxide NMOS, `iin` switch and `vrep` dummy side by side in the middle of the injector sink group, same orientation, each on its own diffusion between tied-off thick dummies, so `iin` and `vrep` carry equal junctions (0.34 um2, 2.68 um) |
@@ -305,7 +333,32 @@ Metal3 channels, and rows that abut and share their rails would roughly halve th
 | Cr | two 51.6 um squares of `cap_cmim`, top plate on `rx`, bottom plate on `ry` |
 
 The kit's DRC deck finds no error and LVS matches. Every bench of `signoff/fesca.toml` simulates the extracted
-core. Extraction leaves 4.6 fF between `iin` and `vout` and 0.4 fF between `vout` and `vrep`.
+core. Extraction leaves 4.6 fF between `iin` and `vout` and 0.4 fF between `vout` and `vrep` (3558671).
+
+![fesca_ota layout](doc/img/fesca_ota_layout.png)
+
+The OTA has an NMOS row under a PMOS row, with the Miller network right of the spines.
+
+| Group | Placement |
+|---|---|
+| input pair | four 0.5 by 1 um fingers A B B A (A `xpin1` on `inn`, B `xpin2` on `inp`), each on its own diffusion, drain left and gate contact below, between dummies on `tail`, in a well of its own on `tail` |
+| mirror loads | cascode A B, load A B B A, cascode B A between 4/1 um dummies on `vss` (A `xnload1` and `xncasc1`, B `xnload2` and `xncasc2`), the second half mirrored |
+| second stage | `xndrive` and `xncasc3` beside the mirror group |
+| PMOS mirrors | `xpbias`, `xptail` and `xpload` in a well on `vdd` beside the input pair |
+| Miller network | `rhigh` in six 24.4 um stripes, then the 30 um square `cap_cmim` with its top plate on `mid` |
+| supplies | `vdd` and `vss` spines over the whole height, for the level above |
+
+![fesca_bias layout](doc/img/fesca_bias_layout.png)
+
+| Group | Placement |
+|---|---|
+| mirror units | one NMOS row, dummy O D D C D D O dummy, 1 by 4 um fingers (O the OTA's two units, D the diode's four, C the core's one) |
+| cascodes | the row above, the same order in 4 by 1 um fingers about the same centre line, with the gate-line switch and the series power-down switches at its ends |
+| pull-ups | the two PMOS pull-ups in one well on `vdd` at the top |
+
+The macro's floor plan, which is not drawn yet, places the OTA beside the core with its input pair and the core's
+OTA-input dummy facing each other in the same orientation, so that the two matched devices are as close as two
+cells allow.
 
 ## Crossings
 
@@ -323,7 +376,7 @@ corner.
 
 The crossings come from `doc/runs/crossings.txt` and the three normal corners from `doc/runs/blocks.txt`, both made
 by `make crossings` before the clock moved to 50 kHz, so their leakage windows have the 20 us acquire and the 1 us
-step of that time, and they were not rerun. `fesca_ota`, `fesca_bias` and `fesca_ctrl` are schematics, and every bench that holds the core
+step of that time, and they were not rerun. In those runs `fesca_ota`, `fesca_bias` and `fesca_ctrl` were schematics, and every bench that holds the core
 (`ota_loop`, `leakage`, `cancel_loop`) simulates its extracted netlist. The leakage window is the nominal sample alone. Every block works at every
 crossing, and no row is missed there.
 
@@ -408,9 +461,9 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer for `d_cosim` and the core's layout, and runs the `chain` bench at typical, printing the full-scale step and INL |
+| `make` | builds the sequencer for `d_cosim` and the drawn blocks' layouts, and runs the `chain` bench at typical, printing the full-scale step and INL |
 | `make check` | the measurement tests (pytest), then the layout and the sequencer's flow, then `signoff run` on each configuration in `signoff/`, then the open items |
-| `make layout` | the core's GDS under `build/gds` and its picture in `doc/img` |
+| `make layout` | the GDS of the core, the OTA and the bias block under `build/gds` and their pictures in `doc/img` |
 | `make review` | the design-review runs, recorded in `doc/runs` |
 | `make crossings` | the short block benches at the normal corners and the crossings, recorded in `doc/runs` |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its SPICE netlist |
@@ -434,7 +487,7 @@ and mismatch samples that the locked limits name and holds each figure to its ro
 |---|---|
 | `ip/` | circuits, one block a file |
 | `rtl/` | sequencer |
-| `layout/` | the core's layout script |
+| `layout/` | the layout scripts of the drawn blocks and their shared helpers |
 | `tb/` | ngspice benches, named as the figures they print, the sequencer's Icarus testbenches and the crossings configuration |
 | `fesca_meas/` | measurement code that turns bench tables into figures |
 | `tests/` | pytest tests of the measurement code, the model and the flow's readers; inputs written here are in `tests/cases/`, planted faults in `tests/faults/` |
