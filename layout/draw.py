@@ -234,6 +234,47 @@ def psd_cover(row, x1, x2):
             max(b.right for b in boxes), max(b.top for b in boxes))
 
 
+def place_row(top, rows, tracks, row, names, dx=0):
+    """Place a built row over the last one, moved right by dx, with a channel under it of one Metal3
+    track for each of `names`, in that order from the top, and drop the row's nets to their tracks."""
+    if rows:
+        last = rows[-1]
+        row.y = last.y + ROW_TOP[last.style] + 600 - FIRST_TRACK + (len(names) - 1) * TRACK
+    top.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(dx, row.y)))
+    row.drops = [(n, x + dx, yd + row.y) for n, x, yd in row.drops]
+    track = {n: row.y + FIRST_TRACK - k * TRACK for k, n in enumerate(names)}
+    for n, x, yd in row.drops:
+        vwire("m2", x, track[n] - END, yd + END)
+        square("via2", x, track[n], VIA // 2)
+    rows.append(row)
+    tracks.append(track)
+
+
+def run_channels(rows, tracks, spine_x, spine_y, sensitive=()):
+    """Each track from its drops to its net's spine, where the net has one, and each rail to its spine.
+    A track named NET#N with no drops is a shield, from 1 um left of the sensitive nets' drops."""
+    for k, r in enumerate(rows):
+        xs = {}
+        for n, x, _ in r.drops:
+            xs.setdefault(n, []).append(x)
+        for t, ty in tracks[k].items():
+            n = t.split("#")[0]
+            if t in xs:
+                x1, x2 = min(xs[t]) - END, max(xs[t]) + END
+            else:
+                x1, x2 = min(x for s in sensitive for x in xs.get(s, [])) - 1000, 0
+            if n in spine_x:
+                x2 = spine_x[n] + END
+                square("via3", spine_x[n], ty, VIA // 2)
+                spine_y[n].append(ty)
+            hwire("m3", ty, x1, max(x2, x1 + 1000))
+        rail = TIE[r.style]
+        ry = r.y + (rail[0] + rail[1]) // 2
+        box("m1", -400, r.y + rail[0], spine_x[r.rail] + 400, r.y + rail[1])
+        stack(spine_x[r.rail], ry, 1, 4)
+        spine_y[r.rail].append(ry)
+
+
 def save(cell, picture_width=1200):
     """Write build/gds/CELL.gds and its picture doc/img/CELL_layout.png, generated from that GDS."""
     name = cell.name

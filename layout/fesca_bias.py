@@ -78,28 +78,15 @@ TRACK_ORDER = ["gate", "ibias", "sdiode", "sota", "score", "dota", "dcore", "pdb
 PORTS = ["ibias", "ib_ota", "ib_core", "pd", "pdb", "vdd", "vss"]
 
 rows, tracks = [], []
-y = 0
 for name, kind, style, build in (("row_mirror", "n", "n", mirrors), ("row_cascode", "n", "n4", cascodes),
                                  ("row_pullup", "p", "p", pullups)):
     row = Row(name, kind, "vss" if kind == "n" else "vdd", style)
     draw.target = row.cell
     centre = build(row)
     draw.target = top
-    dx = rows[0].centre - centre if rows and centre else 0
+    row.dx = rows[0].centre - centre if rows and centre else 0
     row.centre = centre
-    names = sorted({n for n, _, _ in row.drops}, key=TRACK_ORDER.index)
-    if rows:
-        y += ROW_TOP[rows[-1].style] + 600 - FIRST_TRACK + (len(names) - 1) * TRACK
-    row.y = y
-    row.dx = dx
-    top.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(dx, y)))
-    row.drops = [(n, x + dx, yd + y) for n, x, yd in row.drops]
-    track = {n: y + FIRST_TRACK - k * TRACK for k, n in enumerate(names)}
-    for n, x, yd in row.drops:
-        vwire("m2", x, track[n] - END, yd + END)
-        square("via2", x, track[n], VIA // 2)
-    rows.append(row)
-    tracks.append(track)
+    place_row(top, rows, tracks, row, sorted({n for n, _, _ in row.drops}, key=TRACK_ORDER.index), row.dx)
 
 # spines: ports and nets that reach several rows, with the supplies last and 1.2 um apart
 right = max(r.x + r.dx for r in rows) + 1500
@@ -116,23 +103,7 @@ for n in ("vss", "vdd"):
     x += 1200
 spine_y = {n: [] for n in spine_x}
 
-for k, r in enumerate(rows):
-    xs = {}
-    for n, x, _ in r.drops:
-        xs.setdefault(n, []).append(x)
-    for t, ty in tracks[k].items():
-        x1, x2 = min(xs[t]) - END, max(xs[t]) + END
-        if t in spine_x:
-            x2 = spine_x[t] + END
-            square("via3", spine_x[t], ty, VIA // 2)
-            spine_y[t].append(ty)
-        hwire("m3", ty, x1, max(x2, x1 + 1000))
-    # the rail runs to its spine
-    rail = TIE[r.style]
-    ry = r.y + (rail[0] + rail[1]) // 2
-    box("m1", -400, r.y + rail[0], spine_x[r.rail] + 400, r.y + rail[1])
-    stack(spine_x[r.rail], ry, 1, 4)
-    spine_y[r.rail].append(ry)
+run_channels(rows, tracks, spine_x, spine_y)
 
 # a spine with one track still gets 1 um of Metal4 (M4 area)
 for n, ys in spine_y.items():

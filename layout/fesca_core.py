@@ -164,7 +164,6 @@ def net(track):
 
 
 rows, tracks = [], []
-y = 0
 for name, kind, style, build in (("row_n1", "n", "n", n1), ("row_p3", "p", "p", p3),
                                  ("row_p2", "p", "p", p2), ("row_p1", "p", "wide", p1)):
     row = Row(name, kind, "vss" if kind == "n" else "vdd", style)
@@ -174,18 +173,7 @@ for name, kind, style, build in (("row_n1", "n", "n", n1), ("row_p3", "p", "p", 
     names = {n for n, _, _ in row.drops}
     if names & set(SENSITIVE):
         names |= {"vss#1", "vss#2", "vss#3"}
-    names = sorted(names, key=TRACK_ORDER.index)
-    if rows:
-        y += ROW_TOP[rows[-1].style] + 600 - FIRST_TRACK + (len(names) - 1) * TRACK
-    row.y = y
-    top.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(0, y)))
-    row.drops = [(n, x, yd + y) for n, x, yd in row.drops]
-    track = {n: y + FIRST_TRACK - k * TRACK for k, n in enumerate(names)}
-    for n, x, yd in row.drops:
-        vwire("m2", x, track[n] - END, yd + END)
-        square("via2", x, track[n], VIA // 2)
-    rows.append(row)
-    tracks.append(track)
+    place_row(top, rows, tracks, row, sorted(names, key=TRACK_ORDER.index))
 
 right = max(r.x for r in rows) + 1500
 # spines: nets that reach several rows, a rail or a capacitor; the last five 1.2 um apart, vout
@@ -207,27 +195,7 @@ for n in LAST:
     x += 1200
 spine_y = {n: [] for n in spine_x}
 
-for k, r in enumerate(rows):
-    xs = {}
-    for n, x, _ in r.drops:
-        xs.setdefault(n, []).append(x)
-    near = [x for n in SENSITIVE for x in xs.get(n, [])]
-    for t, ty in tracks[k].items():
-        if t in xs:
-            x1, x2 = min(xs[t]) - END, max(xs[t]) + END
-        else:
-            x1, x2 = min(near) - 1000, 0   # a shield
-        if net(t) in spine_x:
-            x2 = spine_x[net(t)] + END
-            square("via3", spine_x[net(t)], ty, VIA // 2)
-            spine_y[net(t)].append(ty)
-        hwire("m3", ty, x1, max(x2, x1 + 1000))
-    # the rail runs to its spine
-    rail = TIE[r.style]
-    ry = r.y + (rail[0] + rail[1]) // 2
-    box("m1", -400, r.y + rail[0], spine_x[r.rail] + 400, r.y + rail[1])
-    stack(spine_x[r.rail], ry, 1, 4)
-    spine_y[r.rail].append(ry)
+run_channels(rows, tracks, spine_x, spine_y, SENSITIVE)
 
 # capacitors right of the spines: Crep at the bottom, Cf over it, and Cr as two equal squares
 # right of them. The top plate (TopMetal1) is the first node; each net reaches its plate on Metal5

@@ -55,46 +55,19 @@ def pmos(row):
 TRACK_ORDER = ["out", "ib", "n2", "n1", "s1", "s2", "s3", "tail", "inp", "inn"]
 
 rows, tracks = [], []
-y = 0
 for name, kind, style, build in (("ota_n", "n", "n8", nmos), ("ota_p", "p", "wide", pmos)):
     row = Row(name, kind, "vss" if kind == "n" else "vdd", style)
     draw.target = row.cell
     build(row)
     draw.target = top
-    names = sorted({n for n, _, _ in row.drops}, key=TRACK_ORDER.index)
-    if rows:
-        y += ROW_TOP[rows[-1].style] + 600 - FIRST_TRACK + (len(names) - 1) * TRACK
-    row.y = y
-    top.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(0, y)))
-    row.drops = [(n, x, yd + y) for n, x, yd in row.drops]
-    track = {n: y + FIRST_TRACK - k * TRACK for k, n in enumerate(names)}
-    for n, x, yd in row.drops:
-        vwire("m2", x, track[n] - END, yd + END)
-        square("via2", x, track[n], VIA // 2)
-    rows.append(row)
-    tracks.append(track)
+    place_row(top, rows, tracks, row, sorted({n for n, _, _ in row.drops}, key=TRACK_ORDER.index))
 
 # spines right of the rows
 right = max(r.x for r in rows) + 1500
 spine_x = {n: right + k * TRACK for k, n in enumerate(["n1", "n2", "out", "vdd", "vss"])}
 spine_y = {n: [] for n in spine_x}
 
-for k, r in enumerate(rows):
-    xs = {}
-    for n, x, _ in r.drops:
-        xs.setdefault(n, []).append(x)
-    for n, ty in tracks[k].items():
-        x1, x2 = min(xs[n]) - END, max(xs[n]) + END
-        if n in spine_x:
-            x2 = spine_x[n] + END
-            square("via3", spine_x[n], ty, VIA // 2)
-            spine_y[n].append(ty)
-        hwire("m3", ty, x1, max(x2, x1 + 1000))
-    rail = TIE[r.style]
-    ry = r.y + (rail[0] + rail[1]) // 2
-    box("m1", -400, r.y + rail[0], spine_x[r.rail] + 400, r.y + rail[1])
-    stack(spine_x[r.rail], ry, 1, 4)
-    spine_y[r.rail].append(ry)
+run_channels(rows, tracks, spine_x, spine_y)
 
 # Miller network right of the spines: xrzero (n2 to mid) bent in six stripes, then xcc, whose top
 # plate (TopMetal1) is mid and whose bottom plate (Metal5) is out
