@@ -407,37 +407,34 @@ The power-down row holds at typical alone, where the block draws 0.067 nA.
 
 ## Simulation time
 
-Seconds of each run in the CI run of 3558671, which was pinned to two cores (`taskset -c 0,1 bash .ci/run` on a
-fresh clone beside the project, with the other cores idle but for one 20 s run). The sign-off tool ran two runs at a time, each
-with one thread, so a run's wall time is its CPU time. The times are taken from the times its files were written.
-The 30 mismatch samples of each `leakage` set are summed, and the `model` bench counts its block and window runs.
-`flow` and `sequencer` read or simulate in about a second each.
+Seconds of each run in the CI run of 657f633, which was pinned to two cores (`taskset -c 0,1 bash .ci/run` on a
+fresh clone beside the project, with an empty HOME, while other runs used the remaining cores for its first
+20 minutes). The sign-off tool ran two runs at a time, each with one thread, so a run's wall time is its CPU time.
+The times are taken from the times its files were written. The 30 mismatch samples of each `leakage` set are
+summed, and the `model` bench counts its block and window runs. `flow` and `sequencer` read or simulate in about a
+second each. Every bench of `signoff/fesca.toml` held the extracted core, OTA and bias block.
 
 | Bench | Time-out (min) | Typical | Slow | Fast |
 |---|---|---|---|---|
-| `chain` | 75 | 735 | 827 | 700 |
-| `chain_hi` | 15 | 64 | 67 | 60 |
-| `range_change` | 45 | 322 | | |
-| `wake` | 40 | | 325 | |
-| `supply`, with the routed sequencer | 45 | 584 | | |
-| `rail_dip`, with the routed sequencer | 25 | 318 | 402 | 358 |
-| `cancel` | 40 | | | 5 |
-| `leakage`, `signoff/fesca.toml` (30 samples) | 30 | | | 70 |
-| `leakage`, `signoff/fesca_core.toml` (30 samples) | 30 | | | 84 |
-| `model` | 20 | 77 | 81 | 77 |
-| `noise`, `ota_loop`, `ota_loop_hi`, `cancel_loop` | | 5 or less | 5 or less | 5 or less |
+| `chain` | 75 | 817 | 920 | 867 |
+| `chain_hi` | 15 | 67 | 81 | 74 |
+| `range_change` | 45 | 373 | | |
+| `wake` | 40 | | 410 | |
+| `supply`, with the routed sequencer | 45 | 638 | | |
+| `rail_dip`, with the routed sequencer | 25 | 284 | 334 | 288 |
+| `cancel` | 40 | | | 8 |
+| `leakage`, `signoff/fesca.toml` (30 samples) | 30 | | | 91 |
+| `model` | 20 | 101 | 110 | 91 |
+| `noise`, `ota_loop`, `ota_loop_hi`, `cancel_loop` | | 8 or less | 8 or less | 8 or less |
 
-The whole `.ci/run` took 45.1 minutes of wall time on the two cores (2709 s), under the 60 minutes that the
-sign-off must keep with the second range. Its runs add up to 5203 CPU seconds (5119 in `signoff/fesca.toml`, 84
-in `signoff/fesca_core.toml`), and with the sequencer's flow (45 s), the planted faults (47 s of wall time)
-and the layout about 88 CPU minutes. The CI of 16d0eee had taken 73.1 minutes and 7927 CPU seconds. Two changes
-brought the time down (`doc/failures.rst`). The extracted core has 91 transistors instead of 126, because the
-OTA-input dummy's source and the injector's source-drive diode are drawn as a few wide fingers, and the benches
-set `xtrtol=20`, which takes about a fifth of the Newton iterations off a whole-macro run and moved no figure by
-more than 10 uV in the trials. The longest project row, `range_change`, now runs first. The 8-core wall time was
-not measured; the longest run, one `chain`, sets it at about 14 minutes.
+The whole `.ci/run` took 51.3 minutes of wall time on the two cores (3079 s), under the 60 minutes that the
+sign-off must keep, and 99 CPU minutes in all. Its runs in `signoff/fesca.toml` add up to 5619 CPU seconds, against
+5119 at 3558671 with the OTA and bias block as schematics, and the three configurations of the drawn blocks take
+about a minute each with their DRC, LVS, benches and layout faults. The extracted OTA and bias block bring 52
+transistors where the schematics had 26 instances, and the chains grew by about a tenth. The 8-core wall time was
+not measured; the longest run, one `chain`, sets it at about 16 minutes.
 
-The three `chain` runs are about 44 % of the CPU. Most time steps of a whole-macro run fall in the few nanoseconds
+The three `chain` runs are about 46 % of the CPU. Most time steps of a whole-macro run fall in the few nanoseconds
 after each clock edge, where the clock pad's tail holds the step short, and device evaluation takes 88 % of the
 CPU (`doc/runs/stretch.txt`, `make stretch`). The whole-macro decks bound the step at 5 us, and `supply` and
 `rail_dip` at 0.05 us, which sets most of their steps. Every time-out is at least three times its run's time
