@@ -3,9 +3,11 @@
 * sink halves
 * the lv nmos passes about 1.4 nA at zero vgs at ff 70 C, so the gates stay on vss and vgn drives the sources.
 * the side shuts when vgn reaches vrep, where vds and vgs both vanish.
-* the two halves are equal and long, so that their currents match
-xsinkrep vrep vss vgn vss sg13_lv_nmos w=0.5u l=4u ng=1
-xsinkiin iin vss vgn vss sg13_lv_nmos w=0.5u l=4u ng=1
+* the two halves are equal and long, so that their currents match. each carries all of vrep's
+* leakage, about 3 pA at ff 70 C, so their vth mismatch sets most of the residual's spread and
+* 40 um2 each keeps it near 0.1 pA.
+xsinkrep vrep vss vgn vss sg13_lv_nmos w=1u l=40u ng=1
+xsinkiin iin vss vgn vss sg13_lv_nmos w=1u l=40u ng=1
 
 * source rail
 * one 2.5 nA reference unit, mirrored into the rail diode, which sits about 0.2 V below vdd
@@ -34,10 +36,4 @@ xconnect drive inj vgn vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xparkn vgn injb vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xparkp vgp inj vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* amplifier centring
-* at ff 70 C vgn must sit 130 mV above the amplifier's load diode, and its 25 dB of gain then leaves
-* vrep 7 mV under iin, which costs 0.33 pA of residual through the leakages' voltage dependence.
-* this pmos is held off and feeds its leakage into vgn, about 4 nA at fast and almost nothing at slow,
-* so it moves the amplifier's output current only where the offset arises.
-xbalance vgn vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends fesca_injector

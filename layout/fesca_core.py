@@ -46,11 +46,11 @@ def range_pair(row):
     thick_oxide(row, x1, row.x)
 
 
-def n1(row):
+def n2(row):
     row.device(1, 2, 1, "dummyd", "dummyd", "vss")       # xdummyload
     row.gap(WIDE)
     for node in ("mirror", "drive", "drive", "mirror"):  # mirror load xloadd (A), xloado (B)
-        row.device(0.5, 6, 1, node, "mirror", "vss")
+        row.device(0.5, 24, 1, node, "mirror", "vss")
         row.gap(GAP)
     row.gap(GAP)
     row.device(1, 2, 1, "nbias", "nbias", "vss")         # xnbias
@@ -66,15 +66,18 @@ def n1(row):
     row.device(0.5, 0.13, 1, "vgn", "injb", "vcm")       # xparkn
     row.gap(WIDE)
     row.device(0.5, 0.5, 1, "drive", "inj", "vgn")       # xconnect
-    row.gap(WIDE)
+    row.rail_ties(0, row.x)
+
+
+def n1(row):
     for node in ("iin", "vrep"):                         # sink halves xsinkiin (A), xsinkrep (B)
-        row.device(0.25, 4, 1, "vgn", "vss", node)
+        row.device(0.5, 40, 1, "vgn", "vss", node)
         row.gap(GAP)
     row.gap(WIDE - GAP)
     range_pair(row)
     row.gap(WIDE)
     for node in ("vrep", "iin"):
-        row.device(0.25, 4, 1, "vgn", "vss", node)
+        row.device(0.5, 40, 1, "vgn", "vss", node)
         row.gap(GAP)
     row.gap(GAP)
     tgate_group(row, "mrst", "rrst")
@@ -104,12 +107,17 @@ def p3(row):
                            (0.5, 1, 1, "dummyd", "vrep", "dummys")])        # bulk on their source
     psd_cover(row, xa, row.x)
     row.gap(4.2)
-    # error amplifier input pair in a well on tail: xinp (A, iin), xinn (B, vrep_sense)
+    # error amplifier in a well on tail: input pair xinp (A, iin) and xinn (B, vrep_sense) between
+    # their cascodes xcasp (A) and xcasn (B)
     xa = row.x
-    island(row, "tail", [(0.5, 4, 1, "mirror", "iin", "tail"), GAP,
-                         (0.5, 4, 1, "drive", "vrep_sense", "tail"), GAP,
-                         (0.5, 4, 1, "drive", "vrep_sense", "tail"), GAP,
-                         (0.5, 4, 1, "mirror", "iin", "tail")])
+    island(row, "tail", [(0.5, 0.5, 1, "mirror", "drive", "dinp"), GAP,
+                         (0.5, 0.5, 1, "drive", "drive", "dinn"), GAP,
+                         (0.5, 4, 1, "dinp", "iin", "tail"), GAP,
+                         (0.5, 4, 1, "dinn", "vrep_sense", "tail"), GAP,
+                         (0.5, 4, 1, "dinn", "vrep_sense", "tail"), GAP,
+                         (0.5, 4, 1, "dinp", "iin", "tail"), GAP,
+                         (0.5, 0.5, 1, "drive", "drive", "dinn"), GAP,
+                         (0.5, 0.5, 1, "mirror", "drive", "dinp")])
     psd_cover(row, xa, row.x)
     row.gap(4.2)
     x1 = row.x
@@ -131,10 +139,6 @@ def p2(row):
     row.device(0.5, 2, 1, "vdd", "ib", "nbias")      # xrailbias
     row.gap(WIDE)
     row.device(0.5, 0.13, 1, "vdd", "inj", "vgp")    # xparkp
-    row.gap(GAP)
-    for _ in range(2):                               # xbalance, two 0.5u fingers as in the rest of the row
-        row.device(0.5, 0.13, 1, "vdd", "vdd", "vgn")
-        row.gap(GAP)
     pmos_well(row, x1, row.x)
     psd_cover(row, x1, row.x)
 
@@ -155,7 +159,7 @@ def p1(row):
 
 SENSITIVE = ["vout", "iin", "vrep"]
 TRACK_ORDER = ["vout", "vss#1", "iin", "vss#2", "vrep", "vss#3", "vss", "rx", "ry", "vgn", "vcm", "vgp", "ib",
-               "rail", "nbias", "drive", "tail", "mirror", "sense", "sensesw", "dummyd", "dummys", "vrep_sense",
+               "rail", "nbias", "drive", "tail", "mirror", "dinp", "dinn", "sense", "sensesw", "dummyd", "dummys", "vrep_sense",
                "inj", "injb", "rng", "rngb", "mrst", "rrst", "mrstb", "rrstb"]
 
 
@@ -164,7 +168,7 @@ def net(track):
 
 
 rows, tracks = [], []
-for name, kind, style, build in (("row_n1", "n", "n", n1), ("row_p3", "p", "p", p3),
+for name, kind, style, build in (("row_n1", "n", "n", n1), ("row_n2", "n", "n", n2), ("row_p3", "p", "p", p3),
                                  ("row_p2", "p", "p", p2), ("row_p1", "p", "wide", p1)):
     row = Row(name, kind, "vss" if kind == "n" else "vdd", style)
     draw.target = row.cell
@@ -202,7 +206,9 @@ run_channels(rows, tracks, spine_x, spine_y, SENSITIVE)
 # from its spine.
 cap_x = spine_x[LAST[-1]] + 4000
 crep_y = min(tracks[0].values())
-cf_y = crep_y + 9950 + 6000
+# Cf sits high enough that the vout and iin jogs (below) both land beside it
+over = max(y for n in ("vrep", "vss") for y in spine_y[n]) + 1500
+cf_y = max(crep_y + 9950 + 6000, over + 8000 + 3000 - 36460, max(spine_y["iin"]) + 1500 + 3000 - 36460)
 CR = 51600        # side of each Cr square, 4.00 pF
 CR_PITCH = 53400  # keeps the TopMetal1 plates 1.74 um apart (TM1.b)
 cr_x = cap_x + 36460 + 2500
@@ -215,7 +221,6 @@ box("m5", cr_x + CR, crep_y - 600, cr_x + CR_PITCH, crep_y + CR + 600)
 box("tm1", cr_x + CR - 1000, crep_y + CR // 2 - 2000, cr_x + CR_PITCH + 1000, crep_y + CR // 2 + 2000)
 # net: (height of its Metal5 jog, plate, plate's left edge). Each jog to Cf runs over the ends of
 # the spines that it crosses, so that vout crosses no vrep. rx and ry pass between Crep and Cf.
-over = max(y for n in ("vrep", "vss") for y in spine_y[n]) + 1500
 pins = {"vrep": (crep_y + 3000, "top", cap_x), "vss": (crep_y + 7500, "bottom", cap_x),
         "vout": (max(cf_y + 3000, over), "bottom", cap_x),
         "ry": (crep_y + 11400, "bottom", cr_x), "rx": (crep_y + 12850, "top", cr_x)}
