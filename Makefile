@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
 BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
-.PHONY: all rtl layout flow chain sequencer records plots offset stretch check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings phases sense range clean
+.PHONY: all rtl layout flow chain sequencer records plots offset stretch check pytest test signoff review inventory inventory-extracted injector tolerance zero_vgs settling blocks crossings phases sense range clean
 
 all: chain
 
@@ -113,12 +113,26 @@ plots:
 review: inventory injector tolerance zero_vgs settling
 
 # each record starts with the commands that made it. These runs split the core into its blocks or
-# probe its devices by name, so they take the core's schematic.
+# probe its devices by name, so they take the core's schematic. The part of the record from the
+# extracted inventory's heading on is kept, since inventory-extracted writes it.
+EXTRACTED_HEADING := Extracted layout against the schematic
+
 inventory injector zero_vgs: rtl
-	{ for corner in $(CORNERS); do \
+	mkdir -p build
+	set -o pipefail; { for corner in $(CORNERS); do \
 	    echo "$$ signoff sim $(CONFIG) $@ --corner $$corner --schematic"; \
 	    $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner --schematic || exit 1; \
-	  done; } | tee doc/runs/$@.txt
+	  done; } | tee build/$@.txt
+	{ cat build/$@.txt; [ ! -f doc/runs/$@.txt ] || sed -n '/^$(EXTRACTED_HEADING)/,$$p' doc/runs/$@.txt; } > build/$@.record
+	mv build/$@.record doc/runs/$@.txt
+
+# each device's current into iin and vrep on the cancel bench at fast, extracted against schematic,
+# outside CI. It rewrites the part of doc/runs/inventory.txt after the line "$ make inventory-extracted".
+inventory-extracted: rtl
+	@for cell in $(DRAWN); do \
+	  test -f build/gds/$$cell.gds || { echo "no layout of $$cell, run make layout" >&2; exit 1; }; \
+	done
+	$(PYTHON) -m fesca_meas.inventory --signoff $(SIGNOFF) --out build/inventory --record doc/runs/inventory.txt
 
 tolerance: rtl layout
 	{ for bench in leakage leakage_tight; do \
