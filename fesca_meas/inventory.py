@@ -39,6 +39,21 @@ CORNER = "fast"
 MARKER = "$ make inventory-extracted"
 HEADING = "Extracted layout against the schematic"
 
+# nets always shown beside those that the runs move
+LEVELS = ("vout", "iin", "vrep", "xota_tail", "xcore_dummys", "xcore_xerr_tail", "xcore_vgn", "xcore_vgp",
+          "xcore_xinj_rail")
+
+# each schematic device on iin and its copy on vrep, whose difference the closed loop leaves
+REPLICAS = (
+    ("xota.xpin1a", "xcore.xdummya"),
+    ("xcore.xmain.xn", "xcore.xreplica.xn"),
+    ("xcore.xmain.xp", "xcore.xreplica.xp"),
+    ("xcore.xrin", "xcore.xrdum"),
+    ("xcore.xerr.xinp", "xcore.xerr.xinn"),
+    ("xcore.xinj.xsinkiin", "xcore.xinj.xsinkrep"),
+    ("xcore.xinj.xsrciin", "xcore.xinj.xsrcrep"),
+)
+
 # runs of the table, the reference first: (label, signoff run, cells swapped in, settings, parameters dropped)
 RUNS = (
     ("schematic", "schematic", {}, {}, ()),
@@ -546,18 +561,42 @@ def steps(runs):
 
 
 def levels(runs, threshold=0.5e-3):
-    """Node voltages that any run moves by more than threshold, and vrep - iin."""
+    """The nets of LEVELS, those that any run moves by more than threshold, and vrep - iin."""
     lines = ["", "Node voltages over the quiet part of each window (V)", ""]
     header = ["Window", "Net", *(run["label"] for run in runs)]
     rows = []
     for window in WINDOWS:
         common = set.intersection(*(set(run["levels"][window]) for run in runs))
-        moved = sorted(net for net in common if net not in NODES and net != "vout"
-                       and np.ptp([run["levels"][window][net] for run in runs]) > threshold)
-        for net in ["vout", *NODES, *moved]:
+        moved = sorted(net for net in common - set(LEVELS)
+                       if np.ptp([run["levels"][window][net] for run in runs]) > threshold)
+        for net in [*(net for net in LEVELS if net in common), *moved]:
             rows.append([window, net, *(f"{run['levels'][window][net]:.5f}" for run in runs)])
         rows.append([window, "vrep - iin (mV)",
                      *(f"{(run['levels'][window]['vrep'] - run['levels'][window]['iin']) * 1e3:+.2f}" for run in runs)])
+    return lines + markdown(header, rows)
+
+
+def replicas(reference, other, window="closed"):
+    """Each device on iin less its copy on vrep, the part of the residual that the loop cannot cancel."""
+    groups = [grouped(reference), grouped(other)]
+
+    def pair_key(path):
+        found = [k for k, entries in groups[0].items() if any(e["device"] == path for e in entries)]
+        if len(found) != 1:
+            raise WaveError(f"{path} is {len(found)} devices of {reference['label']}, one expected")
+        return found[0]
+
+    lines = ["", f"Current into iin less its copy's into vrep, {window} loop (pA)", ""]
+    header = ["Device on iin", "Copy on vrep", reference["label"], other["label"], "Difference"]
+    rows = []
+    sums = [0.0, 0.0]
+    for main, copy in REPLICAS:
+        keys = pair_key(main), pair_key(copy)
+        values = [total(g.get(keys[0], []), window) - total(g.get(keys[1], []), window) for g in groups]
+        sums = [s + v for s, v in zip(sums, values)]
+        rows.append([names(groups[0][keys[0]]), names(groups[0][keys[1]]), *(f"{v:+.4f}" for v in values),
+                     f"{values[1] - values[0]:+.4f}"])
+    rows.append(["sum", "", *(f"{v:+.4f}" for v in sums), f"{sums[1] - sums[0]:+.4f}"])
     return lines + markdown(header, rows)
 
 
@@ -574,7 +613,9 @@ def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if head.returncode != 0:
         raise WaveError("git gives no commit")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    # the documents, the record among them, take no part in the runs
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                           capture_output=True, text=True)
     return head.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
 
 
@@ -634,7 +675,8 @@ def main(argv=None):
 
         text = [f"commit {made}, corner {CORNER}, bench {BENCH}; extracted netlists from signoff's Magic runs",
                 "", *lines,
-                *residual_table(runs), *levels(runs[:2]), *comparison(runs[0], runs[1]), *steps(runs)]
+                *residual_table(runs), *levels(runs[:2]), *comparison(runs[0], runs[1]),
+                *replicas(runs[0], runs[1]), *replicas(runs[0], runs[-1]), *steps(runs)]
         body = "\n".join(text) + "\n"
     except (WaveError, NetlistError) as error:
         print(f"inventory: {error}", file=sys.stderr)
