@@ -123,7 +123,8 @@ inventory injector zero_vgs: rtl
 	    echo "$$ signoff sim $(CONFIG) $@ --corner $$corner --schematic"; \
 	    $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner --schematic || exit 1; \
 	  done; } | tee build/$@.txt
-	{ cat build/$@.txt; [ ! -f doc/runs/$@.txt ] || sed -n '/^$(EXTRACTED_HEADING)/,$$p' doc/runs/$@.txt; } > build/$@.record
+	{ cat build/$@.txt; [ ! -f doc/runs/$@.txt ] || \
+	  awk 'index($$0, "$(EXTRACTED_HEADING)") == 1 { print ""; keep = 1 } keep' doc/runs/$@.txt; } > build/$@.record
 	mv build/$@.record doc/runs/$@.txt
 
 # each device's current into iin and vrep on the cancel bench at fast, extracted against schematic,
