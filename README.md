@@ -462,6 +462,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make check` | the measurement tests (pytest), then the layout and the sequencer's flow, then `signoff run` on each configuration in `signoff/`, then the open items |
 | `make layout` | the GDS of the core, the OTA and the bias block under `build/gds` and their pictures in `doc/img` |
 | `make review` | the design-review runs, recorded in `doc/runs` |
+| `make inventory-extracted` | each device's current into `iin` and `vrep` on the `cancel` bench at fast, extracted layout against schematic, with runs that separate the causes (`doc/runs/inventory.txt`) |
 | `make crossings` | the short block benches at the normal corners and the crossings, recorded in `doc/runs` |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its SPICE netlist |
 | `make sequencer` | the sequencer's Icarus testbench and reset test, outside the sign-off |
