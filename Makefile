@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
 BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
-.PHONY: all rtl layout flow chain sequencer records plots offset stretch check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings phases sense range clean
+.PHONY: all rtl layout flow chain sequencer records plots offset stretch check pytest test signoff review inventory injector tolerance zero_vgs settling blocks crossings phases sense range sigma sigma-attempt sigma-proof clean
 
 all: chain
 
@@ -178,6 +178,21 @@ sense: rtl
 	    grep -v '^exit status 0$$' $(SENSE_OUT)/$$corner.log; \
 	    grep -q '^exit status 0$$' $(SENSE_OUT)/$$corner.log || status=1; \
 	  done; } > doc/runs/sense.txt; exit $$status
+
+# the residual's spread at fast by source, on the core's schematic, outside CI: 30 samples on each of
+# two fixed seeds with every device's mismatch, then with each group's alone and the same draws.
+# The groups are the table in fesca_meas/sigma.py, and the record is appended to doc/runs/sigma.txt.
+sigma: rtl
+	$(PYTHON) -m fesca_meas.sigma --signoff $(SIGNOFF) budget
+
+# the residual of the extracted core at fast over seeds 1001 to 1008 of 30 samples, pooled, and the
+# configured set against its rows, outside CI. Each attempt is appended to doc/runs/sigma.txt under
+# its name, and a sample that fails or prints no figure fails the target.
+sigma-proof: sigma-attempt rtl layout
+	$(PYTHON) -m fesca_meas.sigma --signoff $(SIGNOFF) proof --attempt "$(ATTEMPT)"
+
+sigma-attempt:
+	@test -n "$(ATTEMPT)" || { echo "name the attempt: make sigma-proof ATTEMPT=name" >&2; exit 1; }
 
 clean:
 	rm -rf build

@@ -471,6 +471,8 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make phases` | `pd` released at eight phases of the clock and a runt point on the `wake` and `rail_dip` benches at three corners, and `pd` pulses on `rail_dip` (`doc/runs/phases.txt`) |
 | `make sense` | the `wake` bench with the kit's NMOS as the sense device at three corners (`doc/runs/sense.txt`) |
 | `make range` | the second range's `chain_hi` bench at three corners, the transfer curve of the datasheet (`doc/runs/chain_hi.txt`) |
+| `make sigma` | the residual's sigma at fast split by source on the core's schematic, every group's mismatch alone with the all-on run's draws (`doc/runs/sigma.txt`) |
+| `make sigma-proof ATTEMPT=name` | the residual of the extracted core at fast over seeds 1001 to 1008, pooled, with the upper 90 % bound of its sigma, appended to `doc/runs/sigma.txt` under the attempt's name |
 | `make plots` | the datasheet's plots in `doc/img`, from the records, `doc/runs/chain_hi.txt` and the typical `chain` run of `make`; installs matplotlib |
 
 The project needs ngspice 45 with `d_cosim` and Icarus Verilog (`ivlng`), KLayout, Magic and Netgen, OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`,
