@@ -241,7 +241,7 @@ injectors are parked and ``vout`` is pulled to ``vss``. Two synchroniser flops o
 with their clock gated, and hold every sequencer flop in reset and every isolated output at its power-down value.
 When ``pd`` falls they release the sequencer two ``clk`` edges later, where the first edge is the release itself
 if ``clk`` is high then. After 5 wake cycles with both gates closed, 2 acquire cycles follow and the first window
-starts, 150 to 170 us after ``pd`` falls. At slow the first window at 100 pA lands within 0.0042 % of
+starts, 150 to 170 us after ``pd`` falls. At slow the first window at 100 pA lands within 0.0081 % of
 full scale of a settled one (see the table of results).
 
 A real leaking domain stops conducting in power-down, because ``iin`` is held at ground. With the kit's lv NMOS
@@ -260,14 +260,10 @@ co-simulated), plotted by ``make plots``. The first window integrates 0 pA and t
 Results
 -------
 
-Unless named otherwise, every figure comes from ``signoff run signoff/fesca.toml`` at commit 3558671. The
-benches of that run hold the extracted netlist of the drawn core, the range circuit included, with the OTA, bias and control
-blocks as schematics, and every analog block is transistors. The residual leakage row is the specification's at fast,
+Unless named otherwise, every figure comes from ``signoff run signoff/fesca.toml --only spec`` at commit 43833d0.
+The benches of that run hold the extracted netlists of the drawn core, OTA and bias block, with the control block
+as a schematic, and every analog block is transistors. The residual leakage row is the specification's at fast,
 1.32 V and 70 C, the supply rows at typical and the wake-up rows at slow, 1.08 V and 0 C.
-
-The ``signoff run`` at e9b6444, with the OTA and the bias block drawn and extracted as well, met every row again.
-Its figures that moved most are the cancellation ratio (50.0 against 24.4), the residual set at fast (-0.921 and
-0.832 pA) and the integrator loop's phase margin at fast (67.04 degrees), and the README gives its whole table.
 
 .. list-table::
    :header-rows: 1
@@ -281,93 +277,94 @@ Its figures that moved most are the cancellation ratio (50.0 against 24.4), the 
      - Source
    * - Full-scale step at 100 pA, ``vout - vcm`` sampled by the ADC (V)
      - 0.49 to 0.51 typical, 0.43 to 0.58
-     - 0.4989
-     - 0.4534
-     - 0.5533
-     - extracted core, ``chain``
+     - 0.4990
+     - 0.4535
+     - 0.5548
+     - extracted blocks, ``chain``
    * - INL over 0 to 100 pA, endpoint line (% of full scale)
      - at most 0.5
-     - 0.0021
-     - 0.0024
-     - 0.0071
-     - extracted core, ``chain``
+     - 0.0049
+     - 0.0055
+     - 0.0040
+     - extracted blocks, ``chain``
    * - Residual input-referred leakage, mean and 3 sigma of 30 mismatch samples (pA)
      - -3 to 3 (stretch -1 to 1)
      -
      -
-     - -0.966 to 0.738
-     - extracted core, ``leakage``
+     - -0.330 to 0.347
+     - extracted blocks, ``leakage``
    * - Cancellation ratio, open-loop over residual leakage
      - at least 10
      -
      -
-     - 24.4
-     - extracted core, ``cancel``
+     - 44.6
+     - extracted blocks, ``cancel``
    * - Input-referred current noise over the window, estimate from ``.noise`` (pA rms)
      - at most 0.2
-     - 0.106
-     - 0.115
-     - 0.100
-     - extracted core, ``noise``
+     - 0.101
+     - 0.109
+     - 0.097
+     - extracted blocks, ``noise``
    * - Supply current, active (uA)
      - at most 0.8
      - 0.679
      -
      -
-     - extracted core and routed sequencer, ``supply``
+     - extracted blocks and routed sequencer, ``supply``
    * - Supply current, power-down (nA)
      - at most 5
-     - 0.790
+     - 0.744
      -
      -
-     - extracted core and routed sequencer, ``supply``
+     - extracted blocks and routed sequencer, ``supply``
    * - Power-down release to first window start (us)
      - at most 200
      -
      - 154
      -
-     - extracted core, ``wake``
+     - extracted blocks, ``wake``
    * - First window at 100 pA against the settled one (% of full scale)
      - at most 1
      -
-     - 0.0042
+     - 0.0081
      -
-     - extracted core, ``wake``
+     - extracted blocks, ``wake``
    * - Integrator loop phase margin, worse phase (deg)
      - at least 45
-     - 83.3
-     - 95.3
-     - 68.7
-     - extracted core, ``ota_loop``
+     - 81.1
+     - 92.7
+     - 66.7
+     - extracted blocks, ``ota_loop``
    * - Cancellation loop phase margin (deg)
      - at least 45
-     - 92.8
+     - 91.3
      - 92.4
-     - 90.4
-     - extracted core, ``cancel_loop``
+     - 84.6
+     - extracted blocks, ``cancel_loop``
    * - Model against transistors, end-of-window output at 50 pA (mV)
      - at most 2
-     - 0.101
-     - 0.003
-     - 0.337
-     - model and extracted core, ``model``
+     - 0.020
+     - 0.039
+     - 0.277
+     - model and extracted blocks, ``model``
    * - Output offset at 0 pA, mean and sigma of 30 mismatch samples (mV)
      -
      - 0.94, 3.77
      -
      -
-     - extracted core, ``make offset``
+     - extracted core, ``make offset`` at the 100 kHz frame
 
 The sequencer passes its Icarus testbench with 0 mismatches over 8755 compared clock cycles and its reset test
 with 0 unknown outputs, and its routed layout has no routing or antenna violation, 999.7 ns of setup slack and
-0.133 ns of hold slack over the slow and fast corners with a 5 % derate (the same run). The residual rows on
-the extracted core in ``signoff/fesca_core.toml`` give the same -0.966 pA, and the core has no DRC error and
-matches LVS.
+0.133 ns of hold slack over the slow and fast corners with a 5 % derate (the same run). With the OTA and bias
+block as schematics, the residual rows of ``signoff/fesca_core.toml`` read -0.627 and 0.324 pA on the same set,
+and the core has no DRC error and matches LVS. The 1 pA stretch also holds on eight further sets of 30 (see
+Residual leakage).
 
 The ``supply`` bench runs the routed sequencer on its rail behind the real header, with no tie, and the rail
-dips by at most 70 mV at the window's start (see Sequencer). The stretch goal of 1 pA residual leakage is met
-with -0.966 pA. One condition of these figures is open: a ``wake`` run at slow with an ideal 100 pA held through
-power-down stops in the simulator when ``pd`` is still high at 52 us (see Simulation).
+dips by at most 70 mV at the window's start (see Sequencer). One condition of these figures is open: a ``wake``
+run at slow with an ideal 100 pA held through power-down stops in the simulator when ``pd`` is still high at 52
+us (see Simulation).
 
 Transfer curve
 --------------

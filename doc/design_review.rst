@@ -357,6 +357,71 @@ its linear range before the window. The window is a count of clock periods, so a
 a gain error of the same size at either rate. Random period jitter adds over the window as the square root of the
 count, and at 1 ns rms a period it is 22 ns rms over 500 periods, 2 ppm of the window.
 
+The residual's spread and the sense device
+------------------------------------------
+
+A fifth reading, of the landed design at a5d1c7c, found the 1 pA stretch met on the configured mismatch set alone
+and the sense device's bench dead at slow. The plan that followed was read again before the work. The table keeps
+the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - ``wake_sense`` at slow fails its operating point, its servo leaves the sense device's gate at -0.5 V, and
+       the deck prints a dead device as a first-window figure with exit status 0.
+     - high
+     - SENSE_FIX
+     - ``make sense`` at three corners and two more release phases (``doc/runs/sense.txt``).
+   * - 34
+     - Three further mismatch sets of 30 at fast on the extracted core read -1.22, -1.15 and -1.11 pA, so the
+       stretch held on the configured set alone.
+     - medium
+     - The sink halves, which carry 90 % of the spread's variance (``make sigma``), are 1 by 40 um, and the
+       error amplifier's loads 1 by 24 um.
+     - ``make sigma-proof``: eight sets of 30 at fast on the extracted core, seeds 1001 to 1008, pooled
+       (``doc/runs/sigma.txt``).
+   * - 35
+     - The 1 V lv overlaps of the main gate's PMOS and the parked source half carry most of the cancelled leakage
+       at fast, and the sink halves' 3.9 mV pair sigma on about 3 pA makes most of the spread.
+     - high
+     - The sink halves got 20 times their area. Thick-oxide gates and source halves were drawn and run, and were
+       left out because they took the cancellation ratio under 10 (row 37).
+     - ``make sigma`` (budget by group) and ``doc/runs/thick_oxide.txt``.
+   * - 36
+     - Four sets of 30 chosen by the designer are a weak proof, and every resized device re-draws the sets.
+     - high
+     - Seeds 1001 to 1008 were fixed before the design work. The design was frozen, then the eight sets were
+       pooled, and every attempt is kept.
+     - ``make sigma-proof`` (``doc/runs/sigma.txt``).
+   * - 37
+     - Less leakage lowers the open loop too, and the ratio row can fail on the extracted core.
+     - high
+     - The extracted core's closed-loop excess was traced first (the OTA input, then a schematic, against its
+       extracted dummy). With the thick gates the extracted open loop was 0.30 pA, under the 0.5 pA that a ratio
+       of 10 needs at the bench's 0.05 pA resolution, in three attempts, so they did not land.
+     - ``make inventory-extracted`` (``doc/runs/inventory.txt``), ``doc/runs/thick_oxide.txt`` and row
+       ``cancel_ratio``.
+   * - 38
+     - ``tb/ctrl.sp`` holds ``vdd_seq`` at ``vdd`` in power-down, so the header's current never shows, and the
+       deck runs only with another configuration's cell list.
+     - medium
+     - Belongs to the drawn control block, with the routed sequencer on the rail. Not done yet.
+     - Row ``ipd_ctrl`` stays open in ``signoff/pending``.
+   * - 39
+     - The kit's mismatch cards vary no oxide thickness or overlap length, so the simulated spread understates the
+       tunnelling pairs on ``iin`` and ``vrep``.
+     - medium
+     - Stated in the datasheet as a limit of the model, with the pairs named. The error amplifier's drains sit
+       level, so its pair's tunnelling no longer depends on the loop's state.
+     - Datasheet, Residual leakage.
+
 The drawn OTA and bias block
 ----------------------------
 

@@ -459,3 +459,45 @@ In the ``signoff run`` of ``signoff/fesca.toml`` at e9b6444 the builds of ``ota_
 under a fixed name, loads it and deletes it, and the sign-off tool builds its faults side by side, so one build
 deleted a file that another was about to load. ``make layout`` now gives each KLayout run a temporary folder of
 its own (``TMPDIR``).
+
+Thick oxide beside the summing node and the cancellation ratio
+--------------------------------------------------------------
+
+The main and replica gates and the injector's source halves were moved to ``sg13_hv`` devices to take their 1 V
+lv overlaps off ``iin`` and ``vrep``. That took the cancelled leakage at fast from about 3 pA to about 0.5 pA and
+the residual's sigma from 0.33 to 0.05 pA, but ``cancel_ratio`` fell below 10 in each of three attempts (2.9,
+6.1 and, on the extracted core, 6.1). The bench takes the closed loop as at least its 0.05 pA resolution, so a
+ratio of 10 needs at least 0.5 pA of open loop, and the extracted open loop was 0.30 pA. The thick devices were
+left out and the amplifier, sink and load changes landed with the lv gates (``doc/runs/thick_oxide.txt``).
+
+The error amplifier's unequal drains
+------------------------------------
+
+With the thick gates in place the closed loop read +0.18 pA at fast on the schematic. The amplifier's ``iin``
+input had its drain on the mirror diode (0.06 V) and its ``vrep`` input on ``out`` (0.23 V), and the lv PMOS's
+gate-drain tunnelling follows the drain, so their gate currents parted by about 0.2 pA. The old design hid this
+in ``xbalance``, which centred ``out`` with the off-current of a 0.13 um device. Both inputs now drain into lv
+PMOS cascodes whose gates follow ``out``, so both drains sit one source-gate voltage above ``out`` (0.322 and
+0.321 V at fast), and ``xbalance`` is gone.
+
+Cf and the jogs of a taller core
+--------------------------------
+
+The longer sink halves and loads and the amplifier's cascodes made the device rows and channels taller, and
+``layout/fesca_core.py`` stopped on its check that the ``vout`` and ``iin`` jogs fit beside Cf. Cf's height was a
+fixed offset from Crep. It is now placed from the spines' heights, so that both jogs land beside its plate.
+
+Thick PMOS in the core's rows
+-----------------------------
+
+The first drawing of the thick source halves and gate PMOS in the PMOS rows failed DRC on NBL.a, NBL.b and
+pSD.b. The kit's thick PMOS PCell draws its NWell 0.62 um around the diffusion and its pSD 25 nm further than the
+thin one, so the row's NWell grew past 3 um and the deck generated nBuLay in slivers, and the cover's pSD left
+notches. The devices were moved into an NWell island with fingers under 1.7 um, and a 10-finger island then
+failed LU.a (over 20 um to a tie). The thick devices left the design afterwards (see above).
+
+A record target that passed on a failed run
+-------------------------------------------
+
+``make inventory`` piped its loop into ``tee`` without ``pipefail``, so a failed ``signoff sim`` still left the
+target green. The loop now runs with ``set -o pipefail``.
