@@ -162,22 +162,28 @@ phases: rtl layout
 	$(PYTHON) -m fesca_meas.phases --jobs $(JOBS) --signoff $(SIGNOFF) --config $(CONFIG) --record doc/runs/phases.txt
 
 # the wake bench with an lv NMOS in weak inversion as the leaking domain in place of the ideal source,
-# at every corner, outside CI. The corners run at once on the core's GDS already in build/gds. A run
-# that fails is recorded with its exit status and fails the target.
+# at every corner, released at the bench's own trel and at SENSE_RELEASES, outside CI. The runs go
+# JOBS at a time on the drawn blocks' GDS already in build/gds. A run that fails, or whose first
+# window draws more than 1 % away from 100 pA, is recorded with its exit status and fails the target.
 SENSE_OUT ?= build/sense
+SENSE_RELEASES ?= 30u 37.3u
 
 sense: rtl
-	@test -f build/gds/fesca_core.gds || { echo "no core layout, run make layout" >&2; exit 1; }
+	@for cell in $(DRAWN); do \
+	  test -f build/gds/$$cell.gds || { echo "no layout of $$cell, run make layout" >&2; exit 1; }; \
+	done
 	mkdir -p $(SENSE_OUT)
-	for corner in $(CORNERS); do \
-	  { time $(SIGNOFF) sim $(CONFIG) wake_sense --corner $$corner --out $(SENSE_OUT)/$$corner; \
-	    echo "exit status $$?"; } > $(SENSE_OUT)/$$corner.log 2>&1 & \
-	done; wait
-	status=0; { for corner in $(CORNERS); do \
-	    echo "$$ signoff sim $(CONFIG) wake_sense --corner $$corner"; \
-	    grep -v '^exit status 0$$' $(SENSE_OUT)/$$corner.log; \
-	    grep -q '^exit status 0$$' $(SENSE_OUT)/$$corner.log || status=1; \
-	  done; } > doc/runs/sense.txt; exit $$status
+	for corner in $(CORNERS); do for release in default $(SENSE_RELEASES); do echo $$corner $$release; done; done | \
+	  xargs -P $(JOBS) -L 1 bash -c 'at=; [ $$1 = default ] || at=" --at trel=$$1"; \
+	    { time $(SIGNOFF) sim $(CONFIG) wake_sense --corner $$0$$at --out $(SENSE_OUT)/$$0_$$1; \
+	      echo "exit status $$?"; } > $(SENSE_OUT)/$$0_$$1.log 2>&1'
+	status=0; { echo "at commit $$(git describe --always --dirty --exclude '*')"; \
+	  for corner in $(CORNERS); do for release in default $(SENSE_RELEASES); do \
+	    at=; [ $$release = default ] || at=" --at trel=$$release"; \
+	    echo "$$ signoff sim $(CONFIG) wake_sense --corner $$corner$$at"; \
+	    grep -v '^exit status 0$$' $(SENSE_OUT)/$${corner}_$$release.log; \
+	    grep -q '^exit status 0$$' $(SENSE_OUT)/$${corner}_$$release.log || status=1; \
+	  done; done; } > doc/runs/sense.txt; exit $$status
 
 clean:
 	rm -rf build

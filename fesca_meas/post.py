@@ -7,6 +7,7 @@ from $SIGNOFF_DIR (or the folder given with --dir).
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -21,6 +22,7 @@ SENSE_FULL_SCALE = 100e-12
 SENSE_FULL_SCALE_HI = 10e-9
 FULL_SCALE_STEP = 0.5
 RESOLUTION = 0.05e-12
+SENSE_TOLERANCE_PCT = 1.0
 
 
 def threshold(table):
@@ -142,6 +144,40 @@ def wake(folder):
     print(f"first_error_pct = {abs(steps[0] - steps[1]) / abs(steps[1]) * 100:.4f}")
 
 
+def measured(text, name):
+    """The last value that ngspice's meas printed under name."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not found:
+        raise WaveError(f"no {name} in run.log")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise WaveError(f"{name} = {found[-1]} in run.log") from None
+    if not math.isfinite(value):
+        raise WaveError(f"{name} = {found[-1]} in run.log")
+    return value
+
+
+def wake_sense(folder):
+    """wake, and the sense device's current over the first window held to 100 pA."""
+    wake(folder)
+    path = folder / "run.log"
+    if not path.is_file():
+        raise WaveError("no run.log")
+    text = path.read_text(errors="replace")
+
+    # the fallback integrates from a guess for a short time, so the copy's gate may not have settled
+    if "Transient op started" in text:
+        raise WaveError("the operating point converged only by ngspice's transient fallback")
+
+    current = measured(text, "window_sense_pa") * 1e-12
+    error = (current - SENSE_FULL_SCALE) / SENSE_FULL_SCALE * 100
+    print(f"window_sense_error_pct = {error:.4f}")
+    if abs(error) > SENSE_TOLERANCE_PCT:
+        raise WaveError(f"the sense device carries {current * 1e12:.4f} pA over the first window, "
+                        f"{error:+.2f} % off {SENSE_FULL_SCALE * 1e12:.0f} pA")
+
+
 BENCHES = {
     "chain": chain,
     "chain_hi": lambda folder: chain(folder, "chain_hi", SENSE_FULL_SCALE_HI),
@@ -153,6 +189,7 @@ BENCHES = {
     "ota_loop_hi": lambda folder: tian(folder, ["reset", "integrate_low", "integrate_high"]),
     "cancel_loop": lambda folder: tian(folder, ["cancel_low", "cancel_high"]),
     "wake": wake,
+    "wake_sense": wake_sense,
 }
 
 

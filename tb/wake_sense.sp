@@ -10,23 +10,25 @@ egate domain_g 0 find_g 0 1
 
 * gate level for 100 pA at vcm
 * A dc sweep before the transient would spend the sequencer's co-simulation, which ngspice cannot
-* run twice, so an identical device is servoed to 100 pA at 0.3 V in the transient's operating point.
-* The servo is bounded to 0.5 V either side, because unbounded its operating point put the gate at -3 kV.
-* Its output reaches the gate through 1 us of RC, so the gate takes a filtered level and not the
-* gain-2000 stage's iteration scatter, and 1 nF on the drain keeps the loop stable behind the RC.
-* The sense device draws from time 0 and no stimulus of the macro's bench is changed.
-vfind_ref find_ref 0 0.3
-ifind 0 find_d 100p
-xfind find_d find_g 0 0 sg13_lv_nmos w=0.5u l=4u
-bfind find_s 0 v=0.5*tanh(2000*(v(find_d)-v(find_ref)))
-rfind find_s find_g 1meg
-cfind_g find_g 0 1p
-cfind_d find_d 0 1n
+* run twice, so an identical device finds the level in the transient's operating point. Its drain
+* is held at vcm, its drain current is drawn out of find_g and its gate current, up to 0.14 pA at
+* fast, is put back, so exactly 100 pA leaves its drain.
+* The fed-back drain current holds the copy's drain charge, which puts a negative Cdg on find_g,
+* so cfind keeps the node's capacitance positive. The operating point failed at slow both with a
+* high-gain servo here and with the copy's gate on egate, and ngspice's transient fallback then
+* left the gate at the servo's bound or at 23 kV.
+vfind find_d 0 0.3
+vcopy find_g copy_g 0
+xfind find_d copy_g 0 0 sg13_lv_nmos w=0.5u l=4u
+ifind 0 find_g 100p
+ffind find_g 0 vfind -1
+fcopy 0 find_g vcopy 1
+cfind find_g 0 1p
 
 vcen cen_s 0 {vdd}
 vrange range_s 0 0
 
-.save v(vout) v(ready) v(vdd) v(pd) v(xdut.mrst) v(snode) v(domain_g) v(find_d) i(vdomain)
+.save v(vout) v(ready) v(vdd) v(pd) v(xdut.mrst) v(snode) v(domain_g) i(vfind) i(vdomain)
 .csparam tstop={trel+154u+frame+10.05m}
 .csparam tpd0={trel-10u} tpd1={trel} vddc={vdd}
 .control
@@ -34,9 +36,10 @@ set wr_singlescale
 set wr_vecnames
 tran 1u $&tstop 0 5u
 
-* gate level and the servo's drain
+* gate level and the copy's current
 meas tran gate_v find v(domain_g) at=0
-meas tran find_drain_v find v(find_d) at=0
+let copy_pa = -i(vfind)*1e12
+meas tran find_pa find copy_pa at=0
 
 * domain current and drain voltage over the last 10 us of power-down
 let half = vddc/2

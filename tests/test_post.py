@@ -1,8 +1,12 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from fesca_meas import post
 
+CASES = Path(__file__).parent / "cases"
 VDD = 1.2
 
 
@@ -95,3 +99,54 @@ def test_no_folder_is_an_error(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit):
         post.main(["chain"])
+
+
+def wake_sense_folder(path, current):
+    """The wake_sense case with the first window's sense current set to current, in pA."""
+    shutil.copy(CASES / "wake_sense.dat", path / "wake.dat")
+    log = (CASES / "wake_sense_run.log").read_text()
+    line = "window_sense_pa     =  1.000000e+02"
+    assert line in log
+    (path / "run.log").write_text(log.replace(line, f"window_sense_pa     =  {current:.6e}"))
+
+
+@pytest.mark.parametrize("current", [100.0, 100.3, 99.1])
+def test_wake_sense_near_full_scale(tmp_path, capsys, current):
+    wake_sense_folder(tmp_path, current)
+    assert post.main(["wake_sense", "--dir", str(tmp_path)]) == 0
+    out = figures(capsys)
+    assert out["window_sense_error_pct"] == pytest.approx(current - 100.0, abs=1e-4)
+    assert out["first_error_pct"] == pytest.approx(0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("current", [102.0, 98.0, 0.022])
+def test_wake_sense_off_full_scale_fails(tmp_path, capsys, current):
+    wake_sense_folder(tmp_path, current)
+    assert post.main(["wake_sense", "--dir", str(tmp_path)]) == 1
+    assert "off 100 pA" in capsys.readouterr().err
+
+
+def test_wake_ignores_the_sense_current(tmp_path, capsys):
+    wake_sense_folder(tmp_path, 98.0)
+    assert post.main(["wake", "--dir", str(tmp_path)]) == 0
+    assert "window_sense_error_pct" not in figures(capsys)
+
+
+@pytest.mark.parametrize("replacement", ["", "window_sense_pa     =  failed\n"])
+def test_wake_sense_without_its_current_fails(tmp_path, capsys, replacement):
+    wake_sense_folder(tmp_path, 100.0)
+    log = (tmp_path / "run.log").read_text().splitlines(keepends=True)
+    (tmp_path / "run.log").write_text("".join(replacement if line.startswith("window_sense_pa") else line for line in log))
+    assert post.main(["wake_sense", "--dir", str(tmp_path)]) == 1
+    assert "window_sense_pa" in capsys.readouterr().err
+
+
+def test_wake_sense_after_the_transient_fallback_fails(tmp_path, capsys):
+    wake_sense_folder(tmp_path, 100.0)
+    log = (tmp_path / "run.log").read_text()
+    fallback = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+                "Note: Transient op finished successfully\n")
+    (tmp_path / "run.log").write_text(log.replace("Note: Dynamic gmin stepping completed\n", fallback))
+    assert post.main(["wake_sense", "--dir", str(tmp_path)]) == 1
+    assert "transient fallback" in capsys.readouterr().err
