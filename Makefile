@@ -173,11 +173,12 @@ sense: rtl
 	  test -f build/gds/$$cell.gds || { echo "no layout of $$cell, run make layout" >&2; exit 1; }; \
 	done
 	mkdir -p $(SENSE_OUT)
+	git describe --always --dirty --exclude '*' > $(SENSE_OUT)/commit
 	for corner in $(CORNERS); do for release in default $(SENSE_RELEASES); do echo $$corner $$release; done; done | \
 	  xargs -P $(JOBS) -L 1 bash -c 'at=; [ $$1 = default ] || at=" --at trel=$$1"; \
 	    { time $(SIGNOFF) sim $(CONFIG) wake_sense --corner $$0$$at --out $(SENSE_OUT)/$$0_$$1; \
 	      echo "exit status $$?"; } > $(SENSE_OUT)/$$0_$$1.log 2>&1'
-	status=0; { echo "at commit $$(git describe --always --dirty --exclude '*')"; \
+	status=0; { echo "at commit $$(cat $(SENSE_OUT)/commit)"; \
 	  for corner in $(CORNERS); do for release in default $(SENSE_RELEASES); do \
 	    at=; [ $$release = default ] || at=" --at trel=$$release"; \
 	    echo "$$ signoff sim $(CONFIG) wake_sense --corner $$corner$$at"; \

@@ -244,11 +244,43 @@ if ``clk`` is high then. After 5 wake cycles with both gates closed, 2 acquire c
 starts, 150 to 170 us after ``pd`` falls. At slow the first window at 100 pA lands within 0.0042 % of
 full scale of a settled one (see the table of results).
 
-A real leaking domain stops conducting in power-down, because ``iin`` is held at ground. With the kit's lv NMOS
-of 0.5/4 um as the sense device, biased to 100 pA at 0.3 V on its drain, its current fell to 0.013, 0.0012 and
-0.22 pA at typical, slow and fast in the last 10 us of power-down, with its drain 4.2, 0.4 and 70 uV above
-ground. The first window then read 0.0029, 0.0039 and 0.0000 % of full scale from the second, as with the ideal
-source (``make sense``, ``doc/runs/sense.txt``, extracted core with the other blocks as schematics).
+A real leaking domain stops conducting in power-down, because ``iin`` is held at ground. The ``wake_sense``
+bench takes the kit's lv NMOS of 0.5/4 um as the sense device, drawing from time 0 through power-down and on. Its
+gate level is found in the operating point by an identical device whose drain is held at 0.3 V and whose drain
+current is held at exactly 100 pA. The bench fails a run whose operating point needed ngspice's transient fallback
+or whose current over the first window is more than 1 % away from 100 pA. The table gives ``make sense`` at commit
+0ba2ccc (``doc/runs/sense.txt``), on the extracted core, OTA and bias block with ``fesca_ctrl`` as a schematic.
+Every figure but the wake time is the same, to the digits given, for ``pd`` released at the bench's 28 us and at 30 and
+37.3 us, and the wake times are 154, 152 and 165 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Gate level of the sense device (V)
+     - 0.0151
+     - 0.1019
+     - -0.0954
+   * - Current in the last 10 us of power-down (pA)
+     - 0.013
+     - 0.0012
+     - 0.24
+   * - Drain above ground in the last 10 us of power-down (uV)
+     - 4.3
+     - 0.43
+     - 76
+   * - Current over the first window (pA)
+     - 100.01
+     - 100.00
+     - 100.04
+   * - First window against the second (% of full scale)
+     - 0.0031 to 0.0032
+     - 0.0041 to 0.0042
+     - 0.0000 to 0.0001
 
 .. image:: img/wake.png
    :alt: vout and ready from power-up through the first two windows

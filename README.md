@@ -469,7 +469,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make offset` | the output offset at 0 pA over 30 mismatch samples at typical (`doc/runs/offset.txt`) |
 | `make stretch` | the first 1 ms of `chain` at typical with ngspice's time points, iterations and CPU time (`doc/runs/stretch.txt`) |
 | `make phases` | `pd` released at eight phases of the clock and a runt point on the `wake` and `rail_dip` benches at three corners, and `pd` pulses on `rail_dip` (`doc/runs/phases.txt`) |
-| `make sense` | the `wake` bench with the kit's NMOS as the sense device at three corners (`doc/runs/sense.txt`) |
+| `make sense` | the `wake` bench with the kit's NMOS as the sense device at three corners, with `pd` released at 28, 30 and 37.3 us (`doc/runs/sense.txt`) |
 | `make range` | the second range's `chain_hi` bench at three corners, the transfer curve of the datasheet (`doc/runs/chain_hi.txt`) |
 | `make plots` | the datasheet's plots in `doc/img`, from the records, `doc/runs/chain_hi.txt` and the typical `chain` run of `make`; installs matplotlib |
 
