@@ -504,9 +504,70 @@ Residual leakage
 
 The residual leakage is the current other than the sense current that Cf integrates, signed like the sense current.
 The figure gives it at ``vout`` = 0.3 V against temperature at 1.08, 1.2 and 1.32 V for each process corner, from
-the model's operating points (``make records``). At both ends of the output range (0.3 and 0.86 V) it lies between
--0.17 and +0.03 pA. The cancellation loop takes out all but this from a summed leakage into ``iin`` of up to 2.66
-pA at fast with the loop opened.
+the model's operating points (``make records``, ``doc/runs/model_records.txt``, made before the error amplifier
+got its cascodes and not rerun). On the extracted blocks at fast the cancellation loop leaves 0.005 pA of a summed
+leakage into ``iin`` of 2.23 pA with the loop opened (``cancel``).
+
+Most of what the loop cancels is gate tunnelling. At fast the main gate's PMOS and the parked source half each
+pass about 1 pA from their gates at ``vdd`` into ``iin`` through a 1 V lv overlap, the OTA input about 0.35 pA
+and the error amplifier's input about 0.5 pA (``make inventory``, schematic). Their copies on ``vrep`` match them,
+and each sink half then carries all of ``vrep``'s leakage, about 2.2 pA. The error amplifier's inputs drain into cascodes
+whose gates follow its output, so both inputs see the same drain voltage whatever the loop's state.
+
+The spread over mismatch comes from the sink pair. ``make sigma`` runs the schematic core at fast on seeds 2001
+and 2002 of 30 samples with all mismatch on, and again with one group's deviations alone, on the same draws
+(``doc/runs/sigma.txt``, 43833d0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14
+
+   * - Group
+     - Sigma (pA)
+     - Share of the variance
+   * - Injector sink halves, 1 by 40 um
+     - 0.103
+     - 64 %
+   * - Main and replica gates
+     - 0.061
+     - 23 %
+   * - Injector source halves
+     - 0.027
+     - 4.5 %
+   * - Error amplifier loads
+     - 0.025
+     - 3.6 %
+   * - Error amplifier pair, cascodes and tail
+     - 0.022
+     - 3.0 %
+   * - Bias mirrors
+     - 0.017
+     - 1.7 %
+   * - OTA input against the core's dummy
+     - 0.010
+     - 0.6 %
+   * - Every other device
+     - 0.013
+     - 1.0 %
+   * - All on (root sum of squares of the groups 0.129)
+     - 0.129
+     -
+
+On the extracted core at fast (``make sigma-proof``), eight sets of 30 samples with seeds 1001 to 1008, fixed
+before the sink halves and loads were resized, give means of -0.016 to -0.111 pA and sigmas of 0.119 to 0.208 pA,
+and every set lies within -0.70 and 0.56 pA at its mean and three sigma. The 240 samples pooled give a sigma of
+0.161 pA, whose upper 90 % confidence bound is 0.171 pA. Before the resizing the same sets gave 0.312 pA, with a
+bound of 0.331 pA, and three of them missed the 1 pA stretch.
+
+The kit's mismatch cards vary the threshold, mobility, width and length of each device, not its oxide thickness or
+overlap length, on which tunnelling depends exponentially. The tunnelling pairs on ``iin`` and ``vrep`` are the
+main and replica gates' PMOS, the source halves, the OTA input against its dummy and the error amplifier's two
+inputs, together about 3 pA at fast on each node. Their mismatch in silicon is not in these figures, and is a limit of the
+model. Thick-oxide gates and source halves would take 2.6 pA of it away, but they also leave an open loop under
+the 0.5 pA that a cancellation ratio of 10 needs at the bench's resolution (``doc/runs/thick_oxide.txt``).
+The extracted netlist carries the kit's ``pre_layout=0``, which shortens the lv overlap by about 9 nm and takes
+about a third off the overlap tunnelling, so the extracted figures carry less of it than the schematic's
+(``make inventory-extracted``).
 
 Noise
 -----
@@ -526,17 +587,17 @@ Layout of the cancellation core
 .. image:: img/fesca_core_layout.png
    :alt: layout of fesca_core
 
-The core is drawn by ``layout/fesca_core.py`` from the kit's PCells and measures 294.4 by 60.1 um (17699 um2).
-The device rows with their channels and spines take 51 % of it, Cf and Crep 13 % and the second range's Cr 36 %.
-The main and replica gates are two 0.15 um fingers each, every finger on its own diffusion, in dummy A B B A dummy
-rows with the end dummies on the rails. The injector halves and the error amplifier's input pair and mirror are
-A B B A, and Cf and Crep sit right of the Metal4 spines, reached on Metal5. The injector's source-drive
-diode and the OTA-input dummy's source match no other device finger by finger, so they are drawn as a few
-wide fingers in NWell islands, and the extracted core has 91 transistors. The second range's ``iin`` switch and
-its ``vrep`` dummy are thick-oxide devices side by side in the middle of the injector sink group, in the same
-orientation and each on its own diffusion, so ``iin`` and ``vrep`` carry equal junctions. Cr is two 51.6 um
-squares of ``cap_cmim`` at the right end. The kit's DRC deck finds no error, LVS matches, and every bench
-simulates the extracted netlist (capacitance only).
+The core is drawn by ``layout/fesca_core.py`` from the kit's PCells and measures 358.4 by 66.7 um (23892 um2),
+with 802.8 fF of extracted wiring and 94 transistors (``signoff run signoff/fesca_core.toml`` at 43833d0). Five
+device rows with their channels sit left of the Metal4 spines, Cf and Crep right of them, and the second range's
+Cr, two 51.6 um squares of ``cap_cmim``, at the right end. The main and replica gates are two 0.15 um fingers each,
+every finger on its own diffusion, in dummy A B B A dummy rows with the end dummies on the rails. The injector's
+sink halves (1 by 40 um, as two 0.5 um fingers each) and source halves, and the error amplifier's input pair and
+its cascodes, are A B B A, and the amplifier's 1 by 24 um loads have a row of their own. The second range's
+``iin`` switch and its ``vrep`` dummy are thick-oxide devices side by side in the middle of the sink group, in
+the same orientation and each on its own diffusion, so ``iin`` and ``vrep`` carry equal junctions. The long sink
+halves and loads set the rows' length. The kit's DRC deck finds no error, LVS matches, and every bench simulates
+the extracted netlist (capacitance only).
 
 Layout of the OTA and the bias block
 ------------------------------------

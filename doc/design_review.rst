@@ -377,7 +377,10 @@ the same columns.
      - ``wake_sense`` at slow fails its operating point, its servo leaves the sense device's gate at -0.5 V, and
        the deck prints a dead device as a first-window figure with exit status 0.
      - high
-     - SENSE_FIX
+     - The gate level comes from a copy of the device whose drain is held at 0.3 V and whose drain current is
+       fed back to its gate node, with its gate current returned, so no saturating stage hangs the operating
+       point. The post fails on the transient operating-point fallback and on a window current more than 1 %
+       off 100 pA.
      - ``make sense`` at three corners and two more release phases (``doc/runs/sense.txt``).
    * - 34
      - Three further mismatch sets of 30 at fast on the extracted core read -1.22, -1.15 and -1.11 pA, so the

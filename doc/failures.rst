@@ -501,3 +501,29 @@ A record target that passed on a failed run
 
 ``make inventory`` piped its loop into ``tee`` without ``pipefail``, so a failed ``signoff sim`` still left the
 target green. The loop now runs with ``set -o pipefail``.
+
+The sense device's servo at slow
+--------------------------------
+
+``wake_sense`` at slow read 0.022 pA over its first window and exited 0. Its servo, a gain-2000 tanh stage, sat
+in saturation, which gives Newton's method nothing to steer by, so gmin and source stepping failed and ngspice
+fell back to its transient operating point. That short integration left the gate at the servo's -0.5 V bound
+for the whole run. The gate level now comes from a copy of the device with its drain held at 0.3 V and its drain
+current fed back to its gate node, and the post fails on the fallback and on a window current more than 1 % off
+100 pA. Two steps on the way failed as well. Driving the copy's gate through the same controlled source as the
+domain device failed the operating point at slow in the same way, and at typical the gate node, with no
+capacitance of its own and the copy's drain charge fed back as a negative capacitance, ran away to -2.27 V. With
+the copy's gate on the node but its gate current not returned, the copy read 100.14 pA at fast and the domain
+100.18 pA. The gate node now has 1 pF, and the copy's gate current is returned.
+
+Group-switched mismatch and the kit's mm_ok
+-------------------------------------------
+
+The budget's first way to switch a group's mismatch off was the kit's instance parameter ``mm_ok=0``. In this
+ngspice a device with ``mm_ok=0`` skips its random draws, so every later device takes the draws of the one before
+it and no two runs share their samples. The budget instead uses generated copies of the kit's device cards under
+``build/sigma`` in which each drawn deviation is multiplied by a switch, so every draw is always made. Two routes to
+those copies failed first. Kit cards placed in a schematic were rearranged by the sign-off tool, which collects a
+subcircuit's ``.if`` lines as cards, and cards of the kit's own names placed through ``[spice] include`` come after
+the kit's ``.lib`` lines, where ngspice ignores a second definition. The copies are included through ``[spice]
+include`` under new names (``sg13_switched_*``).

@@ -41,7 +41,7 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 | `fesca_ota` | `ip/fesca_ota.sp` | two-stage Miller OTA, PMOS input pair in `sg13_lv`, 450 nA |
 | `fesca_core` | `ip/fesca_core.sp` | main and replica gates, Cf, Crep, OTA-input dummy, error amplifier, injectors, range capacitor Cr and its T-switch |
 | `fesca_tgate` | `ip/fesca_tgate.sp` | transmission gate, used twice |
-| `fesca_erramp` | `ip/fesca_erramp.sp` | five-transistor PMOS-input error amplifier, 10 nA |
+| `fesca_erramp` | `ip/fesca_erramp.sp` | PMOS-input error amplifier with its input drains held level by cascodes, 10 nA |
 | `fesca_injector` | `ip/fesca_injector.sp` | class-B injectors with separate sink and source drives |
 | `fesca_bias` | `ip/fesca_bias.sp` | mirrors from the 100 nA `ibias`, power-down gating |
 | `fesca_ctrl` | `ip/fesca_ctrl.sp` | pad buffers, reset synchroniser, sequencer rail header, isolation, drivers, `vout` pull-down |
@@ -296,17 +296,18 @@ The routed sequencer's figures below come from `make flow` and the `flow` bench 
 
 Three blocks are drawn, each by its own script from the kit's PCells with the shared helpers of `layout/draw.py`,
 and `make layout` writes their GDS under `build/gds` and their pictures in `doc/img`. The figures are those of the
-`signoff run` of each block's configuration at e9b6444.
+`signoff run` of each block's configuration, at 43833d0 for the core and e9b6444 for the others.
 
 | Block | Script | Size (um) | Area (um2) | Wiring (fF) | Transistors, extracted |
 |---|---|---|---|---|---|
-| `fesca_core` | `layout/fesca_core.py` | 296.7 by 60.1 | 17836 | 615.9 | 92 |
+| `fesca_core` | `layout/fesca_core.py` | 358.4 by 66.7 | 23892 | 802.8 | 94 |
 | `fesca_ota` | `layout/fesca_ota.py` | 94.5 by 31.2 | 2948 | 103.5 | 28, 4 of them dummies |
 | `fesca_bias` | `layout/fesca_bias.py` | 58.0 by 29.8 | 1728 | 98.2 | 24, 4 of them dummies |
 
-In the core, four device rows, each with a Metal3 routing channel under it, sit left of Metal4 spines, Cf and
+In the core, five device rows, each with a Metal3 routing channel under it, sit left of Metal4 spines, Cf and
 Crep sit right of them, and the second range's Cr, as two 51.6 um squares, stands at the right end. The split
-below was measured on 3558671, and the OTA-input dummy's two halves have since widened the device rows by 2.3 um.
+below was measured on 3558671. Since 43833d0 the 40 um sink halves and 24 um loads make the rows about 60 um
+longer, a fifth row makes the core 6.6 um taller, and the device part is about 14,200 um2.
 
 | Part | Width (um) | Area (um2) | Share |
 |---|---|---|---|
@@ -323,8 +324,8 @@ Metal3 channels, and rows that abut and share their rails would roughly halve th
 |---|---|
 | main and replica gates | each device as two 0.15 um fingers, each on its own diffusion, dummy A B B A dummy in the NMOS and PMOS rows; the second half is mirrored so the two `vrep` strips face each other |
 | end dummies | every terminal on the row's rail, never on `iin` or `vrep` |
-| injector sink and source halves | A B B A, each finger on its own diffusion |
-| error amplifier | input pair A B B A in its own well on `tail`, mirror load A B B A |
+| injector sink and source halves | A B B A, each finger on its own diffusion; the sink halves 1 by 40 um as two 0.5 um fingers each |
+| error amplifier | input pair A B B A between its cascodes in its own well on `tail`, mirror load A B B A in a row of its own |
 | OTA-input dummy | two 0.5 by 1 um fingers in their own well on `dummys`, drain left and gate contact below, as the OTA's input fingers are drawn |
 | wide devices | the injector's source-drive diode (five 2 um fingers) and the OTA-input dummy's source (ten 2.1 um fingers) in NWell islands under 3 um tall with an ntap at each end, below a vdd rail outside any well |
 | Cf, Crep | `cap_cmim`, top plate on `iin` and on `vrep` |
