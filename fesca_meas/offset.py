@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from .waves import WaveError
+from .waves import WaveError, number
 
 LINE = re.compile(r"^offset_mv = (\S+)\s*$", re.MULTILINE)
 
@@ -18,13 +18,7 @@ def read_offset(text, name="log"):
     found = LINE.findall(text)
     if len(found) != 1:
         raise WaveError(f"{name}: {len(found)} offset lines, one expected")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise WaveError(f"{name}: unreadable offset {found[0]}") from None
-    if not math.isfinite(value):
-        raise WaveError(f"{name}: offset is not finite")
-    return value
+    return number(found[0], f"{name}: offset")
 
 
 def summary(values):

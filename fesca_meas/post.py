@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import integrator, loop, noise
-from .waves import WaveError, crossings, read_table
+from .waves import WaveError, crossings, number, read_table
 
 VCM = 0.3
 WINDOW = 10e-3
@@ -149,13 +149,7 @@ def measured(text, name):
     found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
     if not found:
         raise WaveError(f"no {name} in run.log")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise WaveError(f"{name} = {found[-1]} in run.log") from None
-    if not math.isfinite(value):
-        raise WaveError(f"{name} = {found[-1]} in run.log")
-    return value
+    return number(found[-1], f"{name} in run.log")
 
 
 def wake_sense(folder):

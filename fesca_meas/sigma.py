@@ -18,6 +18,8 @@ from pathlib import Path
 from statistics import NormalDist
 
 from .phases import ngspice_failure
+from .offset import summary
+from .waves import WaveError, number
 
 CONFIG = Path("signoff/fesca_core.toml")
 BENCH = "leakage"
@@ -65,20 +67,11 @@ RANDOM_CALL = re.compile(r"\b(a?gauss)\s*\(", re.IGNORECASE)
 FIGURE_LINE = re.compile(rf"^{FIGURE} = (\S+)\s*$", re.MULTILINE)
 
 
-class SigmaError(Exception):
+class SigmaError(WaveError):
     """A run, netlist or record that the budget or the proof cannot use."""
 
 
 # statistics
-
-
-def summary(values):
-    """Mean and sample sigma (n - 1)."""
-    if len(values) < 2:
-        raise SigmaError("a spread needs two or more samples")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    return mean, sigma
 
 
 def chi_square_quantile(probability, freedom):
@@ -567,13 +560,7 @@ def sample_value(folder):
     found = FIGURE_LINE.findall(run + "\n" + post)
     if len(found) != 1:
         raise SigmaError(f"{folder.name}: {len(found)} {FIGURE} lines, one expected")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise SigmaError(f"{folder.name}: unreadable {FIGURE} {found[0]}") from None
-    if not math.isfinite(value):
-        raise SigmaError(f"{folder.name}: {FIGURE} = {found[0]}")
-    return value
+    return number(found[0], f"{folder.name}: {FIGURE}", SigmaError)
 
 
 def sample_seeds(seed=None):

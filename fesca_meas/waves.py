@@ -10,6 +10,17 @@ class WaveError(ValueError):
     """A table is missing, empty or unreadable."""
 
 
+def number(text, what, error=WaveError):
+    """text as a finite float, or error naming what."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"unreadable {what}: {text}") from None
+    if not math.isfinite(value):
+        raise error(f"{what} is not finite: {text}")
+    return value
+
+
 def read_table(path, columns=None):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 

@@ -33,7 +33,7 @@ def test_pooled_sigma():
     assert len(pooled) == 9
     assert mean == pytest.approx(0.4 / 9)
     assert spread == pytest.approx(math.sqrt((0.51 - 0.16 / 9) / 8))
-    with pytest.raises(sigma.SigmaError):
+    with pytest.raises(sigma.WaveError):
         sigma.summary([0.1])
 
 
