@@ -286,8 +286,8 @@ Every figure but the wake time is the same, to the digits given, for ``pd`` rele
    :alt: vout and ready from power-up through the first two windows
 
 The figure shows ``vout`` and ``ready`` of the ``chain`` bench at typical from power-up, from ``signoff sim
-signoff/fesca.toml chain --corner typical`` at commit 239e584 (the extracted core with the range circuit, with the OTA, bias and control blocks as schematics and the sequencer
-co-simulated), plotted by ``make plots``. The first window integrates 0 pA and the second 25 pA.
+signoff/fesca.toml chain --corner typical`` at commit 92e8c94 (the extracted core, OTA and bias block, with the
+control block as a schematic and the sequencer co-simulated), plotted by ``make plots``. The first window integrates 0 pA and the second 25 pA.
 
 Results
 -------
@@ -407,7 +407,7 @@ Transfer curve
 The step ``vout - vcm`` at the end of the window follows the sense current at 4.99 mV/pA at typical, and Cf's
 corners set the slope elsewhere (2.20 pF at slow and 1.81 pF at fast, from the model bench). The curves are the
 model's, in 5 pA steps (``make records``, ``doc/runs/model_records.txt``). The INL of the model is at most
-0.0011 % of full scale. On transistors the ``chain`` bench measures the step at 0, 25, 50, 75 and 100 pA, and its
+0.0017 % of full scale. On transistors the ``chain`` bench measures the step at 0, 25, 50, 75 and 100 pA, and its
 INL is given in the table of results.
 
 Second range
@@ -504,9 +504,10 @@ Residual leakage
 
 The residual leakage is the current other than the sense current that Cf integrates, signed like the sense current.
 The figure gives it at ``vout`` = 0.3 V against temperature at 1.08, 1.2 and 1.32 V for each process corner, from
-the model's operating points (``make records``, ``doc/runs/model_records.txt``, made before the error amplifier
-got its cascodes and not rerun). On the extracted blocks at fast the cancellation loop leaves 0.005 pA of a summed
-leakage into ``iin`` of 2.23 pA with the loop opened (``cancel``).
+the model's operating points (``make records`` at 22c7c06, ``doc/runs/model_records.txt``, which take the
+extracted blocks' operating points). At both ends of the output range (0.3 and 0.86 V) it lies between -0.081
+and +0.047 pA. On the extracted blocks at fast the cancellation loop leaves 0.005 pA of a summed leakage into
+``iin`` of 2.23 pA with the loop opened (``cancel``).
 
 Most of what the loop cancels is gate tunnelling. At fast the main gate's PMOS and the parked source half each
 pass about 1 pA from their gates at ``vdd`` into ``iin`` through a 1 V lv overlap, the OTA input about 0.35 pA
@@ -578,8 +579,8 @@ Noise
 The output noise density in the integrate phase comes from ``.noise`` with ``vout`` held at 0.3 V. ngspice has no
 periodic noise analysis and its devices are silent in transient, so the noise of a window is an estimate. It
 weighs this spectrum by the difference of the output across the window and adds the sampled noise of the reset,
-and the table of results gives it referred to the input. The model puts the spread of one reading at 516, 520
-and 542 uV rms at typical, slow and fast, of which kT/Cf is 41 to 51 uV.
+and the table of results gives it referred to the input. The model puts the spread of one reading at 491, 486
+and 523 uV rms at typical, slow and fast, of which kT/Cf is 41 to 51 uV (``make records`` at 22c7c06).
 
 Layout of the cancellation core
 -------------------------------

@@ -196,38 +196,37 @@ or falls back to a transient operating point.
 | 10 ms window at 50 pA on transistors | `tb/model_window.sp` | the figure that the model is held to |
 | 0.5 ms second-range window at 5 nA on transistors | `tb/model_window_hi.sp` | the second range's figure |
 
-The `model` bench printed the following in the `signoff run` at 3558671, with the OTA and bias block as
-schematics. This table was not refreshed from the run at e9b6444, whose `error_mv` and `error_hi_mv` are in the
-results table.
+The `model_records` bench, which runs the `model` bench's blocks on finer grids, printed the following in
+`make records` at 22c7c06, with the extracted core, OTA and bias block.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Cf (pF) | 2.0048 | 2.2037 | 1.8078 |
-| Vos, `vout - vcm` with the gates closed (mV) | 0.103 | 0.065 | 0.571 |
-| Qinj (fC) | 0.47 | 0.29 | 0.61 |
-| Ires at the window start (pA) | -0.041 | -0.015 | -0.111 |
-| Qsettle / Cf (mV) | 0.24 | 0.52 | 0.86 |
+| Cf (pF) | 2.0049 | 2.2037 | 1.8070 |
+| Vos, `vout - vcm` with the gates closed (mV) | 0.127 | 0.040 | 0.816 |
+| Qinj (fC) | 0.45 | 0.28 | 0.63 |
+| Ires at the window start (pA) | 0.007 | 0.006 | -0.031 |
+| Qsettle / Cf (mV) | 0.29 | 0.42 | 0.15 |
 | kT/Cf, rms (uV) | 45 | 41 | 51 |
-| OTA noise over the window, rms (uV) | 508 | 509 | 535 |
-| vout(T) at 50 pA, model (V) | 0.549299 | 0.526495 | 0.576005 |
-| vout(T) at 50 pA, transistors (V) | 0.549400 | 0.526498 | 0.576342 |
-| `error_mv` | 0.101 | 0.003 | 0.337 |
-| Cr (pF) | 8.020 | 8.817 | 7.225 |
-| Irange at the window start (fA) | -0.85 | 0.98 | 1.16 |
+| OTA noise over the window, rms (uV) | 489 | 484 | 521 |
+| vout(T) at 50 pA, model (V) | 0.54948 | 0.52667 | 0.57757 |
+| vout(T) at 50 pA, transistors (V) | 0.54950 | 0.52663 | 0.57785 |
+| `error_mv` | 0.020 | 0.039 | 0.277 |
+| Cr (pF) | 8.019 | 8.816 | 7.222 |
+| Irange at the window start (fA) | 0.20 | 0.18 | 1.01 |
 | R at the window's end (kOhm) | 15.1 | 103.6 | 8.2 |
-| (Cr / (Cf + Cr))^2 Isense R, 5 nA (mV) | 0.048 | 0.332 | 0.026 |
-| Isense Rlag, 5 nA (mV) | 0.426 | 0.411 | 0.475 |
-| vout(T) at 5 nA, second range, model (V) | 0.549111 | 0.526836 | 0.576938 |
-| vout(T) at 5 nA, second range, transistors (V) | 0.549205 | 0.526960 | 0.577035 |
-| `error_hi_mv` | 0.094 | 0.124 | 0.097 |
+| (Cr / (Cf + Cr))^2 Isense R, 5 nA (mV) | 0.048 | 0.331 | 0.026 |
+| Isense Rlag, 5 nA (mV) | 0.427 | 0.409 | 0.473 |
+| vout(T) at 5 nA, second range, model (V) | 0.54916 | 0.52684 | 0.57732 |
+| vout(T) at 5 nA, second range, transistors (V) | 0.54926 | 0.52696 | 0.57741 |
+| `error_hi_mv` | 0.095 | 0.116 | 0.083 |
 
 `make records` runs the same bench with the temperature and supply lists refined to 10 C and 60 mV steps and
 prints the model's records: residual leakage over 0 to 70 C and 1.08 to 1.32 V, the transfer curve from 0 to
-100 pA in 5 pA steps, and the output noise spectrum (`doc/runs/model_records.txt`, made at commit b677014). The model's full-scale step is 0.49865, 0.45337 and 0.55261 V at typical, slow and fast, against
-0.49883, 0.45341 and 0.55336 V of the `chain` bench, and its INL is at most 0.0011 % (fast) against 0.0054 % on
+100 pA in 5 pA steps, and the output noise spectrum (`doc/runs/model_records.txt`, made at commit 22c7c06). The model's full-scale step is 0.49887, 0.45356 and 0.55430 V at typical, slow and fast, against
+0.49899, 0.45355 and 0.55483 V of the `chain` bench at 43833d0, and its INL is at most 0.0017 % against 0.0055 % on
 transistors. The model carries no term for the
-OTA's gain against `vout`, which is the likely part of the difference. The records cover the first range and were
-not rerun after the second range was added, and `--records` keeps the second range's tables on the 3 by 3 grid.
+OTA's gain against `vout`, which is the likely part of the difference. The records cover the first range, and
+`--records` keeps the second range's tables on the 3 by 3 grid.
 
 ## Sequencer
 
