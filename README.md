@@ -65,9 +65,9 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 
 ## Results
 
-Every figure below was made by `signoff run` on `signoff/fesca.toml` and `signoff/fesca_core.toml` at commit
-e9b6444, on six to seven cores of the project's machine, and is copied from the `spec/table.md` that each run
-leaves. The two-core run of `.ci/run` is given under Simulation time. Every analog bench of `signoff/fesca.toml`
+Every figure below was made by `signoff run` on `signoff/fesca.toml` and `signoff/fesca_core.toml` in the
+two-core `.ci/run` of commit 4621947 (see Simulation time), and is copied from the `spec/table.md` that each run
+leaves. Every analog bench of `signoff/fesca.toml`
 holds the extracted netlists of the three drawn blocks, the core (the range circuit included), the OTA and the bias
 block, while `fesca_ctrl` is a schematic, and the `supply` and `rail_dip` benches run the routed sequencer as kit
 transistors. The sign-off tool labels a row "on the schematic" where its bench holds `fesca_ctrl`, and "met" where
@@ -81,41 +81,42 @@ The rail dip and the six second-range rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49914 | V | typical | 0.49914 | 0.49914 | met on the schematic |
-| Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.45349 | V | slow | 0.45349 | 0.55413 | met on the schematic |
-| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0019 | %FS | typical | 0.0019 | 0.0019 | met on the schematic |
-| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0074 | %FS | fast | 0.0019 | 0.0074 | met on the schematic |
-| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -0.92075 | pA | fast, 3sigma of 30 samples | -0.92075 | 0.83161 | met |
-| Residual input-referred leakage, stretch goal | at least -1, at most 1 | -0.92075 | pA | fast, 3sigma of 30 samples | -0.92075 | 0.83161 | met (stretch) |
-| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 50.015 |  | fast | 50.015 | 50.015 | met |
-| Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1116 | pA | slow | 0.0981 | 0.1116 | met |
-| Supply current, active | at most 0.8 | 0.67917 | uA | typical | 0.67917 | 0.67917 | met on the schematic |
-| Supply current, power-down | at most 5 | 0.78375 | nA | typical | 0.78375 | 0.78375 | met on the schematic |
+| Full-scale step at 100 pA (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49899 | V | typical | 0.49899 | 0.49899 | met on the schematic |
+| Full-scale step at 100 pA (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.45355 | V | slow | 0.45355 | 0.55483 | met on the schematic |
+| Integral nonlinearity over 0 to 100 pA, endpoint line, typical | at most 0.5 | 0.0049 | %FS | typical | 0.0049 | 0.0049 | met on the schematic |
+| Integral nonlinearity over 0 to 100 pA, endpoint line | at most 0.5 | 0.0055 | %FS | slow | 0.004 | 0.0055 | met on the schematic |
+| Residual input-referred leakage, mean and 3 sigma of the mismatch set | at least -3, at most 3 | 0.34677 | pA | fast, 3sigma of 30 samples | -0.33017 | 0.34677 | met |
+| Residual input-referred leakage, stretch goal | at least -1, at most 1 | 0.34677 | pA | fast, 3sigma of 30 samples | -0.33017 | 0.34677 | met (stretch) |
+| Open-loop leakage over residual leakage, same bench with cancel_en low | at least 10 | 44.614 |  | fast | 44.614 | 44.614 | met |
+| Input-referred current noise over the window (estimate from .noise) | at most 0.2 | 0.1094 | pA | slow | 0.0968 | 0.1094 | met |
+| Supply current, active | at most 0.8 | 0.67912 | uA | typical | 0.67912 | 0.67912 | met on the schematic |
+| Supply current, power-down | at most 5 | 0.74418 | nA | typical | 0.74418 | 0.74418 | met on the schematic |
 | Power-down release to first window start | at most 200 | 154 | us | slow | 154 | 154 | met on the schematic |
-| First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0041 | %FS | slow | 0.0041 | 0.0041 | met on the schematic |
-| Integrator loop phase margin, worse of reset and integrate phases | at least 45 | 67.04 | deg | fast | 67.04 | 92.98 | met |
-| Cancellation loop phase margin | at least 45 | 90.48 | deg | fast | 90.48 | 92.92 | met |
-| Model against transistors, end-of-window output at 50 pA | at most 2 | 0.3364 | mV | fast | 0.0073 | 0.3364 | met |
+| First window at 100 pA against the settled window, share of full scale | at most 1 | 0.0081 | %FS | slow | 0.0081 | 0.0081 | met on the schematic |
+| Integrator loop phase margin, worse of reset and integrate phases | at least 45 | 66.72 | deg | fast | 66.72 | 92.65 | met |
+| Cancellation loop phase margin | at least 45 | 84.61 | deg | fast | 84.61 | 92.4 | met |
+| Model against transistors, end-of-window output at 50 pA | at most 2 | 0.2766 | mV | fast | 0.0197 | 0.2766 | met |
 | Sequencer bench mismatches against its reference model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Clock cycles whose outputs the sequencer bench compared | at least 1000 | 8755 |  | typical | 8755 | 8755 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Routing, antenna and DRC violations of the routed sequencer | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 999.71 | ns | typical | 999.71 | 999.71 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1327 | ns | typical | 0.1327 | 0.1327 | met |
-| First window after a change of range, each direction, against the settled window of the same range and current, in % of full scale | at most 1 | 0.0031 | %FS | typical | 0.0031 | 0.0031 | met on the schematic |
+| First window after a change of range, each direction, against the settled window of the same range and current, in % of full scale | at most 1 | 0.0049 | %FS | typical | 0.0049 | 0.0049 | met on the schematic |
 | Dip of the sequencer rail vdd_seq at the clock edges behind the header, bound at a tenth of the 1.2 V supply | at most 120 | 69.58 | mV | fast | 40.808 | 69.58 | met on the schematic |
-| Full-scale step at 10 nA in the second range (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.4998 | V | typical | 0.4998 | 0.4998 | met on the schematic |
-| Full-scale step at 10 nA in the second range (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.55547 | V | fast | 0.45502 | 0.55547 | met on the schematic |
-| Integral nonlinearity of the second range over 0 to 10 nA, endpoint line, in % of full scale | at most 0.5 | 0.0185 | %FS | slow | 0.0008 | 0.0185 | met on the schematic |
-| Integrator loop phase margin in the second range, reset and integrate phases | at least 45 | 66.53 | deg | fast | 66.53 | 92.64 | met |
-| Model against the transistors at 5 nA over a second-range window | at most 2 | 0.1246 | mV | slow | 0.0901 | 0.1246 | met |
-| Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -1.19 | pA | fast, 3sigma of 30 samples | -1.19 | 1.1314 | met |
-| Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -1.19 | pA | fast, 3sigma of 30 samples | -1.19 | 1.1314 | missed (stretch) |
+| Full-scale step at 10 nA in the second range (sampled vout minus vcm), typical | at least 0.49, at most 0.51 | 0.49985 | V | typical | 0.49985 | 0.49985 | met on the schematic |
+| Full-scale step at 10 nA in the second range (sampled vout minus vcm) | at least 0.43, at most 0.58 | 0.55564 | V | fast | 0.45506 | 0.55564 | met on the schematic |
+| Integral nonlinearity of the second range over 0 to 10 nA, endpoint line, in % of full scale | at most 0.5 | 0.0187 | %FS | slow | 0.0005 | 0.0187 | met on the schematic |
+| Integrator loop phase margin in the second range, reset and integrate phases | at least 45 | 66.06 | deg | fast | 66.06 | 92.19 | met |
+| Model against the transistors at 5 nA over a second-range window | at most 2 | 0.1155 | mV | slow | 0.0833 | 0.1155 | met |
+| Residual input-referred leakage on the extracted core, mean and 3 sigma of the mismatch set | at least -3, at most 3 | -0.62684 | pA | fast, 3sigma of 30 samples | -0.62684 | 0.32375 | met |
+| Residual input-referred leakage on the extracted core, stretch goal | at least -1, at most 1 | -0.62684 | pA | fast, 3sigma of 30 samples | -0.62684 | 0.32375 | met (stretch) |
 
 The three drawn blocks have no DRC error in the kit's deck, and LVS matches (`signoff/fesca_core.toml`,
 `signoff/fesca_ota.toml`, `signoff/fesca_bias.toml`). With the extracted OTA the integrator loop's phase margin
-(`ota_stability_drawn`) is 82.28, 93.78 and 67.85 degrees at typical, slow and fast, with the bias block and the
-core as schematics, and the extracted bias block draws 0.0652 nA in power-down at typical (`ipd_bias`). Its
+(`ota_stability_drawn`) is 82.27, 93.77 and 67.84 degrees at typical, slow and fast, with the bias block and the
+core as schematics, and the extracted bias block draws 0.0652 nA in power-down at typical (`ipd_bias`), both in
+the same CI run. Its
 outputs carry 53.29, 52.51 and 55.77 nA into the OTA's diode and 26.71, 26.35 and 27.75 nA into the core's at
 typical, slow and fast, within 0.02 % of the schematic.
 
@@ -407,32 +408,35 @@ The power-down row holds at typical alone, where the block draws 0.067 nA.
 
 ## Simulation time
 
-Seconds of each run in the CI run of 657f633, which was pinned to two cores (`taskset -c 0,1 bash .ci/run` on a
-fresh clone beside the project, with an empty HOME, while other runs used the remaining cores for its first
-20 minutes). The sign-off tool ran two runs at a time, each with one thread, so a run's wall time is its CPU time.
-The times are taken from the times its files were written. The 30 mismatch samples of each `leakage` set are
-summed, and the `model` bench counts its block and window runs. `flow` and `sequencer` read or simulate in about a
-second each. Every bench of `signoff/fesca.toml` held the extracted core, OTA and bias block.
+Seconds of each run in the CI run of 4621947, which was pinned to two cores (`taskset -c 0,1 bash .ci/run` on a
+fresh clone beside the project, with an empty HOME, while the other six cores were idle). The sign-off tool ran
+two runs at a time, each with one thread, so a run's wall time is its CPU time. The times are taken from the times
+its files were written. The 30 mismatch samples of each `leakage` set are summed, and the `model` bench counts its
+block and window runs. `flow` and `sequencer` read or simulate in about a second each. Every bench of
+`signoff/fesca.toml` held the extracted core, OTA and bias block.
 
 | Bench | Time-out (min) | Typical | Slow | Fast |
 |---|---|---|---|---|
-| `chain` | 75 | 817 | 920 | 867 |
-| `chain_hi` | 15 | 67 | 81 | 74 |
-| `range_change` | 45 | 373 | | |
-| `wake` | 40 | | 410 | |
-| `supply`, with the routed sequencer | 45 | 638 | | |
-| `rail_dip`, with the routed sequencer | 25 | 284 | 334 | 288 |
-| `cancel` | 40 | | | 8 |
-| `leakage`, `signoff/fesca.toml` (30 samples) | 30 | | | 91 |
-| `model` | 20 | 101 | 110 | 91 |
+| `chain` | 75 | 887 | 1020 | 882 |
+| `chain_hi` | 15 | 73 | 89 | 86 |
+| `range_change` | 45 | 370 | | |
+| `wake` | 40 | | 385 | |
+| `supply`, with the routed sequencer | 45 | 609 | | |
+| `rail_dip`, with the routed sequencer | 25 | 291 | 367 | 321 |
+| `cancel` | 40 | | | 6 |
+| `leakage`, `signoff/fesca.toml` (30 samples) | 30 | | | 96 |
+| `model` | 20 | 109 | 109 | 101 |
 | `noise`, `ota_loop`, `ota_loop_hi`, `cancel_loop` | | 8 or less | 8 or less | 8 or less |
 
-The whole `.ci/run` took 51.3 minutes of wall time on the two cores (3079 s), under the 60 minutes that the
-sign-off must keep, and 99 CPU minutes in all. Its runs in `signoff/fesca.toml` add up to 5619 CPU seconds, against
-5119 at 3558671 with the OTA and bias block as schematics, and the three configurations of the drawn blocks take
-about a minute each with their DRC, LVS, benches and layout faults. The extracted OTA and bias block bring 52
-transistors where the schematics had 26 instances, and the chains grew by about a tenth. The 8-core wall time was
-not measured; the longest run, one `chain`, sets it at about 16 minutes.
+The whole `.ci/run` took 53.4 minutes of wall time on the two cores (3202 s), under the 60 minutes that the
+sign-off must keep. Its runs in `signoff/fesca.toml` add up to about 5860 CPU seconds (5619 at 657f633, before
+the core's sink halves and amplifier loads were lengthened), and the three configurations of the drawn blocks
+take about a minute each with their DRC, LVS, benches and layout faults, so the CPU total is about 102 minutes.
+The 8-core wall time was not measured; the longest run, one `chain`, sets it at about 17 minutes.
+
+Outside CI, `make sigma` takes about 1570 CPU seconds (24 sets of 30 schematic samples), `make sigma-proof` about
+780 (9 sets on the extracted core), `make inventory-extracted` about 60, and `make sense` about 3400 for its nine
+runs.
 
 The three `chain` runs are about 46 % of the CPU. Most time steps of a whole-macro run fall in the few nanoseconds
 after each clock edge, where the clock pad's tail holds the step short, and device evaluation takes 88 % of the
