@@ -512,7 +512,7 @@ and +0.047 pA. On the extracted blocks at fast the cancellation loop leaves 0.00
 Most of what the loop cancels is gate tunnelling. At fast the main gate's PMOS and the parked source half each
 pass about 1 pA from their gates at ``vdd`` into ``iin`` through a 1 V lv overlap, the OTA input about 0.35 pA
 and the error amplifier's input about 0.5 pA (``make inventory``, schematic). Their copies on ``vrep`` match them,
-and each sink half then carries all of ``vrep``'s leakage, about 2.2 pA. The error amplifier's inputs drain into cascodes
+and each sink half then carries all of ``vrep``'s leakage, about 3 pA. The error amplifier's inputs drain into cascodes
 whose gates follow its output, so both inputs see the same drain voltage whatever the loop's state.
 
 The spread over mismatch comes from the sink pair. ``make sigma`` runs the schematic core at fast on seeds 2001
