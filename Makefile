@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_hv fast_lv slow_bcs fast_wcs
 BLOCK_BENCHES := ota_loop leakage cancel_loop bias ctrl
 
-.PHONY: all rtl layout flow chain sequencer records plots offset stretch check pytest test signoff review inventory inventory-extracted injector tolerance zero_vgs settling blocks crossings phases sense range sigma sigma-attempt sigma-proof clean
+.PHONY: all rtl layout flow chain sequencer records plots offset stretch check pytest test signoff review inventory inventory-extracted injector tolerance zero_vgs settling blocks crossings phases sense range sigma sigma-attempt sigma-proof drawn-gds clean
 
 all: chain
 
@@ -127,12 +127,15 @@ inventory injector zero_vgs: rtl
 	  awk 'index($$0, "$(EXTRACTED_HEADING)") == 1 { print ""; keep = 1 } keep' doc/runs/$@.txt; } > build/$@.record
 	mv build/$@.record doc/runs/$@.txt
 
-# each device's current into iin and vrep on the cancel bench at fast, extracted against schematic,
-# outside CI. It rewrites the part of doc/runs/inventory.txt after the line "$ make inventory-extracted".
-inventory-extracted: rtl
+# the drawn blocks' GDS must already be in build/gds, for the runs that use it without redrawing it
+drawn-gds:
 	@for cell in $(DRAWN); do \
 	  test -f build/gds/$$cell.gds || { echo "no layout of $$cell, run make layout" >&2; exit 1; }; \
 	done
+
+# each device's current into iin and vrep on the cancel bench at fast, extracted against schematic,
+# outside CI. It rewrites the part of doc/runs/inventory.txt after the line "$ make inventory-extracted".
+inventory-extracted: rtl drawn-gds
 	$(PYTHON) -m fesca_meas.inventory --signoff $(SIGNOFF) --out build/inventory --record doc/runs/inventory.txt
 
 tolerance: rtl layout
@@ -183,10 +186,7 @@ phases: rtl layout
 SENSE_OUT ?= build/sense
 SENSE_RELEASES ?= 30u 37.3u
 
-sense: rtl
-	@for cell in $(DRAWN); do \
-	  test -f build/gds/$$cell.gds || { echo "no layout of $$cell, run make layout" >&2; exit 1; }; \
-	done
+sense: rtl drawn-gds
 	mkdir -p $(SENSE_OUT)
 	git describe --always --dirty --exclude '*' > $(SENSE_OUT)/commit
 	for corner in $(CORNERS); do for release in default $(SENSE_RELEASES); do echo $$corner $$release; done; done | \
