@@ -66,8 +66,8 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 ## Results
 
 Every figure below was made by `signoff run` on `signoff/fesca.toml` and `signoff/fesca_core.toml` in the
-two-core `.ci/run` of commit 4621947 (see Simulation time), and is copied from the `spec/table.md` that each run
-leaves. Every analog bench of `signoff/fesca.toml`
+two-core `.ci/run` of commit 5bd8d11 (see Simulation time), and is copied from the `spec/table.md` that each run
+leaves. The run of 4621947 gave the same table, row for row. Every analog bench of `signoff/fesca.toml`
 holds the extracted netlists of the three drawn blocks, the core (the range circuit included), the OTA and the bias
 block, while `fesca_ctrl` is a schematic, and the `supply` and `rail_dip` benches run the routed sequencer as kit
 transistors. The sign-off tool labels a row "on the schematic" where its bench holds `fesca_ctrl`, and "met" where
@@ -408,7 +408,7 @@ The power-down row holds at typical alone, where the block draws 0.067 nA.
 
 ## Simulation time
 
-Seconds of each run in the CI run of 4621947, which was pinned to two cores (`taskset -c 0,1 bash .ci/run` on a
+Seconds of each run in the CI run of 5bd8d11, which was pinned to two cores (`taskset -c 0,1 bash .ci/run` on a
 fresh clone beside the project, with an empty HOME, while the other six cores were idle). The sign-off tool ran
 two runs at a time, each with one thread, so a run's wall time is its CPU time. The times are taken from the times
 its files were written. The 30 mismatch samples of each `leakage` set are summed, and the `model` bench counts its
@@ -417,22 +417,26 @@ block and window runs. `flow` and `sequencer` read or simulate in about a second
 
 | Bench | Time-out (min) | Typical | Slow | Fast |
 |---|---|---|---|---|
-| `chain` | 75 | 887 | 1020 | 882 |
-| `chain_hi` | 15 | 73 | 89 | 86 |
-| `range_change` | 45 | 370 | | |
-| `wake` | 40 | | 385 | |
-| `supply`, with the routed sequencer | 45 | 609 | | |
-| `rail_dip`, with the routed sequencer | 25 | 291 | 367 | 321 |
-| `cancel` | 40 | | | 6 |
-| `leakage`, `signoff/fesca.toml` (30 samples) | 30 | | | 96 |
-| `model` | 20 | 109 | 109 | 101 |
-| `noise`, `ota_loop`, `ota_loop_hi`, `cancel_loop` | | 8 or less | 8 or less | 8 or less |
+| `chain` | 75 | 591 | 672 | 661 |
+| `chain_hi` | 15 | 62 | 63 | 51 |
+| `range_change` | 45 | 303 | | |
+| `wake` | 40 | | 355 | |
+| `supply`, with the routed sequencer | 45 | 582 | | |
+| `rail_dip`, with the routed sequencer | 25 | 295 | 327 | 264 |
+| `cancel` | 40 | | | 5 |
+| `leakage`, `signoff/fesca.toml` (30 samples) | 30 | | | 77 |
+| `model` | 20 | 89 | 92 | 81 |
+| `noise`, `ota_loop`, `ota_loop_hi`, `cancel_loop` | | 6 or less | 6 or less | 6 or less |
 
-The whole `.ci/run` took 53.4 minutes of wall time on the two cores (3202 s), under the 60 minutes that the
-sign-off must keep. Its runs in `signoff/fesca.toml` add up to about 5860 CPU seconds (5619 at 657f633, before
-the core's sink halves and amplifier loads were lengthened), and the three configurations of the drawn blocks
-take about a minute each with their DRC, LVS, benches and layout faults, so the CPU total is about 102 minutes.
-The 8-core wall time was not measured; the longest run, one `chain`, sets it at about 17 minutes.
+The whole `.ci/run` took 41.9 minutes of wall time on the two cores (2513 s), under the 60 minutes that the
+sign-off must keep: 38.6 minutes for the rows of `signoff/fesca.toml`, 1.0 for its seven faults and 1.8 for the
+three configurations of the drawn blocks with their DRC, LVS, benches and layout faults (the sign-off tool's own
+check times), and the rest for the tests, the layouts and the sequencer's flow. The runs in `signoff/fesca.toml`
+add up to about 4615 CPU seconds and its faults to about 115; with the drawn blocks' configurations, the layouts
+and the flow the CPU total is about 83 minutes. The same `.ci/run` of 4621947 took 53.4 minutes (3202 s), with
+about 5860 CPU seconds in `signoff/fesca.toml` (`chain` at typical 887 s). Only the Makefile's record targets,
+this README and the datasheet changed between the two commits, so the benches were the same and the difference
+lies in the machine between the two runs; the larger figure is the one to plan with. The 8-core wall time was not measured; the longest run, one `chain`, sets it at about 12 minutes.
 
 Outside CI, `make sigma` takes about 1570 CPU seconds (24 sets of 30 schematic samples), `make sigma-proof` about
 780 (9 sets on the extracted core), `make inventory-extracted` about 60, and `make sense` about 3400 for its nine
