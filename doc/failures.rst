@@ -535,6 +535,7 @@ Two-core time on a slower machine
 green in 72.8 minutes (4367 s), over the 60-minute bound, where the same benches had taken 41.9 minutes at 5bd8d11.
 Only documents changed between the two commits, and the table of rows is the same. Each run took 1.5 to 2.6 times
 as long (``chain`` at typical 1004 against 591 s), and ``chain_hi`` at typical, rerun alone on one idle core of the
-same machine, took 113 against 62 s. The cause is the machine's speed per core, not the benches. No fix has landed
+same machine, took 113 against 62 s. The ``.ci/run`` of 47d351e, set up the same way on the same machine, was
+green in 71.3 minutes (4276 s). The cause is the machine's speed per core, not the benches. No fix has landed
 yet: the bound holds only on the faster machines, and it stays open in ``signoff/pending`` until the benches need
 about a fifth less CPU.

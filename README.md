@@ -67,8 +67,8 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 
 Every figure below was made by `signoff run` on `signoff/fesca.toml` and `signoff/fesca_core.toml` in the
 two-core `.ci/run` of commit 5bd8d11 (see Simulation time), and is copied from the `spec/table.md` that each run
-leaves. The runs of 4621947 and c6fe1af gave the same table, row for row. Every analog bench of `signoff/fesca.toml`
-holds the extracted netlists of the three drawn blocks, the core (the range circuit included), the OTA and the bias
+leaves. The runs of 4621947, c6fe1af and 47d351e gave the same table, row for row. Every analog bench of
+`signoff/fesca.toml` holds the extracted netlists of the three drawn blocks, the core (the range circuit included), the OTA and the bias
 block, while `fesca_ctrl` is a schematic, and the `supply` and `rail_dip` benches run the routed sequencer as kit
 transistors. The sign-off tool labels a row "on the schematic" where its bench holds `fesca_ctrl`, and "met" where
 every block of the bench is drawn (`leakage`, `cancel`, `noise`, the loop benches and `model`). In
@@ -436,7 +436,10 @@ add up to about 4615 CPU seconds and its faults to about 115; with the drawn blo
 and the flow the CPU total is about 83 minutes. The same `.ci/run` of 4621947 took 53.4 minutes (3202 s), with
 about 5860 CPU seconds in `signoff/fesca.toml` (`chain` at typical 887 s). Only the Makefile's record targets,
 this README and the datasheet changed between the two commits, so the benches were the same and the difference
-lies in the machine between the two runs; the larger figure is the one to plan with. The `.ci/run` of c6fe1af, set up as the one of 5bd8d11 with the other six cores idle, was green in 72.8 minutes (4367 s), 67.3 of them for the rows of `signoff/fesca.toml`, and misses the 60 minutes (`signoff/pending`). Only documents changed between 5bd8d11 and c6fe1af. Each of its runs took 1.5 to 2.6 times the time in the table above (`chain` 1004, 1131 and 1247 s, `supply` 1020 s, `chain_hi` 134 to 156 s, 30 `leakage` samples 114 s), and `chain_hi` at typical, rerun alone on one idle core of the same machine, took 113 s against 62 s. The machine under that run was slower per core, so the benches need about a fifth less CPU before the 60 minutes hold on every machine seen so far. The 8-core wall time was not measured; the longest run, one `chain`, sets it at about 12 minutes.
+lies in the machine between the two runs. On a machine about 1.8 times slower per core the same benches took
+72.8 minutes at c6fe1af and 71.3 minutes at 47d351e, over the 60 minutes; `doc/failures.rst` ("Two-core time on
+a slower machine") gives the runs, and the bound stays open in `signoff/pending`. The 8-core wall time was not
+measured; the longest run, one `chain`, sets it at about 12 minutes.
 
 Outside CI, `make sigma` takes about 1570 CPU seconds (24 sets of 30 schematic samples), `make sigma-proof` about
 780 (9 sets on the extracted core), `make inventory-extracted` about 60, and `make sense` about 3400 for its nine
