@@ -88,7 +88,7 @@ Ports
    * - ``ibias``
      - analog input
      - 0.1 to 0.25 V
-     - 100 nA into an NMOS diode
+     - 100 nA into an NMOS diode, which keeps sinking it in power-down
    * - ``clk``
      - digital input
      - CMOS
@@ -296,6 +296,7 @@ Unless named otherwise, every figure comes from ``signoff run signoff/fesca.toml
 The benches of that run hold the extracted netlists of the drawn core, OTA and bias block, with the control block
 as a schematic, and every analog block is transistors. The residual leakage row is the specification's at fast,
 1.32 V and 70 C, the supply rows at typical and the wake-up rows at slow, 1.08 V and 0 C.
+The supply rows are the current of ``vdd`` and leave out the 100 nA into ``ibias``.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +326,7 @@ as a schematic, and every analog block is transistors. The residual leakage row 
      -
      - -0.330 to 0.347
      - extracted blocks, ``leakage``
-   * - Cancellation ratio, open-loop over residual leakage
+   * - Cancellation ratio, open-loop over residual leakage, nominal devices
      - at least 10
      -
      -

@@ -55,7 +55,7 @@ Switched-Capacitor Circuits* (Wong, Hossain, Walker, ISLPED 2001), section 3.2.
 | `vss` | ground | 0 V | |
 | `iin` | analog input | held at `vcm` | summing node; the sense device sinks 0 to 100 pA, or 0 to 10 nA in the second range |
 | `vcm` | analog input | 0.3 V | OTA reference, gate load only |
-| `ibias` | analog input | 0.1 to 0.25 V | 100 nA into an NMOS diode |
+| `ibias` | analog input | 0.1 to 0.25 V | 100 nA into an NMOS diode, which keeps sinking it in power-down |
 | `clk` | digital input | CMOS | 50 kHz sequencer clock |
 | `pd` | digital input | CMOS | power-down, high active, asynchronous |
 | `cancel_en` | digital input | CMOS | 1 in use; 0 parks the injectors (loop open); taken only while both gates are closed |
@@ -77,6 +77,8 @@ set differs from the one in `signoff/fesca.toml`. Rows the
 specification states at one corner run there alone, and the residual rows are the mean plus three sigma of 30
 fixed-seed mismatch samples. The model rows compare the Python model with the transistors, the logic rows come
 from Icarus and the flow rows from OpenROAD. The stretch rows on residual leakage are printed and gate nothing.
+The supply rows are the current of `vdd` and leave out the 100 nA into `ibias`. The cancellation ratio is that of
+nominal devices.
 The rail dip and the six second-range rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
